@@ -1,0 +1,30 @@
+.subckt bp_stage vdda vss nbias ncas pbias in_p in_n out_p out_n
+
+* INPUT PAIR
+xq_pair_p out_p in_p tail vss npn13G2 Nx=6    ; three load areas, equal density, gain 3
+xq_pair_n out_n in_n tail vss npn13G2 Nx=6
+
+* LOAD DIODES
+xq_load_p vdda vdda out_p vss npn13G2 Nx=2
+xq_load_n vdda vdda out_n vss npn13G2 Nx=2
+
+* LOAD SOURCES
+xm_source_p out_p pbias vdda vdda sg13_hv_pmos w=180u l=1u ng=18 as=37.2p ad=34.2p ps=207.4u pd=186.8u    ; Vov near 0.3 V at 319 uA
+xm_source_n out_n pbias vdda vdda sg13_hv_pmos w=180u l=1u ng=18 as=37.2p ad=34.2p ps=207.4u pd=186.8u
+
+* TAIL
+xm_cascode tail ncas foot vss sg13_hv_nmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311.4u    ; three reference cascodes, same density
+xm_tail foot nbias vss vss sg13_hv_nmos w=300u l=1u ng=30 as=60p ad=57p ps=332u pd=311.4u    ; three reference units, 3*I_L
+
+* WIRE LOADS
+xc_out_p out_p vss cparasitic c=8f
+xc_out_n out_n vss cparasitic c=8f
+xc_in_p in_p vss cparasitic c=4f
+xc_in_n in_n vss cparasitic c=4f
+xc_tail tail vss cparasitic c=6f
+xc_foot foot vss cparasitic c=4f
+xc_nbias nbias vss cparasitic c=5f
+xc_ncas ncas vss cparasitic c=5f
+xc_pbias pbias vss cparasitic c=5f
+
+.ends bp_stage

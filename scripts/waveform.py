@@ -1,0 +1,209 @@
+"""Waveform measurements for the braidphase benches.
+
+Every function raises MeasurementError when its input cannot give a figure, so a bench
+never reports a number from a short, flat or garbled waveform.
+"""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# READING NGSPICE DATA
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: no data")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: values that are not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(data, name):
+    if name not in data:
+        raise MeasurementError(f"no column {name}; have {sorted(data)}")
+    return data[name]
+
+
+# EDGES AND PERIODS
+
+def crossings(time, signal, level, rising=True):
+    """Interpolated times where the signal crosses the level in one direction."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float) - level
+    if rising:
+        index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    else:
+        index = np.nonzero((signal[:-1] > 0) & (signal[1:] <= 0))[0]
+    fraction = signal[index] / (signal[index] - signal[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, signal, start, stop, level=0.0):
+    """Mean frequency from the first to the last rising crossing inside the interval."""
+    edges = crossings(time, signal, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise MeasurementError(f"only {len(edges)} rising crossings between {start} and {stop}")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def whole_periods(time, signal, stop, periods, level=0.0):
+    """Start and end of the last given number of whole periods before stop."""
+    edges = crossings(time, signal, level)
+    edges = edges[edges <= stop]
+    if len(edges) < periods + 1:
+        raise MeasurementError(f"need {periods + 1} rising crossings, found {len(edges)}")
+    return edges[-periods - 1], edges[-1]
+
+
+# SPECTRUM
+
+def harmonics(time, signal, start, stop, periods, orders=(1, 3), samples_per_period=64):
+    """Complex amplitudes of harmonics over exactly the given number of periods.
+
+    The interval is resampled uniformly and Hann-windowed. With whole periods each
+    harmonic sits on one bin, so the window costs no accuracy and stops leakage from a
+    slightly uneven interval.
+    """
+    if stop <= start or periods < 2:
+        raise MeasurementError("empty interval")
+    count = periods * samples_per_period
+    grid = start + (stop - start) * np.arange(count) / count
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise MeasurementError("interval outside the waveform")
+    values = np.interp(grid, time, signal)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    spectrum = np.fft.rfft((values - np.mean(values)) * window)
+    gain = np.sum(window) / 2
+    result = {}
+    for order in orders:
+        bin_index = order * periods
+        if bin_index >= len(spectrum):
+            raise MeasurementError(f"harmonic {order} above the resampled band")
+        result[order] = spectrum[bin_index] / gain
+    return result
+
+
+def harmonic_dbc(time, signal, start, stop, periods, order=3):
+    amplitude = harmonics(time, signal, start, stop, periods, orders=(1, order))
+    fundamental = abs(amplitude[1])
+    if fundamental == 0:
+        raise MeasurementError("no fundamental")
+    return 20 * math.log10(max(abs(amplitude[order]), 1e-30) / fundamental)
+
+
+def phase_degrees(time, signal, start, stop, periods):
+    return math.degrees(np.angle(harmonics(time, signal, start, stop, periods, orders=(1,))[1]))
+
+
+def spacing_error(phases):
+    """Largest departure from 120 degrees of the three phase spacings, in degrees.
+
+    The phases are of a, b and c in ring order. The ring may turn either way, so the
+    spacings are taken in the direction in which they sum to one turn.
+    """
+    if len(phases) != 3:
+        raise MeasurementError("three phases needed")
+    a, b, c = phases
+    spacings = np.array([(b - a) % 360, (c - b) % 360, (a - c) % 360])
+    if spacings.sum() > 540:
+        spacings = 360 - spacings
+    if abs(spacings.sum() - 360) > 1e-6:
+        raise MeasurementError(f"phases {phases} do not form a ring")
+    return float(np.max(np.abs(spacings - 120))), spacings
+
+
+# SETTLING
+
+def half_cycle_peaks(time, signal, start):
+    """Time and absolute value of the largest excursion of each half cycle after start."""
+    zeros = np.sort(np.concatenate([crossings(time, signal, 0.0, True),
+                                    crossings(time, signal, 0.0, False)]))
+    zeros = zeros[zeros >= start]
+    peak_times, peaks = [], []
+    for left, right in zip(zeros[:-1], zeros[1:]):
+        inside = (time > left) & (time < right)
+        if not np.any(inside):
+            continue
+        position = np.argmax(np.abs(signal[inside]))
+        peak_times.append(time[inside][position])
+        peaks.append(abs(signal[inside][position]))
+    return np.array(peak_times), np.array(peaks), zeros
+
+
+def settling_time(time, signal, enable, amplitude_tolerance=0.10, period_tolerance=0.02,
+                  final_cycles=20):
+    """Time after enable from which every half-cycle peak stays within the amplitude
+    tolerance of the final amplitude and every period within the period tolerance of the
+    final period. The final values are the means over the last final_cycles periods."""
+    peak_times, peaks, zeros = half_cycle_peaks(time, signal, enable)
+    rising = crossings(time, signal, 0.0, True)
+    rising = rising[rising >= enable]
+    if len(peaks) < 2 * final_cycles + 4 or len(rising) < final_cycles + 4:
+        raise MeasurementError(f"only {len(peaks)} half cycles after enable")
+    final_amplitude = np.mean(peaks[-2 * final_cycles:])
+    periods = np.diff(rising)
+    final_period = np.mean(periods[-final_cycles:])
+    if final_amplitude <= 0:
+        raise MeasurementError("no oscillation")
+
+    bad_amplitude = np.abs(peaks / final_amplitude - 1) > amplitude_tolerance
+    bad_period = np.abs(periods / final_period - 1) > period_tolerance
+    settled = enable
+    if np.any(bad_amplitude):
+        settled = max(settled, peak_times[np.nonzero(bad_amplitude)[0][-1]])
+    if np.any(bad_period):
+        settled = max(settled, rising[np.nonzero(bad_period)[0][-1] + 1])
+    if settled > rising[-final_cycles - 1]:
+        raise MeasurementError("never settled inside the record")
+    return settled - enable, final_amplitude, final_period
+
+
+def clock_start(time, clock, ring_time, ring, enable, supply, tolerance=0.05, final_cycles=10):
+    """Time after enable from which every clock period matches the ring period at that
+    moment within the tolerance, and every clock cycle reaches 90% and 10% of the supply."""
+    edges = crossings(time, clock, supply / 2)
+    edges = edges[edges >= enable]
+    ring_edges = crossings(ring_time, ring, 0.0)
+    ring_edges = ring_edges[ring_edges >= enable]
+    if len(edges) < final_cycles + 2 or len(ring_edges) < final_cycles + 2:
+        raise MeasurementError(f"{len(edges)} clock edges and {len(ring_edges)} ring edges")
+    ring_middle = 0.5 * (ring_edges[1:] + ring_edges[:-1])
+    ring_period = np.diff(ring_edges)
+
+    good = []
+    for left, right in zip(edges[:-1], edges[1:]):
+        inside = (time >= left) & (time <= right)
+        expected = np.interp(0.5 * (left + right), ring_middle, ring_period)
+        full_swing = (np.max(clock[inside]) >= 0.9 * supply and
+                      np.min(clock[inside]) <= 0.1 * supply)
+        good.append(full_swing and abs((right - left) / expected - 1) <= tolerance)
+    good = np.array(good)
+    if not np.all(good[-final_cycles:]):
+        raise MeasurementError("clock not settled at the end of the record")
+    bad = np.nonzero(~good)[0]
+    first_good = edges[bad[-1] + 1] if len(bad) else edges[0]
+    return first_good - enable
