@@ -1,15 +1,27 @@
 # braidphase build and test targets
 
-PYTHON ?= python3
 BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := python3
 export TMPDIR := /tmp
+
+# The benches' scripts run as python3 and find the packages in the project's own environment.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL := rtl/bp_cal.sv
 COSIM := $(BUILD)/logic/bp_cal_cosim.vvp
 
 .PHONY: all rtl logic-bench unit test signoff demo clean
 
+DEMO_RUN := $(BUILD)/signoff/braidphase.sim.calibrate/spec/calibrate/tt
+
 all: rtl
+
+# PYTHON ENVIRONMENT
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q numpy scipy matplotlib pytest
+	touch $@
 
 # LOGIC
 rtl: $(COSIM)
@@ -26,13 +38,19 @@ logic-bench: $(BUILD)/logic/bp_cal_tb.vvp
 	vvp -n $<
 
 # CHECKS
-unit:
+unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl $(VENV)/ready
 	signoff run signoff/braidphase.toml
 
 test: unit signoff
+
+# DEMONSTRATION
+demo: rtl $(VENV)/ready
+	signoff sim signoff/braidphase.toml calibrate --corner tt
+	$(PYTHON) scripts/plot_phases.py $(DEMO_RUN)/phases.txt $(BUILD)/phases.png
+	@echo "wrote $(BUILD)/phases.png"
 
 clean:
 	rm -rf $(BUILD)

@@ -106,9 +106,12 @@ let dnl_c1 = abs((i1 - i0)/lsb - 1)
 let dnl_c64 = abs((i64 - i63)/lsb - 1)
 let dnl_c128 = abs((i128 - i127)/lsb - 1)
 let dnl_c255 = abs((i255 - i254)/lsb - 1)
-let dnl_a = dnl_c1*(dnl_c1 >= dnl_c64) + dnl_c64*(dnl_c64 > dnl_c1)
-let dnl_b = dnl_c128*(dnl_c128 >= dnl_c255) + dnl_c255*(dnl_c255 > dnl_c128)
-let dnl_max_lsb = dnl_a*(dnl_a >= dnl_b) + dnl_b*(dnl_b > dnl_a)
+let dnl = vector(4)
+let dnl[0] = dnl_c1
+let dnl[1] = dnl_c64
+let dnl[2] = dnl_c128
+let dnl[3] = dnl_c255
+let dnl_max_lsb = vecmax(dnl)
 print lsb_ua gain_error_pct base_error_lsb dnl_max_lsb
 
 * SETTLING AFTER 127 TO 128

@@ -68,5 +68,21 @@ let diff_c255 = mag(v(out_c255_p) - v(out_c255_n))
 meas ac gain_c0 find diff_c0 at=1meg
 meas ac gain_c80 find diff_c80 at=1meg
 meas ac gain_c255 find diff_c255 at=1meg
+
+* WORST OVER CODES
+let gains = vector(3)
+let gains[0] = gain_c0
+let gains[1] = gain_c80
+let gains[2] = gain_c255
+let gain_min = vecmin(gains)
+let gain_max = vecmax(gains)
+let ratios = vector(3)
+let ratios[0] = op1.tail_ratio_c0
+let ratios[1] = op1.tail_ratio_c80
+let ratios[2] = op1.tail_ratio_c255
+let surplus_min_pct = 100 * (vecmin(ratios) - 1)
+echo "gain_min = $&gain_min"
+echo "gain_max = $&gain_max"
+echo "surplus_min_pct = $&surplus_min_pct"
 .endc
 .end

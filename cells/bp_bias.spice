@@ -8,7 +8,9 @@ xr_nbias idac nbias vss rppd w=1u l=2u    ; ties the gate to the cascode drain
 * LOAD SOURCE REFERENCE
 xm_copy_cascode pbias ncas copy_foot vss sg13_hv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u    ; same stack as the reference
 xm_copy copy_foot nbias vss vss sg13_hv_nmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
-xm_source_ref pbias pbias vdda vdda sg13_hv_pmos w=180u l=1u ng=18 as=37.2p ad=34.2p ps=207.4u pd=186.8u    ; matches one load source
+* The sources carry 0.9 I_L, so the tail is 11% over three sources and the stage gain is 2.5.
+* At exactly three, a large swing reproduces itself and the ring runs at half its frequency.
+xm_source_ref pbias pbias vdda vdda sg13_hv_pmos w=200u l=1u ng=20 as=41.2p ad=38.2p ps=230.2u pd=208.4u    ; 20 fingers to 18 in each source
 
 * FIXED CURRENTS
 xm_fix ifix ifix vss vss sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u    ; 20 uA diode

@@ -5,15 +5,15 @@
 xmref bbias bbias vss vss sg13_hv_nmos w=12u l=1u ng=2 as=2.2p ad=2.3p ps=14u pd=13u  ; 25 uA at 2 uA/um keeps Vdsat low
 
 * EMITTER FOLLOWERS
-xqfa_p fcol a_p oa_p vss npn13G2 Nx=1  ; one unit keeps the core's load small
-xqfa_n fcol a_n oa_n vss npn13G2 Nx=1
-xqfb_p fcol b_p ob_p vss npn13G2 Nx=1
-xqfb_n fcol b_n ob_n vss npn13G2 Nx=1
-xqfc_p fcol c_p oc_p vss npn13G2 Nx=1
-xqfc_n fcol c_n oc_n vss npn13G2 Nx=1
+xqfa_p fcol a_p oa_p vss npn13G2 Nx=1 selft=0  ; one unit keeps the core's load small
+xqfa_n fcol a_n oa_n vss npn13G2 Nx=1 selft=0
+xqfb_p fcol b_p ob_p vss npn13G2 Nx=1 selft=0
+xqfb_n fcol b_n ob_n vss npn13G2 Nx=1 selft=0
+xqfc_p fcol c_p oc_p vss npn13G2 Nx=1 selft=0
+xqfc_n fcol c_n oc_n vss npn13G2 Nx=1 selft=0
 
 * Shared collector diode
-xqcol vdda vdda fcol vss npn13G2 Nx=10  ; 1.5 mA at 0.15 mA per unit, VBE just under the followers
+xqcol vdda vdda fcol vss npn13G2 Nx=10 selft=0  ; 1.5 mA at 0.15 mA per unit, VBE just under the followers
 
 * FOLLOWER SINKS
 xmsa_p oa_p bbias vss vss sg13_hv_nmos w=120u l=1u ng=20 as=23p ad=23p ps=168u pd=160u  ; 10x reference, 0.25 mA
@@ -24,26 +24,26 @@ xmsc_p oc_p bbias vss vss sg13_hv_nmos w=120u l=1u ng=20 as=23p ad=23p ps=168u p
 xmsc_n oc_n bbias vss vss sg13_hv_nmos w=120u l=1u ng=20 as=23p ad=23p ps=168u pd=160u
 
 * MIXER-INPUT COPIES
-xqma_p mca_n oa_p ta vss npn13G2 Nx=1  ; 0.15 mA per side
-xqma_n mca_p oa_n ta vss npn13G2 Nx=1
-xqmb_p mcb_n ob_p tb vss npn13G2 Nx=1
-xqmb_n mcb_p ob_n tb vss npn13G2 Nx=1
-xqmc_p mcc_n oc_p tc vss npn13G2 Nx=1
-xqmc_n mcc_p oc_n tc vss npn13G2 Nx=1
+xqma_p mca_n oa_p ta vss npn13G2 Nx=1 selft=0  ; 0.15 mA per side
+xqma_n mca_p oa_n ta vss npn13G2 Nx=1 selft=0
+xqmb_p mcb_n ob_p tb vss npn13G2 Nx=1 selft=0
+xqmb_n mcb_p ob_n tb vss npn13G2 Nx=1 selft=0
+xqmc_p mcc_n oc_p tc vss npn13G2 Nx=1 selft=0
+xqmc_n mcc_p oc_n tc vss npn13G2 Nx=1 selft=0
 
 * Stacked collector diodes
-xqda_p1 vdda vdda mda_p vss npn13G2 Nx=2  ; two units so the pair keeps some Vce
-xqda_p2 mda_p mda_p mca_p vss npn13G2 Nx=2
-xqda_n1 vdda vdda mda_n vss npn13G2 Nx=2
-xqda_n2 mda_n mda_n mca_n vss npn13G2 Nx=2
-xqdb_p1 vdda vdda mdb_p vss npn13G2 Nx=2
-xqdb_p2 mdb_p mdb_p mcb_p vss npn13G2 Nx=2
-xqdb_n1 vdda vdda mdb_n vss npn13G2 Nx=2
-xqdb_n2 mdb_n mdb_n mcb_n vss npn13G2 Nx=2
-xqdc_p1 vdda vdda mdc_p vss npn13G2 Nx=2
-xqdc_p2 mdc_p mdc_p mcc_p vss npn13G2 Nx=2
-xqdc_n1 vdda vdda mdc_n vss npn13G2 Nx=2
-xqdc_n2 mdc_n mdc_n mcc_n vss npn13G2 Nx=2
+xqda_p1 vdda vdda mda_p vss npn13G2 Nx=2 selft=0  ; two units so the pair keeps some Vce
+xqda_p2 mda_p mda_p mca_p vss npn13G2 Nx=2 selft=0
+xqda_n1 vdda vdda mda_n vss npn13G2 Nx=2 selft=0
+xqda_n2 mda_n mda_n mca_n vss npn13G2 Nx=2 selft=0
+xqdb_p1 vdda vdda mdb_p vss npn13G2 Nx=2 selft=0
+xqdb_p2 mdb_p mdb_p mcb_p vss npn13G2 Nx=2 selft=0
+xqdb_n1 vdda vdda mdb_n vss npn13G2 Nx=2 selft=0
+xqdb_n2 mdb_n mdb_n mcb_n vss npn13G2 Nx=2 selft=0
+xqdc_p1 vdda vdda mdc_p vss npn13G2 Nx=2 selft=0
+xqdc_p2 mdc_p mdc_p mcc_p vss npn13G2 Nx=2 selft=0
+xqdc_n1 vdda vdda mdc_n vss npn13G2 Nx=2 selft=0
+xqdc_n2 mdc_n mdc_n mcc_n vss npn13G2 Nx=2 selft=0
 
 * Tails
 * The tail node sits near 0.3 V at slow, so the tails run at the reference's low current density.

@@ -1,2 +1,59 @@
 .subckt bp_core vdda vss nbias ncas pbias kbias en_hv kick_hv a_p a_n b_p b_n c_p c_n
+
+* RING
+* Closed straight, C driving A, so the DC loop gain is -27 and the ring cannot latch.
+xstage_a vdda vss nbias ncas pbias c_p c_n a_p a_n bp_stage
+xstage_b vdda vss nbias ncas pbias a_p a_n b_p b_n bp_stage
+xstage_c vdda vss nbias ncas pbias b_p b_n c_p c_n bp_stage
+
+* STAGE CAPACITORS
+xc_a_p a_p vdda cap_cmim w=44.6u l=44.6u    ; 3 pF, 1.78 MHz per uA of I_L
+xc_a_n a_n vdda cap_cmim w=44.6u l=44.6u
+xc_b_p b_p vdda cap_cmim w=44.6u l=44.6u
+xc_b_n b_n vdda cap_cmim w=44.6u l=44.6u
+xc_c_p c_p vdda cap_cmim w=44.6u l=44.6u
+xc_c_n c_n vdda cap_cmim w=44.6u l=44.6u
+
+* HOLD SWITCH
+* On while en_hv is low, so stage A's output is zero and the biased ring rests at its symmetric point.
+xm_hold a_p en_hv a_n vdda sg13_hv_pmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=26.8u pd=26.8u    ; about 150 ohm, well below a load's 1/gm
+xm_hold_b b_p vdda b_n vdda sg13_hv_pmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=26.8u pd=26.8u    ; off dummy
+xm_hold_c c_p vdda c_n vdda sg13_hv_pmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=26.8u pd=26.8u    ; off dummy
+
+* KICK SINK
+xm_kick_switch a_p kick_hv kick_a_p vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u    ; small drain load on a_p
+xm_kick_mirror kick_a_p kbias vss vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u    ; copies the kbias diode, I_L/4
+
+* KICK DUMMIES
+xm_kick_switch_an a_n vss kick_a_n vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xm_kick_mirror_an kick_a_n kbias vss vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xm_kick_switch_bp b_p vss kick_b_p vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xm_kick_mirror_bp kick_b_p kbias vss vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xm_kick_switch_bn b_n vss kick_b_n vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xm_kick_mirror_bn kick_b_n kbias vss vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xm_kick_switch_cp c_p vss kick_c_p vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xm_kick_mirror_cp kick_c_p kbias vss vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xm_kick_switch_cn c_n vss kick_c_n vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xm_kick_mirror_cn kick_c_n kbias vss vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+
+* WIRE LOADS
+xw_a_p a_p vss cparasitic c=20f    ; stage-to-stage route and capacitor feed
+xw_a_n a_n vss cparasitic c=20f
+xw_b_p b_p vss cparasitic c=20f
+xw_b_n b_n vss cparasitic c=20f
+xw_c_p c_p vss cparasitic c=20f
+xw_c_n c_n vss cparasitic c=20f
+xw_nbias nbias vss cparasitic c=30f
+xw_ncas ncas vss cparasitic c=30f
+xw_pbias pbias vss cparasitic c=30f
+xw_kbias kbias vss cparasitic c=15f
+xw_en_hv en_hv vss cparasitic c=10f
+xw_kick_hv kick_hv vss cparasitic c=10f
+xw_kick_a_p kick_a_p vss cparasitic c=2f
+xw_kick_a_n kick_a_n vss cparasitic c=2f
+xw_kick_b_p kick_b_p vss cparasitic c=2f
+xw_kick_b_n kick_b_n vss cparasitic c=2f
+xw_kick_c_p kick_c_p vss cparasitic c=2f
+xw_kick_c_n kick_c_n vss cparasitic c=2f
+
 .ends bp_core

@@ -1,15 +1,17 @@
 .subckt bp_stage vdda vss nbias ncas pbias in_p in_n out_p out_n
 
 * INPUT PAIR
-xq_pair_p out_p in_p tail vss npn13G2 Nx=6    ; three load areas, equal density, gain 3
-xq_pair_n out_n in_n tail vss npn13G2 Nx=6
+* Self-heating is off in every npn13G2: the kit's thermal node stops the operating point above
+* about 100 C, and the hottest device, the buffer's shared diode, rises under 2 K.
+xq_pair_p out_p in_p tail vss npn13G2 Nx=6 selft=0    ; three load areas
+xq_pair_n out_n in_n tail vss npn13G2 Nx=6 selft=0
 
 * LOAD DIODES
-xq_load_p vdda vdda out_p vss npn13G2 Nx=2
-xq_load_n vdda vdda out_n vss npn13G2 Nx=2
+xq_load_p vdda vdda out_p vss npn13G2 Nx=2 selft=0
+xq_load_n vdda vdda out_n vss npn13G2 Nx=2 selft=0
 
 * LOAD SOURCES
-xm_source_p out_p pbias vdda vdda sg13_hv_pmos w=180u l=1u ng=18 as=37.2p ad=34.2p ps=207.4u pd=186.8u    ; Vov near 0.3 V at 319 uA
+xm_source_p out_p pbias vdda vdda sg13_hv_pmos w=180u l=1u ng=18 as=37.2p ad=34.2p ps=207.4u pd=186.8u    ; 0.9 I_L from the bias block, Vov near 0.3 V at code 255
 xm_source_n out_n pbias vdda vdda sg13_hv_pmos w=180u l=1u ng=18 as=37.2p ad=34.2p ps=207.4u pd=186.8u
 
 * TAIL

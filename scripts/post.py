@@ -11,6 +11,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform  # noqa: E402
 from waveform import MeasurementError, column  # noqa: E402
 
+PHASES = ("a", "b", "c")
+
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
@@ -24,7 +26,7 @@ def phase(arguments):
     phases = [waveform.phase_degrees(time, signal, start, stop, arguments.periods)
               for signal in signals]
     error, spacings = waveform.spacing_error(phases)
-    for name, value in zip(("a", "b", "c"), phases):
+    for name, value in zip(("a", "b", "c"), waveform.relative_phases(phases)):
         figure(f"phase_{name}_deg", value)
     for name, value in zip(("ab", "bc", "ca"), spacings):
         figure(f"spacing_{name}_deg", value)
@@ -46,18 +48,41 @@ def hd3(arguments):
 def startup(arguments):
     data = waveform.read_wrdata(arguments.file)
     time = column(data, "time")
-    settled, amplitude, period = waveform.settling_time(time, column(data, "a"),
-                                                        arguments.enable)
+    signals = [column(data, name) for name in PHASES]
+    settled, amplitude, period, each = waveform.ring_settling_time(time, signals,
+                                                                   arguments.enable)
+
+    # PERIOD LOG
+    # Plain lines with no equals sign, so that none is taken for a figure.
+    ends, periods = waveform.periods_between(time, signals[0], arguments.enable,
+                                             arguments.log_until)
+    for number, (end, length) in enumerate(zip(ends, periods), start=1):
+        print(f"period {number} of {PHASES[0]} at {end * 1e9:.2f} ns: {length * 1e9:.3f} ns")
+    for name, value in zip(PHASES, each):
+        print(f"phase {name} settled {value * 1e9:.2f} ns after enable")
+
     figure("amplitude_mv", amplitude * 1e3)
     figure("freq_mhz", 1e-6 / period)
     figure("t90_ns", settled * 1e9)
+
+
+def supply_voltage(arguments):
+    if arguments.supply is not None:
+        return arguments.supply
+    text = os.environ.get("SIGNOFF_VDDD")
+    if text is None:
+        raise MeasurementError("no --supply and no SIGNOFF_VDDD")
+    try:
+        return float(text)
+    except ValueError as error:
+        raise MeasurementError(f"SIGNOFF_VDDD is {text!r}") from error
 
 
 def clock(arguments):
     data = waveform.read_wrdata(arguments.file)
     time = column(data, "time")
     start = waveform.clock_start(time, column(data, "clk"), time, column(data, "a"),
-                                 arguments.enable, arguments.supply)
+                                 arguments.enable, supply_voltage(arguments))
     figure("start_ns", start * 1e9)
 
 
@@ -73,8 +98,12 @@ def main():
             command.add_argument("--periods", type=int, default=20)
         if name in ("startup", "clock"):
             command.add_argument("--enable", type=float, required=True, help="enable time, s")
+        if name == "startup":
+            command.add_argument("--log-until", type=float, default=1e-6,
+                                 help="last period logged ends before this time, s")
         if name == "clock":
-            command.add_argument("--supply", type=float, required=True, help="vddd, V")
+            command.add_argument("--supply", type=float,
+                                 help="vddd, V; default $SIGNOFF_VDDD")
     arguments = parser.parse_args()
     try:
         with np.errstate(all="raise"):

@@ -116,23 +116,27 @@ def harmonic_dbc(time, signal, start, stop, periods, order=3):
 
 
 def phase_degrees(time, signal, start, stop, periods):
+    """Phase of the fundamental at start, in degrees. A lead is positive, so
+    cos(w*t + x) reads x."""
     return math.degrees(np.angle(harmonics(time, signal, start, stop, periods, orders=(1,))[1]))
+
+
+def relative_phases(phases):
+    """Phases against the first, wrapped into [-180, 180) degrees."""
+    return [float((value - phases[0] + 180) % 360 - 180) for value in phases]
 
 
 def spacing_error(phases):
     """Largest departure from 120 degrees of the three phase spacings, in degrees.
 
-    The phases are of a, b and c in ring order. The ring may turn either way, so the
-    spacings are taken in the direction in which they sum to one turn.
+    The phases are of a, b and c. Each stage inverts and lags 60 degrees, so b leads a
+    and c leads b by 120 degrees. The spacings are taken in that direction only, and a
+    ring turning the other way reads 240 degrees, an error of 120.
     """
     if len(phases) != 3:
         raise MeasurementError("three phases needed")
     a, b, c = phases
     spacings = np.array([(b - a) % 360, (c - b) % 360, (a - c) % 360])
-    if spacings.sum() > 540:
-        spacings = 360 - spacings
-    if abs(spacings.sum() - 360) > 1e-6:
-        raise MeasurementError(f"phases {phases} do not form a ring")
     return float(np.max(np.abs(spacings - 120))), spacings
 
 
@@ -207,3 +211,31 @@ def clock_start(time, clock, ring_time, ring, enable, supply, tolerance=0.05, fi
     bad = np.nonzero(~good)[0]
     first_good = edges[bad[-1] + 1] if len(bad) else edges[0]
     return first_good - enable
+
+
+def ring_settling_time(time, signals, enable, amplitude_tolerance=0.10, period_tolerance=0.02,
+                       final_cycles=20):
+    """Settling time of the latest of the ring's phases, with each phase's own time.
+
+    The amplitude returned is the smallest final amplitude and the period the mean final
+    period. Phases that end at different periods are not one ring, so they fail.
+    """
+    if len(signals) < 2:
+        raise MeasurementError("at least two phases needed")
+    results = [settling_time(time, signal, enable, amplitude_tolerance, period_tolerance,
+                             final_cycles) for signal in signals]
+    settled = np.array([result[0] for result in results])
+    amplitudes = np.array([result[1] for result in results])
+    periods = np.array([result[2] for result in results])
+    if periods.max() / periods.min() - 1 > period_tolerance:
+        raise MeasurementError(f"phases end at different periods: {periods}")
+    return float(settled.max()), float(amplitudes.min()), float(periods.mean()), settled
+
+
+def periods_between(time, signal, start, stop, level=0.0):
+    """End time and length of every whole period, between rising crossings, inside the interval."""
+    edges = crossings(time, signal, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 2:
+        raise MeasurementError(f"only {len(edges)} rising crossings between {start} and {stop}")
+    return edges[1:], np.diff(edges)

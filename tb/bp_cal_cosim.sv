@@ -3,7 +3,7 @@
 
 module bp_cal_cosim (
     input  logic [3:0]  digital_in,   // osc_clk, start, rst_n, ref_clk, listed from bit 3 in the deck
-    output logic [11:0] digital_out   // cal_error, ready, kick, en, code[7:0], listed from bit 11
+    output logic [20:0] digital_out   // count[8:0], cal_error, ready, kick, en, code[7:0], listed from bit 20
 );
 
   bp_cal calibration (
@@ -17,5 +17,14 @@ module bp_cal_cosim (
       .ready    (digital_out[10]),
       .cal_error(digital_out[11])
   );
+
+  // Trial count, held from each read so that the bench's bridges switch once a trial and not at
+  // the oscillator rate.
+  logic [8:0] trial_count = '0;
+
+  always_ff @(posedge digital_in[0])
+    if (calibration.state == calibration.READ) trial_count <= calibration.count;
+
+  assign digital_out[20:12] = trial_count;
 
 endmodule

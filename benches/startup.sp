@@ -1,0 +1,63 @@
+braidphase start-up from enable at the lowest code
+.include $ROOT/cells/bp_top.spice
+
+* SUPPLIES
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+vvss vss 0 0
+
+* REFERENCE CURRENT
+isink iref_src 0 20u
+rsink iref_src 0 5meg    ; bench source output resistance
+viref iref iref_src 0
+
+* CODE 0
+vcode code_src 0 0
+rc7 code_src code7 500
+rc6 code_src code6 500
+rc5 code_src code5 500
+rc4 code_src code4 500
+rc3 code_src code3 500
+rc2 code_src code2 500
+rc1 code_src code1 500
+rc0 code_src code0 500
+
+* ENABLE AND KICK
+* The kick is held for two 20 ns reference cycles after enable, as the calibration logic does.
+ven en_src 0 pwl(0 0 50n 0 50.05n {vddd})
+vkick kick_src 0 pwl(0 0 50n 0 50.05n {vddd} 90n {vddd} 90.05n 0)
+ren en_src en 500
+rkick kick_src kick 500
+
+* SOURCE UNDER TEST
+xtop vdda vddd vss iref code7 code6 code5 code4 code3 code2 code1 code0 en kick osc_clk oa_p oa_n ob_p ob_n oc_p oc_n bp_top
+
+* COUNTER INPUT
+xw_osc osc_clk vss cparasitic c=20f
+
+* SOLVER
+* KLU is used because ngspice's default sparse solver ends the fast-corner operating point
+* in NaN at the input pair of stage A.
+.options klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* ngspice reads c as its speed-of-light constant ahead of a vector of that name, and wrdata
+* then refuses the column. The constant is removed so that the file keeps the names a, b and c.
+setplot const
+unlet c
+
+save v(xtop.a_p) v(xtop.a_n) v(xtop.b_p) v(xtop.b_n) v(xtop.c_p) v(xtop.c_n)
+tran 100p 1.1u
+
+* CORE PHASES
+let a = v(xtop.a_p) - v(xtop.a_n)
+let b = v(xtop.b_p) - v(xtop.b_n)
+let c = v(xtop.c_p) - v(xtop.c_n)
+wrdata startup.txt a b c
+rusage
+.endc
+.end

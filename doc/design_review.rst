@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each finding below was shown with a concrete
+failing case, fixed in the plan or the circuit, and is covered by the test or run named in the last
+column. Cases S1 and S2 come from a second reading of the plan and were checked against the first-cut
+transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Identical stages with a crossed return are non-inverting, so the phases sit 60 degrees apart,
+       (oa - ob) doubles the third harmonic, and an inverting stage with the crossing kept latches.
+     - serious
+     - Inverting stages closed straight, C driving A, DC loop gain -27.
+     - phase bench, three fundamental phases at tt without mismatch; hd3 bench, (oa - ob) and
+       (oa + ob)
+   * - R2
+     - Equal emitter areas run the pair at three times the load's current density, and emitter
+       resistance drops the gain below 2 at slow, code 255.
+     - serious
+     - Pair devices have three times the load's emitter area (Nx 6 against Nx 2).
+     - stage bench gain rows at codes 0, 80 and 255 at every corner; range bench
+   * - R3
+     - A model with one effective capacitance cannot follow the bend from R_E and the load current.
+     - serious
+     - Model form with the load current and R_s from the stage bench.
+     - not built yet (model_agreement is on the pending list)
+   * - R4
+     - With the tails switched off while disabled, the sources park all outputs at vdda, and the
+       ring starts in a large-swing mode at 13 to 22 MHz that spoils the first trial.
+     - serious
+     - The ring stays biased while disabled, a hold switch shorts stage A's outputs, and a kick of
+       I_L/4 on a_p starts small-signal growth. No switch sits in a tail.
+     - startup bench, every period for the first microsecond; calibrate bench, first-trial count;
+       stress bench at the enable edge
+   * - R5
+     - The load current is the tail less two sources, so a tail error appears three times over in
+       the frequency, and enable switches in the tails bent the code curve by 9 to 19%.
+     - serious
+     - No tail switches, tails cascoded to the reference's drain voltage.
+     - stage bench, tail-to-source ratio at codes 0, 80 and 255 at every corner
+   * - R6
+     - "90% of final amplitude" and "full-swing clock" can be read on a wrong transient, and 1.2 V
+       cannot be reached at 1.08 V.
+     - moderate
+     - startup and clock_startup defined on every half-cycle peak and every period, clock levels at
+       10% and 90% of vddd.
+     - startup and clock benches
+   * - R7
+     - The clock chain was shown only at code 0, but the first trial runs at up to 466 MHz, and a
+       7-bit counter wraps.
+     - moderate
+     - Long-channel self-biased stage, 9-bit saturating counter, a project row on the clock at
+       code 128.
+     - clock_trial bench at every corner; logic bench with osc_clk at 490 and 820 MHz
+   * - R8
+     - A window edge in the toggle flop's setup window makes a runt derived clock, and a dead
+       oscillator leaves the previous count in place.
+     - moderate
+     - Window synchronised into osc_clk as the toggle flop's enable, clear in the osc_clk domain,
+       closing handed back through two flops, time-out to cal_error.
+     - logic bench: eight phase steps of osc_clk, osc_clk stopped and absent
+   * - R9
+     - The CI time table counted too few runs.
+     - moderate
+     - Recounted; range takes both codes in one run, hd3 trims in at most three runs.
+     - CPU minutes of each bench in the README, from one whole CI run
+   * - S1
+     - At a tail-to-source ratio of exactly three, a large swing reproduces itself, so only small
+       losses bound the amplitude, and a few percent of tail error lets the swing grow until the
+       frequency collapses.
+     - serious
+     - Held on transistors: with the ratio at three the ring settled at 200 mV per side and
+       50 MHz at code 0. The sources now carry 0.9 I_L, so the tail is 11% over three sources,
+       a large swing shrinks by about that much each half period, and the stage gain is 2.5.
+     - stage bench rows on the surplus and the gain at every corner and code; startup bench under
+       mismatch
+   * - S2
+     - Nothing said whether start is a pulse or a level, or what lowers en.
+     - moderate
+     - start is a level. Its rise clears ready and cal_error and starts a calibration, holding it
+       keeps the ring running, and its fall lowers en, kick, ready and cal_error at any point and
+       keeps the code.
+     - logic bench: one-cycle start pulse, start dropped mid-search, second start after ready
