@@ -28,7 +28,9 @@ xbuf_rst rst_b rst_pin vddd vss sg13g2_buf_1
 xbuf_start start_b start_pin vddd vss sg13g2_buf_1
 
 * CALIBRATION LOGIC
-.model logic_in adc_bridge in_low=0.4 in_high=0.8 rise_delay=20p fall_delay=20p
+* One threshold at half the logic supply: a band between in_low and in_high reads as unknown, and
+* Icarus takes both 0 to x and x to 1 as rising edges, so every clock edge would count twice.
+.model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=20p fall_delay=20p
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=30p t_fall=30p
 .model engine d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/bp_cal_cosim.vvp"]
 ain [osc_clk start_b rst_b ref_b] [d_osc d_start d_rst d_ref] logic_in
@@ -55,16 +57,19 @@ xtop vdda vddd vss iref code7 code6 code5 code4 code3 code2 code1 code0 en kick 
 * COUNTER INPUT AND MIXER ROUTES
 xw_osc osc_clk vss cparasitic c=20f
 
+* A relative tolerance of 1e-3 halves the run time and moved the range bench's figures by 0.6%.
+.options reltol=1e-3
+
 .control
 set num_threads=1
 * The bridges and the engine are digital, so the analog truncation tolerance is kept for them.
 set xtrtol=7
 save v(vddd) v(oa_p) v(oa_n) v(ob_p) v(ob_n) v(oc_p) v(oc_n) v(ready) v(err) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(n8) v(n7) v(n6) v(n5) v(n4) v(n3) v(n2) v(n1) v(n0)
-tran 0.1n 5u uic
+tran 0.1n 5.2u uic
 let phase_a = v(oa_p) - v(oa_n)
 
 * READY AND FREQUENCY
-meas tran logic_supply find v(vddd) at=1n
+meas tran logic_supply find v(vddd) at=200n
 let half = logic_supply / 2
 meas tran t_ready when v(ready)=$&half rise=1
 let from = t_ready + 20n
@@ -76,44 +81,45 @@ echo "freq_mhz = $&freq_mhz"
 echo "ready_ns = $&ready_ns"
 
 * FIRST TRIAL COUNT
+* Measures never take a node's name, because v(n8) would then read the scalar.
 * Read while code6 rises, one reference cycle before the next window clears the count.
 meas tran t_second when v(code6)=$&half rise=1
-let at = t_second + 2n
-meas tran n8 find v(n8) at=$&at
-meas tran n7 find v(n7) at=$&at
-meas tran n6 find v(n6) at=$&at
-meas tran n5 find v(n5) at=$&at
-meas tran n4 find v(n4) at=$&at
-meas tran n3 find v(n3) at=$&at
-meas tran n2 find v(n2) at=$&at
-meas tran n1 find v(n1) at=$&at
-meas tran n0 find v(n0) at=$&at
-let first_count = 256*(n8 > half) + 128*(n7 > half) + 64*(n6 > half) + 32*(n5 > half) + 16*(n4 > half) + 8*(n3 > half) + 4*(n2 > half) + 2*(n1 > half) + (n0 > half)
+let first_read = t_second + 2n
+meas tran first8 find v(n8) at=$&first_read
+meas tran first7 find v(n7) at=$&first_read
+meas tran first6 find v(n6) at=$&first_read
+meas tran first5 find v(n5) at=$&first_read
+meas tran first4 find v(n4) at=$&first_read
+meas tran first3 find v(n3) at=$&first_read
+meas tran first2 find v(n2) at=$&first_read
+meas tran first1 find v(n1) at=$&first_read
+meas tran first0 find v(n0) at=$&first_read
+let first_count = 256*(first8 gt half) + 128*(first7 gt half) + 64*(first6 gt half) + 32*(first5 gt half) + 16*(first4 gt half) + 8*(first3 gt half) + 4*(first2 gt half) + 2*(first1 gt half) + (first0 gt half)
 echo "first_count = $&first_count"
 
 * FINAL CODE, COUNT AND ERROR FLAG
-let at = t_ready + 2n
-meas tran c7 find v(code7) at=$&at
-meas tran c6 find v(code6) at=$&at
-meas tran c5 find v(code5) at=$&at
-meas tran c4 find v(code4) at=$&at
-meas tran c3 find v(code3) at=$&at
-meas tran c2 find v(code2) at=$&at
-meas tran c1 find v(code1) at=$&at
-meas tran c0 find v(code0) at=$&at
-meas tran n8 find v(n8) at=$&at
-meas tran n7 find v(n7) at=$&at
-meas tran n6 find v(n6) at=$&at
-meas tran n5 find v(n5) at=$&at
-meas tran n4 find v(n4) at=$&at
-meas tran n3 find v(n3) at=$&at
-meas tran n2 find v(n2) at=$&at
-meas tran n1 find v(n1) at=$&at
-meas tran n0 find v(n0) at=$&at
-meas tran error_level find v(err) at=$&at
-let final_code = 128*(c7 > half) + 64*(c6 > half) + 32*(c5 > half) + 16*(c4 > half) + 8*(c3 > half) + 4*(c2 > half) + 2*(c1 > half) + (c0 > half)
-let final_count = 256*(n8 > half) + 128*(n7 > half) + 64*(n6 > half) + 32*(n5 > half) + 16*(n4 > half) + 8*(n3 > half) + 4*(n2 > half) + 2*(n1 > half) + (n0 > half)
-let cal_error = error_level > half
+let final_read = t_ready + 2n
+meas tran c7 find v(code7) at=$&final_read
+meas tran c6 find v(code6) at=$&final_read
+meas tran c5 find v(code5) at=$&final_read
+meas tran c4 find v(code4) at=$&final_read
+meas tran c3 find v(code3) at=$&final_read
+meas tran c2 find v(code2) at=$&final_read
+meas tran c1 find v(code1) at=$&final_read
+meas tran c0 find v(code0) at=$&final_read
+meas tran final8 find v(n8) at=$&final_read
+meas tran final7 find v(n7) at=$&final_read
+meas tran final6 find v(n6) at=$&final_read
+meas tran final5 find v(n5) at=$&final_read
+meas tran final4 find v(n4) at=$&final_read
+meas tran final3 find v(n3) at=$&final_read
+meas tran final2 find v(n2) at=$&final_read
+meas tran final1 find v(n1) at=$&final_read
+meas tran final0 find v(n0) at=$&final_read
+meas tran error_level find v(err) at=$&final_read
+let final_code = 128*(c7 gt half) + 64*(c6 gt half) + 32*(c5 gt half) + 16*(c4 gt half) + 8*(c3 gt half) + 4*(c2 gt half) + 2*(c1 gt half) + (c0 gt half)
+let final_count = 256*(final8 gt half) + 128*(final7 gt half) + 64*(final6 gt half) + 32*(final5 gt half) + 16*(final4 gt half) + 8*(final3 gt half) + 4*(final2 gt half) + 2*(final1 gt half) + (final0 gt half)
+let cal_error = error_level gt half
 echo "final_code = $&final_code"
 echo "final_count = $&final_count"
 echo "cal_error = $&cal_error"

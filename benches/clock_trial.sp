@@ -2,12 +2,14 @@ braidphase clock start-up from enable at code 128
 .include $ROOT/cells/bp_top.spice
 
 * SUPPLIES
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vddd}
+* The run starts from zero with both supplies ramping and the reference after them, because the
+* ring's operating point is not found reliably at the fast corner.
+vvdda vdda 0 pwl(0 0 20n {vdd})
+vvddd vddd 0 pwl(0 0 20n {vddd})
 vvss vss 0 0
 
 * REFERENCE CURRENT
-isink iref_src 0 20u
+isink iref_src 0 pwl(0 0 20n 0 30n 20u)
 rsink iref_src 0 5meg    ; bench source output resistance
 viref iref iref_src 0
 
@@ -25,9 +27,10 @@ rc1 code_src code1 500
 rc0 code_src code0 500
 
 * ENABLE AND KICK
+* Enable waits 300 ns after power-up, until the bias block's cascode line has charged.
 * The kick is held for two 20 ns reference cycles after enable, as the calibration logic does.
-ven en_src 0 pwl(0 0 50n 0 50.05n {vddd})
-vkick kick_src 0 pwl(0 0 50n 0 50.05n {vddd} 90n {vddd} 90.05n 0)
+ven en_src 0 pwl(0 0 300n 0 300.05n {vddd})
+vkick kick_src 0 pwl(0 0 300n 0 300.05n {vddd} 340n {vddd} 340.05n 0)
 ren en_src en 500
 rkick kick_src kick 500
 
@@ -37,17 +40,12 @@ xtop vdda vddd vss iref code7 code6 code5 code4 code3 code2 code1 code0 en kick 
 * COUNTER INPUT
 xw_osc osc_clk vss cparasitic c=20f
 
-* SOLVER
-* KLU is used because ngspice's default sparse solver ends the fast-corner operating point
-* in NaN at the input pair of stage A.
-.options klu
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(osc_clk) v(oa_p) v(oa_n)
-tran 50p 700n
+tran 50p 950n uic
 
 * CLOCK AND THE PHASE THAT FEEDS IT
 let clk = v(osc_clk)

@@ -59,20 +59,21 @@ save v(vddd) v(oa_p) v(oa_n) v(ob_p) v(ob_n) v(code7) v(code6) v(code5) v(code4)
 shell rm -f hd3.txt
 
 * TRIM AND FINAL RUN
-* Runs 1 and 2 stop once the period has settled, and each moves the code by f proportional to
-* 64 + code. Run 3 keeps the settled record for the spectrum. Every measure starts from -1 and the
-* code is read back from the pins, because a failed measure or alterparam keeps the old value.
+* Runs 1 and 2 stop once the period has settled to 0.1%, about 100 ns after en, and each moves
+* the code by f proportional to 64 + code. Run 3 keeps 110 ns of settled record for the spectrum.
+* Every measure starts from -1 and the code is read back from the pins, because a failed measure
+* or alterparam keeps the old value.
 set run = 1
 set requested = -1
 set trim_ok = 1
 repeat 3
   if $run lt 3
-    tran 50p 220n
-    set from = 170n
+    tran 50p 170n
+    set from = 110n
     set edges = 9
   else
-    tran 50p 340n 220n
-    set from = 225n
+    tran 50p 230n 120n
+    set from = 125n
     set edges = 21
   end
   rusage time
@@ -115,6 +116,12 @@ repeat 3
   let freq = ($edges - 1) / (t_last - t_first)
   let freq_mhz = freq / 1e6
   echo "trim run $run: code $&applied, $&freq_mhz MHz"
+  if $run eq 3
+    if abs(freq - 250e6) gt 5e6
+      echo "trim failed: $&freq_mhz MHz after three runs"
+      set trim_ok = 0
+    end
+  end
 
   * NEXT CODE
   if $run lt 3

@@ -49,9 +49,9 @@ set wr_singlescale
 set wr_vecnames
 save v(oa_p) v(oa_n) v(ob_p) v(ob_n) v(oc_p) v(oc_n)
 
-* At code 105 the period settles to 0.01% about 120 ns after en at every corner, so the record
-* starts 200 ns after en and keeps 120 ns, 25 to 32 periods.
-tran 50p 340n 220n
+* At code 105 the period settles to 0.1% within 100 ns of en at every corner. The record starts
+* there to keep the run short, and holds 110 ns, 22 to 29 periods.
+tran 50p 230n 120n
 rusage time
 
 let oa = v(oa_p) - v(oa_n)

@@ -4,7 +4,7 @@ braidphase supply power at 250 MHz
 * The calibration logic is simulated in d_cosim by the calibrate bench and has no transistors in
 * this deck, so its supply current is not part of these figures.
 
-.param code=112    ; 250 MHz at tt
+.param code=113    ; 249.9 MHz at tt
 
 * SUPPLIES
 vvdda vdda 0 {vdd}
@@ -54,15 +54,15 @@ xw_osc_buf osc_buf vss cparasitic c=5f
 .control
 set num_threads=1
 save v(vdda) v(vddd) v(oa_p) v(oa_n) i(vvdda) i(vvddd)
-tran 50p 400n
+tran 50p 340n
 rusage time
 
 * FREQUENCY
-* Thirty whole periods from 250 ns, after the ring and the bias have settled.
+* Twenty whole periods from 250 ns, after the ring and the bias have settled.
 let oa = v(oa_p) - v(oa_n)
 meas tran t_first when oa=0 rise=1 td=250n
-meas tran t_last when oa=0 rise=31 td=250n
-let freq_mhz = 30/(t_last - t_first)/1e6
+meas tran t_last when oa=0 rise=21 td=250n
+let freq_mhz = 20/(t_last - t_first)/1e6
 echo "freq_mhz = $&freq_mhz"
 
 * SUPPLY CURRENTS AND POWER

@@ -141,6 +141,7 @@ dowhile pass <= 2
   end
 
   * WORST DEVICE
+  * vce is cleared for every device because a let that fails keeps the previous vector.
   let run_max = 0
   let k = 1
   dowhile k <= device_count

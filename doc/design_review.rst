@@ -60,7 +60,9 @@ transistors.
      - moderate
      - Long-channel self-biased stage, 9-bit saturating counter, a project row on the clock at
        code 128.
-     - clock_trial bench at every corner; logic bench with osc_clk at 490 and 820 MHz
+     - clock_trial bench at every corner (301 MHz at slow); one clock_trial run outside CI at the
+       cold crossing (383 MHz, the fastest first trial of this circuit); logic bench with osc_clk
+       at 490 and 820 MHz
    * - R8
      - A window edge in the toggle flop's setup window makes a runt derived clock, and a dead
        oscillator leaves the previous count in place.
@@ -81,8 +83,9 @@ transistors.
      - Held on transistors: with the ratio at three the ring settled at 200 mV per side and
        50 MHz at code 0. The sources now carry 0.9 I_L, so the tail is 11% over three sources,
        a large swing shrinks by about that much each half period, and the stage gain is 2.5.
-     - stage bench rows on the surplus and the gain at every corner and code; startup bench under
-       mismatch
+     - stage bench rows on the surplus (every corner, and 20 mismatch samples) and on the gain;
+       startup bench under mismatch. Start-up and calibration with the surplus forced to its
+       5% bound are not run yet and stand on the pending list.
    * - S2
      - Nothing said whether start is a pulse or a level, or what lowers en.
      - moderate

@@ -32,11 +32,60 @@ point above about 100 C, and even without it the ring's DC solution, a point of 
 equilibrium with a loop gain of 27, was not found by gmin or source stepping.
 
 Fix: self-heating is off in every npn13G2 (selft=0). The hottest device, the buffer's shared
-diode at 1.5 mA, would rise under 2 K. The transient benches start from zero with uic and ramp
-both supplies in 20 ns and the reference current after them, which is also a real power-up. The
-stage bench still takes an operating point and now converges at every corner.
+diode at 1.5 mA, would rise under 2 K. For the ring itself two cures are in use. The range,
+calibrate and stress benches start from zero with uic and ramp both supplies, with the reference
+current after them, which is also a real power-up. The startup, clock, phase and hd3 benches take
+the operating point with the KLU solver, which converges at fast (a_p = b_p = c_p = 2.978 V,
+nbias 0.586 V). KLU moved the tt start-up figures by under 0.5%, and it stays out of the
+project-wide options because it breaks .noise. The stage bench converges at every corner with
+the default solver.
 
 ## The decks could not measure a differential voltage
 
 `meas tran ... when v(oa_p,oa_n)=0` is refused in a control block with saved vectors. The
 differential is formed with `let` first and measured by name.
+
+## The calibration logic counted every clock edge twice
+
+In the first whole-circuit calibration runs the engine ran twice as fast as its reference: en to
+the first trial took 160 ns instead of 320 ns, and both the window and the count were halved and
+doubled, so the engine still landed near 250 MHz by accident.
+
+Cause: the adc_bridge between the clock buffers and d_cosim had a band between 0.4 V and 0.8 V
+that reads as unknown. Icarus takes both 0 to x and x to 1 as rising edges.
+
+Fix: the bridges have one threshold at half of vddd. The logic bench in Icarus never saw an
+unknown clock, so it could not catch this. A 1.2 us copy of the calibrate bench at tt that logs
+ref_b, en, kick and the code bits then showed kick high for 40 ns, the first trial 320 ns after
+en, and 460 ns (23 reference cycles) for that trial.
+
+## The whole-circuit calibration took too long
+
+The first calibrate runs took over 30 CPU minutes for 5 us, about ten times the range bench's
+rate. ngspice lowers trtol to 1 when XSPICE devices are present, and the run used the project's
+reltol of 1e-4. The bench now sets xtrtol=7 and reltol=1e-3, which halves the time again. The
+same reltol moved the range bench's figures at tt by 0.5% (96.28 to 96.78 MHz at code 0, 420.3
+to 422.9 MHz at code 255), well inside the 4% of the calibrated row.
+
+## The clock chain never saw the plan's fastest trial clock
+
+The plan proved the clock chain at 381 MHz (slow) and 466 MHz (cold crossing) for the first
+trial. With 1.0 uA per LSB and the 11% tail surplus the ring runs 301 MHz at code 128 at slow,
+so the clock_trial bench reaches only that in CI. Its fastest case in this circuit is the cold
+crossing (fast process and capacitors, -40 C, vddd 1.08 V), which a run of clock_trial outside CI
+put at 383 MHz with every clock period right 42 ns after en. The plan's 466 MHz does not arise
+with the present currents.
+
+## Start-up was slow when enable followed power-up closely
+
+With the benches starting from zero, a start-up run at fast with en 100 ns after power-up settled
+only after 214 to 258 ns (five mismatch samples), and a clock_trial run at slow took 206 ns. With
+en at 200 ns the nominal fast start-up took 142 ns, and with en at 300 ns 112 ns, the same as from
+a solved operating point (113 ns).
+
+Cause: the bias block's cascode line (ncas) drives the gates of every tail cascode and charges
+from a 20 uA source, so it needs about 250 ns after the reference current is up.
+
+Fix: none in the circuit yet. The startup and clock benches raise en 300 ns after the supplies,
+and the datasheet asks for the same wait. The calibration engine raises en about 200 ns after
+start, and its first trial opens 320 ns later.
