@@ -51,7 +51,60 @@ and keeps the code.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one CI run on a clean clone on 23 December 2026
+(`.ci/run`, which runs `signoff run signoff/braidphase.toml`). All are simulated on the
+schematic, with junction areas and estimated wire loads; nothing is extracted yet and no figure
+comes from a model. The worst value over the corners (tt, slow, fast) is given, with mismatch
+samples where the row has them.
+
+| Row | Limit | Worst | Where | Range over runs |
+|---|---|---|---|---|
+| calibrated frequency (function_tt at tt) | 240 to 260 MHz | 251.16 MHz | tt | 250.91 to 251.16 MHz |
+| lowest code (range_low) | at most 200 MHz | 111.2 MHz | slow | 82.6 to 111.2 MHz |
+| highest code (range_high) | at least 320 MHz | 371.3 MHz | fast | 371.3 to 461.6 MHz |
+| start-up at code 0, 5 samples a corner (startup) | at most 300 ns | 113.9 ns | fast, sample 5 | 88.7 to 113.9 ns |
+| clock start at code 0 (clock_startup) | at most 300 ns | 22.4 ns | slow | 11.0 to 22.4 ns |
+| phase spacing, 20 samples (phase_spacing) | at most 3 deg | 0.53 deg | tt, sample 16 | 0.04 to 0.53 deg |
+| third harmonic of oa - ob at 250 MHz (hd3) | at most -40 dBc | -68.1 dBc | tt | -71.3 to -68.1 dBc |
+| largest npn13G2 Vce (vce) | at most 1.5 V | 1.006 V | slow | 0.898 to 1.006 V |
+| power at 250 MHz (power) | at most 20 mW | 16.7 mW | tt | |
+| logic bench failures and unknown outputs after reset | 0 | 0 | Icarus | |
+
+The calibration settles at code 115 (tt), 93 (slow) and 145 (fast), with a final count of 80 at
+every corner and the first trial counting 86, 95 and 74. The project's own rows hold the stage
+gain between 2.3 and 2.8 (2.51 to 2.58 measured), the tail current at least 5% over three load
+sources (11.0% at every corner, 8.4% in the worst of 20 mismatch samples), the clock at code 128
+(52.4 ns at slow), and the DAC's step error (0.95 LSB in the worst of 20 mismatch samples) and
+settling (3.3 ns). The planted fault, the followers' collectors returned straight to vdda, raises
+the largest Vce to 1.78 V at slow and is caught by the vce row.
+
+![Buffered phases after calibration](doc/phases.png)
+
+doc/phases.png is generated: scripts/plot_phases.py drew it from the last 20 ns of the calibrate
+run at tt in the same CI run (schematic), after ready.
+
+Still open, and listed in signoff/pending: the drawn and extracted core (range_low, range_high
+and hd3 are met on the schematic only), the Python model and its agreement row, the stretch rows,
+the logic's OpenROAD flow rows, the layout, logic and model-moving faults, and start-up and
+calibration with the tail surplus forced to its 5% bound.
+
+CPU time of the same run, from the start and end of each run's log, one thread per ngspice run:
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| calibrate (d_cosim) | 3 | 33.7 |
+| startup | 15 | 37.1 |
+| dac | 23 | 32.4 |
+| phase | 20 | 19.1 |
+| stress | 3 | 12.7 |
+| clock_trial | 3 | 11.3 |
+| range | 3 | 10.3 |
+| hd3 | 3 | 7.5 |
+| clock | 3 | 6.7 |
+| power | 1 | 2.0 |
+| stage | 23 | 0.3 |
+| planted fault (stress at three corners) | 3 | 13 |
+| whole CI on 8 cores | | 186 CPU minutes, 27 minutes of wall time |
 
 ## Using it
 
@@ -63,7 +116,7 @@ its measured figure and reason.
 Two commands do all the set-up on a fresh machine:
 
 - `make demo` builds the calibration engine for d_cosim, calibrates the whole circuit at tt and
-  writes build/phases.png with the three buffered phases after ready (about 20 minutes).
+  writes build/phases.png with the three buffered phases after ready (about 12 minutes).
 - `make test` runs the script tests and `signoff run signoff/braidphase.toml`, which is what CI
   runs (.ci/run).
 
