@@ -85,8 +85,9 @@ run at tt in the same CI run (schematic), after ready.
 
 Still open, and listed in signoff/pending: the drawn and extracted core (range_low, range_high
 and hd3 are met on the schematic only), the Python model and its agreement row, the stretch rows,
-the logic's OpenROAD flow rows, the layout, logic and model-moving faults, and start-up and
-calibration with the tail surplus forced to its 5% bound.
+the logic's OpenROAD flow rows, the layout, logic and model-moving faults, start-up and
+calibration with the tail surplus forced to its 5% bound, and the clock-tap dummies in bp_buffer,
+whose capacitors are below the kit's default size.
 
 CPU time of the same run, from the start and end of each run's log, one thread per ngspice run:
 
