@@ -46,6 +46,10 @@ def test_phase_sign_and_value():
     assert (shifted - reference) % 360 == pytest.approx(30, abs=0.05)
 
 
+def test_spacing_exact_in_ring_order():
+    assert waveform.spacing_error([0, 120, 240])[0] == pytest.approx(0, abs=1e-9)
+
+
 @pytest.mark.parametrize("phases,expected", [
     ([0, 125, 242], 5.0),   # spacings 125, 117, 118: worst first
     ([0, 118, 245], 7.0),   # 118, 127, 115: worst second

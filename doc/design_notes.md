@@ -18,8 +18,8 @@ straight into that mode.
 Fix: the load sources carry 0.9 I_L (20 fingers in the bias block's reference diode against 18 in
 each source), so the tail is 11% over three sources. A large swing now shrinks by about that much
 each half period, and the stage gain drops to 2.5, still well above the 2 that three stages need.
-At code 0 the ring then runs at 96 MHz at tt with about 95 mV of differential swing (range bench,
-tt). The stage bench prints the surplus and the gain at codes 0, 80 and 255, and the project holds
+At code 0 the ring then runs at 96.3 MHz at tt (range bench, tt, schematic), and a nominal startup
+run at tt showed 94 mV of differential swing on stage A. The stage bench prints the surplus and the gain at codes 0, 80 and 255, and the project holds
 both at every corner.
 
 ## The operating point failed at the fast corner
