@@ -7,12 +7,12 @@ xstage_b vdda vss nbias ncas pbias a_p a_n b_p b_n bp_stage
 xstage_c vdda vss nbias ncas pbias b_p b_n c_p c_n bp_stage
 
 * STAGE CAPACITORS
-xc_a_p a_p vdda cap_cmim w=44.6u l=44.6u    ; 3 pF, 1.78 MHz per uA of I_L
-xc_a_n a_n vdda cap_cmim w=44.6u l=44.6u
-xc_b_p b_p vdda cap_cmim w=44.6u l=44.6u
-xc_b_n b_n vdda cap_cmim w=44.6u l=44.6u
-xc_c_p c_p vdda cap_cmim w=44.6u l=44.6u
-xc_c_n c_n vdda cap_cmim w=44.6u l=44.6u
+xc_a_p a_p vdda cap_cmim w=39.9u l=39.9u    ; 2.4 pF, centres the range between the crossings
+xc_a_n a_n vdda cap_cmim w=39.9u l=39.9u
+xc_b_p b_p vdda cap_cmim w=39.9u l=39.9u
+xc_b_n b_n vdda cap_cmim w=39.9u l=39.9u
+xc_c_p c_p vdda cap_cmim w=39.9u l=39.9u
+xc_c_n c_n vdda cap_cmim w=39.9u l=39.9u
 
 * HOLD SWITCH
 * On while en_hv is low, so stage A's output is zero and the biased ring rests at its symmetric point.
