@@ -1,4 +1,4 @@
-braidphase clock start-up from enable at the lowest code
+braidphase clock start-up from enable
 .include $ROOT/cells/bp_top.spice
 
 * SUPPLIES
@@ -13,16 +13,26 @@ isink iref_src 0 pwl(0 0 20n 0 30n 20u)
 rsink iref_src 0 5meg    ; bench source output resistance
 viref iref iref_src 0
 
-* CODE 0
-vcode code_src 0 0
-rc7 code_src code7 500
-rc6 code_src code6 500
-rc5 code_src code5 500
-rc4 code_src code4 500
-rc3 code_src code3 500
-rc2 code_src code2 500
-rc1 code_src code1 500
-rc0 code_src code0 500
+* CODE
+* Code 0 for the start-up row. The first calibration trial sets bit 7 alone (code 128), so that
+* case runs the fastest clock that the counter sees.
+.param code = 0
+vc7 code7_src 0 {vddd*(floor(code/128) - 2*floor(code/256))}
+vc6 code6_src 0 {vddd*(floor(code/64) - 2*floor(code/128))}
+vc5 code5_src 0 {vddd*(floor(code/32) - 2*floor(code/64))}
+vc4 code4_src 0 {vddd*(floor(code/16) - 2*floor(code/32))}
+vc3 code3_src 0 {vddd*(floor(code/8) - 2*floor(code/16))}
+vc2 code2_src 0 {vddd*(floor(code/4) - 2*floor(code/8))}
+vc1 code1_src 0 {vddd*(floor(code/2) - 2*floor(code/4))}
+vc0 code0_src 0 {vddd*(code - 2*floor(code/2))}
+rc7 code7_src code7 500
+rc6 code6_src code6 500
+rc5 code5_src code5 500
+rc4 code4_src code4 500
+rc3 code3_src code3 500
+rc2 code2_src code2 500
+rc1 code1_src code1 500
+rc0 code0_src code0 500
 
 * ENABLE AND KICK
 * Enable waits 300 ns after power-up, until the bias block's cascode line has charged.

@@ -1,56 +1,0 @@
-braidphase clock start-up from enable at code 128
-.include $ROOT/cells/bp_top.spice
-
-* SUPPLIES
-* The run starts from zero with both supplies ramping and the reference after them, because the
-* ring's operating point is not found reliably at the fast corner.
-vvdda vdda 0 pwl(0 0 20n {vdd})
-vvddd vddd 0 pwl(0 0 20n {vddd})
-vvss vss 0 0
-
-* REFERENCE CURRENT
-isink iref_src 0 pwl(0 0 20n 0 30n 20u)
-rsink iref_src 0 5meg    ; bench source output resistance
-viref iref iref_src 0
-
-* CODE 128
-* The first calibration trial sets bit 7 alone, so it runs the fastest clock that the counter sees.
-vcode code_src 0 0
-vhigh high_src 0 {vddd}
-rc7 high_src code7 500
-rc6 code_src code6 500
-rc5 code_src code5 500
-rc4 code_src code4 500
-rc3 code_src code3 500
-rc2 code_src code2 500
-rc1 code_src code1 500
-rc0 code_src code0 500
-
-* ENABLE AND KICK
-* Enable waits 300 ns after power-up, until the bias block's cascode line has charged.
-* The kick is held for two 20 ns reference cycles after enable, as the calibration logic does.
-ven en_src 0 pwl(0 0 300n 0 300.05n {vddd})
-vkick kick_src 0 pwl(0 0 300n 0 300.05n {vddd} 340n {vddd} 340.05n 0)
-ren en_src en 500
-rkick kick_src kick 500
-
-* SOURCE UNDER TEST
-xtop vdda vddd vss iref code7 code6 code5 code4 code3 code2 code1 code0 en kick osc_clk oa_p oa_n ob_p ob_n oc_p oc_n bp_top
-
-* COUNTER INPUT
-xw_osc osc_clk vss cparasitic c=20f
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(osc_clk) v(oa_p) v(oa_n)
-tran 50p 950n uic
-
-* CLOCK AND THE PHASE THAT FEEDS IT
-let clk = v(osc_clk)
-let a = v(oa_p) - v(oa_n)
-wrdata clock.txt clk a
-rusage
-.endc
-.end
