@@ -41,8 +41,14 @@ logic-bench: $(BUILD)/logic/bp_cal_tb.vvp
 unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs even after one fails, so that CI prints all of them.
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
 signoff: rtl $(VENV)/ready
-	signoff run signoff/braidphase.toml
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 test: unit signoff
 
