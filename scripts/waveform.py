@@ -108,11 +108,25 @@ def harmonics(time, signal, start, stop, periods, orders=(1, 3), samples_per_per
 
 
 def harmonic_dbc(time, signal, start, stop, periods, order=3):
-    amplitude = harmonics(time, signal, start, stop, periods, orders=(1, order))
-    fundamental = abs(amplitude[1])
+    amplitudes = harmonics(time, signal, start, stop, periods, orders=(1, order))
+    return level_dbc(amplitudes, order)
+
+
+def level_dbc(amplitudes, order):
+    """One harmonic against the fundamental, from the amplitudes that harmonics returns."""
+    fundamental = abs(amplitudes[1])
     if fundamental == 0:
         raise MeasurementError("no fundamental")
-    return 20 * math.log10(max(abs(amplitude[order]), 1e-30) / fundamental)
+    return 20 * math.log10(max(abs(amplitudes[order]), 1e-30) / fundamental)
+
+
+def distortion_dbc(amplitudes, orders):
+    """Total harmonic distortion over the given orders against the fundamental."""
+    fundamental = abs(amplitudes[1])
+    if fundamental == 0:
+        raise MeasurementError("no fundamental")
+    power = sum(abs(amplitudes[order]) ** 2 for order in orders)
+    return 10 * math.log10(max(power, 1e-60) / fundamental ** 2)
 
 
 def phase_degrees(time, signal, start, stop, periods):
@@ -142,43 +156,61 @@ def spacing_error(phases):
 
 # SETTLING
 
-def half_cycle_peaks(time, signal, start):
-    """Time and absolute value of the largest excursion of each half cycle after start."""
-    zeros = np.sort(np.concatenate([crossings(time, signal, 0.0, True),
-                                    crossings(time, signal, 0.0, False)]))
-    zeros = zeros[zeros >= start]
-    peak_times, peaks = [], []
-    for left, right in zip(zeros[:-1], zeros[1:]):
-        inside = (time > left) & (time < right)
-        if not np.any(inside):
-            continue
-        position = np.argmax(np.abs(signal[inside]))
-        peak_times.append(time[inside][position])
-        peaks.append(abs(signal[inside][position]))
-    return np.array(peak_times), np.array(peaks), zeros
+def cycle_amplitudes(time, signal, start, level):
+    """End time and amplitude, peak to peak over two, of every whole period after start.
+
+    A period runs from one crossing of the level to the next in the same direction, taking
+    rising and falling starts alike, so a differential offset cannot make alternate
+    half cycles look unequal.
+    """
+    amplitude_ends, amplitudes = [], []
+    for rising in (True, False):
+        edges = crossings(time, signal, level, rising)
+        edges = edges[edges >= start]
+        for left, right in zip(edges[:-1], edges[1:]):
+            inside = (time > left) & (time < right)
+            if not np.any(inside):
+                continue
+            amplitude_ends.append(right)
+            amplitudes.append(0.5 * (np.max(signal[inside]) - np.min(signal[inside])))
+    order = np.argsort(amplitude_ends)
+    return np.array(amplitude_ends)[order], np.array(amplitudes)[order]
 
 
 def settling_time(time, signal, enable, amplitude_tolerance=0.10, period_tolerance=0.02,
                   final_cycles=20):
-    """Time after enable from which every half-cycle peak stays within the amplitude
+    """Time after enable from which every whole-period amplitude stays within the amplitude
     tolerance of the final amplitude and every period within the period tolerance of the
     final period. The final values are the means over the last final_cycles periods."""
-    peak_times, peaks, zeros = half_cycle_peaks(time, signal, enable)
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+
+    # CENTRE OF THE FINAL SWING
+    # Edges are taken at the middle of the final swing rather than at zero, so that a steady
+    # offset leaves every period and amplitude window exactly one period long.
     rising = crossings(time, signal, 0.0, True)
     rising = rising[rising >= enable]
-    if len(peaks) < 2 * final_cycles + 4 or len(rising) < final_cycles + 4:
-        raise MeasurementError(f"only {len(peaks)} half cycles after enable")
-    final_amplitude = np.mean(peaks[-2 * final_cycles:])
+    if len(rising) < final_cycles + 4:
+        raise MeasurementError(f"only {len(rising)} rising crossings after enable")
+    tail = (time >= rising[-final_cycles - 1]) & (time <= rising[-1])
+    level = 0.5 * (np.max(signal[tail]) + np.min(signal[tail]))
+
+    rising = crossings(time, signal, level, True)
+    rising = rising[rising >= enable]
+    ends, amplitudes = cycle_amplitudes(time, signal, enable, level)
+    if len(rising) < final_cycles + 4 or len(amplitudes) < 2 * final_cycles + 4:
+        raise MeasurementError(f"only {len(rising)} whole periods after enable")
+    final_amplitude = np.mean(amplitudes[-2 * final_cycles:])
     periods = np.diff(rising)
     final_period = np.mean(periods[-final_cycles:])
     if final_amplitude <= 0:
         raise MeasurementError("no oscillation")
 
-    bad_amplitude = np.abs(peaks / final_amplitude - 1) > amplitude_tolerance
+    bad_amplitude = np.abs(amplitudes / final_amplitude - 1) > amplitude_tolerance
     bad_period = np.abs(periods / final_period - 1) > period_tolerance
     settled = enable
     if np.any(bad_amplitude):
-        settled = max(settled, peak_times[np.nonzero(bad_amplitude)[0][-1]])
+        settled = max(settled, ends[np.nonzero(bad_amplitude)[0][-1]])
     if np.any(bad_period):
         settled = max(settled, rising[np.nonzero(bad_period)[0][-1] + 1])
     if settled > rising[-final_cycles - 1]:

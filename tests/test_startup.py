@@ -76,6 +76,39 @@ def test_ring_settling_smallest_amplitude():
     assert amplitude == pytest.approx(0.2, rel=1e-3)
 
 
+def offset_ring(tau, offset, amplitude=0.11, length=1.1e-6):
+    """Three phases with a 20 ns start-up, except phase b, which starts with the given time
+    constant and carries a steady differential offset."""
+    time, signals = ring((20e-9, 20e-9, 20e-9), length=length, amplitude=amplitude)
+    running = np.clip(time - ENABLE, 0, None)
+    envelope = amplitude * (1 - np.exp(-running / tau))
+    signals[1] = offset + envelope * np.sin(2 * np.pi * FREQUENCY * running - 2 * np.pi / 3)
+    return time, signals
+
+
+@pytest.mark.parametrize("offset", [0.013, -0.013])
+def test_ring_settling_with_offset(offset):
+    # Half-cycle peaks alternate between 97 and 123 mV, yet every whole cycle swings 110 mV
+    # about the offset, so b settles at 90% of its envelope, tau*ln(10).
+    time, signals = offset_ring(40e-9, offset)
+    settled, amplitude, period, each = waveform.ring_settling_time(time, signals, ENABLE)
+    assert each[1] == pytest.approx(40e-9 * math.log(10), abs=HALF_CYCLE)
+    assert settled == each[1]
+    assert each[0] == pytest.approx(20e-9 * math.log(10), abs=HALF_CYCLE)
+    assert amplitude == pytest.approx(0.11, rel=1e-3)
+    assert period == pytest.approx(1 / FREQUENCY, rel=1e-4)
+
+
+def test_ring_settling_sees_a_late_dip():
+    # a 30% dip from 600 to 640 ns spoils every whole cycle that holds part of it
+    time, signals = ring((20e-9, 20e-9, 20e-9), amplitude=0.11)
+    dip = np.where((time > 600e-9) & (time < 640e-9), 0.7, 1.0)
+    signals[2] = signals[2] * dip + 0.013
+    settled, _, _, each = waveform.ring_settling_time(time, signals, ENABLE)
+    assert settled == each[2]
+    assert settled == pytest.approx(640e-9 - ENABLE, abs=2 * HALF_CYCLE)
+
+
 def test_ring_phases_at_different_periods_fail():
     time, signals = ring((20e-9, 20e-9, 20e-9))
     signals[2] = 0.4 * np.sin(2 * np.pi * 1.05 * FREQUENCY * time)
@@ -111,6 +144,18 @@ def test_post_startup_end_to_end(tmp_path, taus):
     values = figures(result.stdout)
     assert values["t90_ns"] == pytest.approx(60 * math.log(10), abs=HALF_CYCLE * 1e9)
     assert values["amplitude_mv"] == pytest.approx(400, rel=1e-3)
+    assert values["freq_mhz"] == pytest.approx(100, rel=1e-4)
+
+
+def test_post_startup_with_offset(tmp_path):
+    path = tmp_path / "startup.txt"
+    time, signals = offset_ring(40e-9, 0.013)
+    write(path, ["time", "a", "b", "c"], [time, *signals])
+    result = run_post("startup", path, "--enable", ENABLE)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["t90_ns"] == pytest.approx(40 * math.log(10), abs=HALF_CYCLE * 1e9)
+    assert values["amplitude_mv"] == pytest.approx(110, rel=1e-3)
     assert values["freq_mhz"] == pytest.approx(100, rel=1e-4)
 
 
