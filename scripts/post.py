@@ -12,6 +12,7 @@ import waveform  # noqa: E402
 from waveform import MeasurementError, column  # noqa: E402
 
 PHASES = ("a", "b", "c")
+HIGHEST_HARMONIC = 9    # last order in thd_dbc
 
 
 def figure(name, value):
@@ -40,9 +41,14 @@ def hd3(arguments):
     difference = column(data, "oa") - column(data, "ob")
     total = column(data, "oa") + column(data, "ob")
     start, stop = waveform.whole_periods(time, difference, time[-1], arguments.periods)
+    sum_hd3 = waveform.harmonic_dbc(time, total, start, stop, arguments.periods)
+    amplitudes = waveform.harmonics(time, difference, start, stop, arguments.periods,
+                                    orders=range(1, HIGHEST_HARMONIC + 1))
     figure("freq_mhz", arguments.periods / (stop - start) / 1e6)
-    figure("sum_hd3_dbc", waveform.harmonic_dbc(time, total, start, stop, arguments.periods))
-    figure("hd3_dbc", waveform.harmonic_dbc(time, difference, start, stop, arguments.periods))
+    figure("sum_hd3_dbc", sum_hd3)
+    figure("hd3_dbc", waveform.level_dbc(amplitudes, 3))
+    figure("hd5_dbc", waveform.level_dbc(amplitudes, 5))
+    figure("thd_dbc", waveform.distortion_dbc(amplitudes, range(2, HIGHEST_HARMONIC + 1)))
 
 
 def startup(arguments):

@@ -140,6 +140,60 @@ def test_offset_and_half_rate_record(tmp_path):
                                               abs=0.1)
 
 
+# FIFTH HARMONIC AND THD
+
+def distorted_phase(shift, levels, time=TIME):
+    """A 100 mV phase with harmonics at the given fractions of the fundamental, by order."""
+    angle = 2 * np.pi * F0 * (time + shift * PERIOD)
+    signal = np.cos(angle)
+    for order, level in levels.items():
+        signal = signal + level * np.cos(order * angle + 0.3 * order)
+    return 0.1 * signal
+
+
+def test_fifth_and_total(tmp_path):
+    # In oa - ob the fundamental and the 2nd, 5th and 7th grow by sqrt(3), while the thirds
+    # subtract in phase and leave 0.02.
+    path = tmp_path / "hd3.txt"
+    write(path, ["time", "oa", "ob"],
+          [TIME, distorted_phase(0, {2: 0.004, 3: 0.03, 5: 0.01, 7: 0.002}),
+           distorted_phase(1 / 3, {2: 0.004, 3: 0.01, 5: 0.01, 7: 0.002})])
+    result = figures(run_post("hd3", path))
+    third = 0.02 / math.sqrt(3)
+    assert result["hd3_dbc"] == pytest.approx(20 * math.log10(third), abs=0.1)
+    assert result["hd5_dbc"] == pytest.approx(-40, abs=0.1)
+    total = math.sqrt(0.004 ** 2 + third ** 2 + 0.01 ** 2 + 0.002 ** 2)
+    assert result["thd_dbc"] == pytest.approx(20 * math.log10(total), abs=0.1)
+
+
+def test_fifth_alone_sets_the_total(tmp_path):
+    # a 5th of 0.02 and nothing else: thd equals hd5, and neither reads the 11th
+    path = tmp_path / "hd3.txt"
+    write(path, ["time", "oa", "ob"],
+          [TIME, distorted_phase(0, {5: 0.02, 11: 0.05}),
+           distorted_phase(1 / 3, {5: 0.02, 11: 0.05})])
+    result = figures(run_post("hd3", path))
+    assert result["hd5_dbc"] == pytest.approx(20 * math.log10(0.02), abs=0.1)
+    assert result["thd_dbc"] == pytest.approx(20 * math.log10(0.02), abs=0.1)
+    assert result["hd3_dbc"] < -100
+
+
+def test_total_counts_the_ninth(tmp_path):
+    # ob leads by 60 degrees and has no ninth, so oa - ob keeps a fundamental of 1 and 0.03
+    path = tmp_path / "hd3.txt"
+    write(path, ["time", "oa", "ob"],
+          [TIME, distorted_phase(0, {9: 0.03}), distorted_phase(1 / 6, {})])
+    result = figures(run_post("hd3", path))
+    assert result["thd_dbc"] == pytest.approx(20 * math.log10(0.03), abs=0.1)
+
+
+def test_distortion_without_fundamental_fails():
+    with pytest.raises(MeasurementError):
+        waveform.distortion_dbc({1: 0, 3: 1e-3}, [3])
+    with pytest.raises(MeasurementError):
+        waveform.level_dbc({1: 0, 5: 1e-3}, 5)
+
+
 # BAD INPUT
 
 @pytest.mark.parametrize("command", ["phase", "hd3"])
