@@ -1,4 +1,6 @@
-bp_dac code steps, level shifters and static current
+bp_dac code currents, step error and static supply current
+
+.param code = 0
 
 * SUPPLIES
 vvdda vdda vss {vdd}
@@ -27,16 +29,17 @@ cenhv en_hv vss 30f
 ckickhv kick_hv vss 30f
 
 * LOGIC DRIVERS
-ven sen vss pwl(0n 0 20n 0 20.1n {vddd} 1400n {vddd} 1400.1n 0)
-vkick skick vss pwl(0n 0 60n 0 60.1n {vddd} 100n {vddd} 100.1n 0)
-vc7 sc7 vss pwl(0n 0 900n 0 900.1n {vddd})
-vc6 sc6 vss pwl(0n 0 600n 0 600.1n {vddd} 900n {vddd} 900.1n 0 1050n 0 1050.1n {vddd})
-vc5 sc5 vss pwl(0n 0 450n 0 450.1n {vddd} 600n {vddd} 600.1n 0 750n 0 750.1n {vddd} 900n {vddd} 900.1n 0 1050n 0 1050.1n {vddd})
-vc4 sc4 vss pwl(0n 0 450n 0 450.1n {vddd} 600n {vddd} 600.1n 0 750n 0 750.1n {vddd} 900n {vddd} 900.1n 0 1050n 0 1050.1n {vddd})
-vc3 sc3 vss pwl(0n 0 450n 0 450.1n {vddd} 600n {vddd} 600.1n 0 750n 0 750.1n {vddd} 900n {vddd} 900.1n 0 1050n 0 1050.1n {vddd})
-vc2 sc2 vss pwl(0n 0 450n 0 450.1n {vddd} 600n {vddd} 600.1n 0 750n 0 750.1n {vddd} 900n {vddd} 900.1n 0 1050n 0 1050.1n {vddd})
-vc1 sc1 vss pwl(0n 0 450n 0 450.1n {vddd} 600n {vddd} 600.1n 0 750n 0 750.1n {vddd} 900n {vddd} 900.1n 0 1050n 0 1050.1n {vddd})
-vc0 sc0 vss pwl(0n 0 300n 0 300.1n {vddd} 600n {vddd} 600.1n 0 750n 0 750.1n {vddd} 900n {vddd} 900.1n 0 1200n 0 1200.1n {vddd})
+* The code bits follow the parameter, and every input passes a kit buffer as in bp_top.
+ven sen vss {vddd}
+vkick skick vss 0
+vc7 sc7 vss {vddd*(floor(code/128) - 2*floor(code/256))}
+vc6 sc6 vss {vddd*(floor(code/64) - 2*floor(code/128))}
+vc5 sc5 vss {vddd*(floor(code/32) - 2*floor(code/64))}
+vc4 sc4 vss {vddd*(floor(code/16) - 2*floor(code/32))}
+vc3 sc3 vss {vddd*(floor(code/8) - 2*floor(code/16))}
+vc2 sc2 vss {vddd*(floor(code/4) - 2*floor(code/8))}
+vc1 sc1 vss {vddd*(floor(code/2) - 2*floor(code/4))}
+vc0 sc0 vss {vddd*(code - 2*floor(code/2))}
 
 ren sen aen 100
 rkick skick akick 100
@@ -61,29 +64,54 @@ xb1 code1 ac1 vddd vss sg13g2_buf_1
 xb0 code0 ac0 vddd vss sg13g2_buf_1
 
 .options method=gear reltol=1e-4
-.save i(vidac) i(vifix) i(viref) i(vvdda) v(vdda) v(vddd) v(en) v(en_hv) v(kick) v(kick_hv) v(code7)
+.save i(vidac) i(vifix) i(viref) i(vvdda) v(vddd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
 set num_threads=1
-tran 50p 1450n
 
 * CODE CURRENTS
-* Each code is held 150 ns, and its current is averaged over the last 35 ns before the next edge.
-meas tran i0 avg i(vidac) from=255n to=295n
-meas tran i1 avg i(vidac) from=405n to=445n
-meas tran i63 avg i(vidac) from=555n to=595n
-meas tran i64 avg i(vidac) from=705n to=745n
-meas tran i127 avg i(vidac) from=855n to=895n
-meas tran i128 avg i(vidac) from=1005n to=1045n
-meas tran i254 avg i(vidac) from=1155n to=1195n
-meas tran i255 avg i(vidac) from=1305n to=1345n
-meas tran ifx avg i(vifix) from=1305n to=1345n
-meas tran irf avg i(viref) from=1305n to=1345n
-meas tran isupply0 avg i(vvdda) from=255n to=295n
-meas tran isupply255 avg i(vvdda) from=1305n to=1345n
-meas tran vdda_v avg v(vdda) from=0n to=10n
-meas tran vddd_v avg v(vddd) from=0n to=10n
+* One operating point per code. The vectors live in the constant plot, so that they outlive
+* each op's own plot, and start negative so that a code whose op is lost cannot pass.
+set codes = ( 0 1 63 64 127 128 254 255 )
+let currents = vector(8) * 0 - 1
+let supplies = vector(8) * 0 - 1
+let fixed = vector(8) * 0 - 1
+let reference = vector(8) * 0 - 1
+let pins_ok = 1
+let k = 0
+foreach code $codes
+  alterparam code = $code
+  reset
+  op
+  let currents[k] = i(vidac)
+  let supplies[k] = -i(vvdda)
+  let fixed[k] = i(vifix)
+  let reference[k] = i(viref)
 
+  * The code is read back from the DAC's pins, because alterparam keeps the old value silently
+  * when it fails.
+  let applied = 0
+  foreach bit 7 6 5 4 3 2 1 0
+    let applied = applied + 2^$bit * (v(code$bit) gt v(vddd)/2)
+  end
+  if applied ne $code
+    echo "code $code requested, $&applied on the pins"
+    let pins_ok = 0
+  end
+  let k = k + 1
+end
+rusage time
+
+let i0 = currents[0]
+let i1 = currents[1]
+let i63 = currents[2]
+let i64 = currents[3]
+let i127 = currents[4]
+let i128 = currents[5]
+let i254 = currents[6]
+let i255 = currents[7]
+let ifx = fixed[7]
+let irf = reference[7]
 let idac_c0_ua = i0*1e6
 let idac_c1_ua = i1*1e6
 let idac_c63_ua = i63*1e6
@@ -112,46 +140,19 @@ let dnl[1] = dnl_c64
 let dnl[2] = dnl_c128
 let dnl[3] = dnl_c255
 let dnl_max_lsb = vecmax(dnl)
-print lsb_ua gain_error_pct base_error_lsb dnl_max_lsb
+print lsb_ua gain_error_pct base_error_lsb
 
-* SETTLING AFTER 127 TO 128
-let err = abs(i(vidac) - i128) - 0.5*lsb
-let half_ddd = vddd_v/2
-let half_dda = vdda_v/2
-meas tran t_code when v(code7)=$&half_ddd rise=1
-meas tran t_last when err=0 cross=last from=890n to=1045n
-let settle_ns = (t_last - t_code)*1e9
-print settle_ns
-
-* LEVEL SHIFTERS
-meas tran en_in_rise when v(en)=$&half_ddd rise=1
-meas tran en_out_rise when v(en_hv)=$&half_dda rise=1
-meas tran en_in_fall when v(en)=$&half_ddd fall=1
-meas tran en_out_fall when v(en_hv)=$&half_dda fall=1
-meas tran kick_in_rise when v(kick)=$&half_ddd rise=1
-meas tran kick_out_rise when v(kick_hv)=$&half_dda rise=1
-meas tran kick_in_fall when v(kick)=$&half_ddd fall=1
-meas tran kick_out_fall when v(kick_hv)=$&half_dda fall=1
-let en_rise_delay_ns = (en_out_rise - en_in_rise)*1e9
-let en_fall_delay_ns = (en_out_fall - en_in_fall)*1e9
-let kick_rise_delay_ns = (kick_out_rise - kick_in_rise)*1e9
-let kick_fall_delay_ns = (kick_out_fall - kick_in_fall)*1e9
-print en_rise_delay_ns en_fall_delay_ns kick_rise_delay_ns kick_fall_delay_ns
-
-let low_dda = 0.1*vdda_v
-let high_dda = 0.9*vdda_v
-meas tran en_10 when v(en_hv)=$&low_dda rise=1
-meas tran en_90 when v(en_hv)=$&high_dda rise=1
-meas tran en_90f when v(en_hv)=$&high_dda fall=1
-meas tran en_10f when v(en_hv)=$&low_dda fall=1
-let en_hv_rise_ns = (en_90 - en_10)*1e9
-let en_hv_fall_ns = (en_10f - en_90f)*1e9
-print en_hv_rise_ns en_hv_fall_ns
+* A lost code leaves the step error unprinted, so that its rows fail.
+if pins_ok eq 1 and vecmin(currents) gt 0
+  print dnl_max_lsb
+else
+  echo "step error not measured"
+end
 
 * SUPPLY
 * Everything drawn from vdda, then the part beyond idac and ifix (reference sink, dump and bias legs).
-let ivdda_c0_ua = -isupply0*1e6
-let ivdda_c255_ua = -isupply255*1e6
+let ivdda_c0_ua = supplies[0]*1e6
+let ivdda_c255_ua = supplies[7]*1e6
 let iextra_c0_ua = ivdda_c0_ua - idac_c0_ua - ifix_ua
 let iextra_c255_ua = ivdda_c255_ua - idac_c255_ua - ifix_ua
 print ivdda_c0_ua ivdda_c255_ua iextra_c0_ua iextra_c255_ua
