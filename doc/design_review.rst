@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn. Each finding below was shown with a concrete
 failing case, fixed in the plan or the circuit, and is covered by the test or run named in the last
 column. Cases S1 and S2 come from a second reading of the plan and were checked against the first-cut
-transistors.
+transistors. Cases R11, R12, R14 and R18 come from the review of the first cut, and their figures are
+from single-bench runs on the schematic, named in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -93,3 +94,33 @@ transistors.
        keeps the ring running, and its fall lowers en, kick, ready and cal_error at any point and
        keeps the code.
      - logic bench: one-cycle start pulse, start dropped mid-search, second start after ready
+   * - R11
+     - The start-up measurement held every half-cycle peak within 10% of final, so a ring with
+       13 mV of differential offset (alternate peaks of 100 and 127 mV) never read as settled.
+     - moderate
+     - Amplitude taken over whole periods, half the peak-to-peak value between like crossings of
+       the final swing's centre. The row's meaning is kept.
+     - known-answer script tests with an offset ring and a late dip; startup bench at tt, 5 samples
+   * - R12
+     - The stage bench lost its operating point in 2 of 20 mismatch samples at the hot ring corner,
+       and the driving stage's offset took the measured gain to 3.2.
+     - moderate
+     - No driving stage. Each pair sits at its own output common mode and is measured at its own
+       balance point, found by a DC sweep of a bench differential source.
+     - stage bench at every corner with 20 samples, and at the hot and cold ring corners from a
+       private configuration
+   * - R14
+     - The hd3 bench printed only the third harmonic, so a fifth or a total distortion could grow
+       unseen.
+     - minor
+     - hd5_dbc and thd_dbc (orders 2 to 9) of oa - ob from the same spectrum, printed with no limit.
+     - known-answer script tests with known 2nd, 3rd, 5th, 7th, 9th and 11th harmonics; hd3
+       bench at tt
+   * - R18
+     - The dac bench spent about 32 CPU minutes on a 1.45 us transient for static figures, and the
+       planted follower fault needed the long stress bench at three corners.
+     - moderate
+     - Code currents from one operating point per code, settling in the short dac_settle bench,
+       and a buffer bench that solves bp_buffer alone at its rest point for the buffer_vce row.
+     - dac bench with 20 samples at tt against the old transient; buffer bench clean and with the
+       planted fault at slow

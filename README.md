@@ -107,6 +107,29 @@ CPU time of the same run, from the start and end of each run's log, one thread p
 | planted fault (stress at three corners) | 3 | 13 |
 | whole CI on 8 cores | | 186 CPU minutes, 27 minutes of wall time |
 
+### Bench changes after that run
+
+The figures in this section come from single-bench `signoff sim` runs on the schematic, after the
+CI run above, and are not yet confirmed by a whole CI run.
+
+- The stage bench drives each pair from a bench differential source at the pair's own balance
+  point, with the inputs at the stage's output common mode. The gain reads 2.51 to 2.58 at the
+  three corners, and 2.42 to 2.70 over 20 mismatch samples at each corner, where the old bench
+  reached 3.23 at tt. The least surplus is 8.1% (slow, 20 samples).
+- The dac bench takes its currents from one operating point per code, and the step error agrees
+  with the old transient within 0.002 LSB in every one of the 20 mismatch samples at tt (worst
+  0.947 LSB, sample 6). Settling after the 127 to 128 step has its own short bench, dac_settle
+  (2.37 ns at tt, 3.34 ns at slow).
+- The hd3 bench also prints the fifth harmonic and the total distortion (orders 2 to 9) of
+  oa - ob, with no limit: -44.5 and -44.4 dBc at tt, so the fifth dominates, against -68.1 dBc
+  for the third.
+- The planted follower fault is now aimed at the buffer_vce row of a bench that solves bp_buffer
+  alone at its rest point. It reads 0.91 V at slow on the clean circuit and 1.75 V with the fault.
+
+Per run, measured with `time` around `signoff sim` at tt with one run at a time on a shared
+machine (schematic), the old transient dac deck took 156 CPU seconds. The new dac bench takes 13 s
+and dac_settle 26 s, most of it spent loading the kit's models, and the buffer bench about 3 s.
+
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with

@@ -89,3 +89,50 @@ from a 20 uA source, so it needs about 250 ns after the reference current is up.
 Fix: none in the circuit yet. The startup and clock benches raise en 300 ns after the supplies,
 and the datasheet asks for the same wait. The calibration engine raises en about 200 ns after
 start, and its first trial opens 320 ns later.
+
+## Start-up read a ring with a differential offset as never settled
+
+A ring whose differential carried about 13 mV of offset had alternate half-cycle peaks of 100 and
+127 mV, so the start-up measurement, which held every half-cycle peak within 10% of the final
+mean, reported it as never settled.
+
+Cause: a steady offset adds to one half cycle and subtracts from the next, so no half-cycle peak
+can sit near the mean of both.
+
+Fix: the amplitude is now taken over whole periods, as half the peak-to-peak value between two
+crossings of the final swing's centre in the same direction, starting on rising and falling
+crossings alike. The periods are taken at the same level. The startup bench at tt (5 mismatch
+samples, schematic) gave 94.05 to 107.19 ns, against 94.06 to 107.22 ns from the old measurement
+on the same records.
+
+## The stage bench lost its operating point under mismatch
+
+With fixed-seed mismatch, the stage bench stopped with "timestep too small" in 2 of 20 samples at
+the hot ring corner (ff, 3.0 V, 125 C, res, cap and hbt wcs). gmin and source stepping had both
+failed, and the kit's rppd model reported a voltage above its range. A first repair, which fed
+the pair from behavioural sources that followed the driving stage's common mode, still lost 10 of
+20 samples at fast, on a pair transistor of the driving stage. The measured gain also reached 3.23
+at tt (20 samples), because the driving stage's output offset unbalanced the pair under test, and
+the load current is the small difference of pair and source currents.
+
+Cause: the self-biased driving stage, whose inputs were tied to its outputs, was the part that
+the solver could not find, and its offset set the point at which the gain was taken.
+
+Fix: the driving stage is gone. Each pair's inputs sit at its own output common mode, as in the
+ring, plus a bench differential source. A DC sweep finds where the output difference is zero, and
+the gain is the 1 MHz AC gain at that point. Every run since converged by dynamic gmin stepping:
+20 samples each at tt, slow and cold, 60 at fast and 80 at hot over several seeds (`signoff sim`
+of the stage bench, schematic, the hot and cold corners from a private configuration). The gain
+stayed between 2.38 and 2.70 in every sample, and the least surplus was 7.98% (hot, seed 2).
+
+## The DAC bench spent most of its time on static figures
+
+The dac bench took every code current from a 1.45 us transient, about 32 CPU minutes over the 23
+runs of a CI run, mostly in the 20 mismatch samples at tt.
+
+Fix: the currents now come from one operating point per code, with the code read back from the
+DAC's pins after each alterparam. A run keeps its mismatch draw across alterparam and reset, so
+the step error compares codes of one DAC. Settling and the level shifter edges are in a 135 ns
+transient of their own (dac_settle), which runs at the three corners only. At tt the step error
+from operating points agrees with the transient's within 0.002 LSB in each of 20 samples (worst
+0.947 against 0.948 LSB, sample 6, schematic), and the settling time is unchanged (2.37 ns).
