@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL := rtl/bp_cal.sv
 COSIM := $(BUILD)/logic/bp_cal_cosim.vvp
 
-.PHONY: all rtl logic-bench unit test signoff demo clean
+.PHONY: all rtl layout logic-bench unit test signoff demo clean
 
 DEMO_RUN := $(BUILD)/signoff/braidphase.sim.calibrate/spec/calibrate/tt
 
@@ -37,11 +37,21 @@ $(BUILD)/logic/bp_cal_tb.vvp: $(RTL) tb/bp_cal_tb.sv
 logic-bench: $(BUILD)/logic/bp_cal_tb.vvp
 	vvp -n $<
 
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/bp_core.gds
+
+$(BUILD)/layout/bp_core.gds: layout/bp_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bp_core.tcl > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; false)
+	@test -s $@
+
 # CHECKS
 unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl $(VENV)/ready
+signoff: rtl layout $(VENV)/ready
+	signoff run signoff/core.toml
 	signoff run signoff/braidphase.toml
 
 test: unit signoff

@@ -36,24 +36,4 @@ xm_kick_mirror_cp kick_c_p kbias vss vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad
 xm_kick_switch_cn c_n vss kick_c_n vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 xm_kick_mirror_cn kick_c_n kbias vss vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* WIRE LOADS
-xw_a_p a_p vss cparasitic c=20f    ; stage-to-stage route and capacitor feed
-xw_a_n a_n vss cparasitic c=20f
-xw_b_p b_p vss cparasitic c=20f
-xw_b_n b_n vss cparasitic c=20f
-xw_c_p c_p vss cparasitic c=20f
-xw_c_n c_n vss cparasitic c=20f
-xw_nbias nbias vss cparasitic c=30f
-xw_ncas ncas vss cparasitic c=30f
-xw_pbias pbias vss cparasitic c=30f
-xw_kbias kbias vss cparasitic c=15f
-xw_en_hv en_hv vss cparasitic c=10f
-xw_kick_hv kick_hv vss cparasitic c=10f
-xw_kick_a_p kick_a_p vss cparasitic c=2f
-xw_kick_a_n kick_a_n vss cparasitic c=2f
-xw_kick_b_p kick_b_p vss cparasitic c=2f
-xw_kick_b_n kick_b_n vss cparasitic c=2f
-xw_kick_c_p kick_c_p vss cparasitic c=2f
-xw_kick_c_n kick_c_n vss cparasitic c=2f
-
 .ends bp_core

@@ -18,15 +18,4 @@ xm_source_n out_n pbias vdda vdda sg13_hv_pmos w=180u l=1u ng=18 as=37.2p ad=34.
 xm_cascode tail ncas foot vss sg13_hv_nmos w=300u l=0.5u ng=30 as=60p ad=57p ps=332u pd=311.4u    ; three reference cascodes, same density
 xm_tail foot nbias vss vss sg13_hv_nmos w=300u l=1u ng=30 as=60p ad=57p ps=332u pd=311.4u    ; three reference units, 3*I_L
 
-* WIRE LOADS
-xc_out_p out_p vss cparasitic c=8f
-xc_out_n out_n vss cparasitic c=8f
-xc_in_p in_p vss cparasitic c=4f
-xc_in_n in_n vss cparasitic c=4f
-xc_tail tail vss cparasitic c=6f
-xc_foot foot vss cparasitic c=4f
-xc_nbias nbias vss cparasitic c=5f
-xc_ncas ncas vss cparasitic c=5f
-xc_pbias pbias vss cparasitic c=5f
-
 .ends bp_stage

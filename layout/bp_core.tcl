@@ -152,7 +152,7 @@ proc stage {index in_p in_n out_p out_n} {
 
     # load sources, sources on even stripes
     rect nwell [expr {$x0 + 11.5}] [expr {$y_pmos - 5.8}] [expr {$x0 + 79.0}] [expr {$y_pmos + 5.8}]
-    foreach x [list [expr {$x0 + 13.0}] [expr {$x0 + 77.5}]] {
+    foreach x [list [expr {$x0 + 13.0}] [expr {$x0 + 45.0}] [expr {$x0 + 77.5}]] {
         rect hvntap [expr {$x - 0.6}] [expr {$y_pmos - 4.0}] [expr {$x + 0.6}] [expr {$y_pmos + 4.0}]
         rect hvntapc [expr {$x - 0.3}] [expr {$y_pmos - 3.7}] [expr {$x + 0.3}] [expr {$y_pmos + 3.7}]
         vline metal1 $x [expr {$y_pmos - 3.7}] [expr {$y_vdda_top + 0.2}] 0.6
@@ -186,11 +186,13 @@ proc stage {index in_p in_n out_p out_n} {
         stack $x $bus 1 3
     }
 
-    # substrate tie
-    rect ptap [expr {$x0 + 2.0}] [expr {$y_vss - 0.6}] [expr {$x0 + 4.0}] [expr {$y_vss + 0.6}]
-    rect ptapc [expr {$x0 + 2.3}] [expr {$y_vss - 0.3}] [expr {$x0 + 3.7}] [expr {$y_vss + 0.3}]
-    stack [expr {$x0 + 5.0}] $y_vss 1 3
-    rect metal1 [expr {$x0 + 2.3}] [expr {$y_vss - 0.3}] [expr {$x0 + 5.2}] [expr {$y_vss + 0.3}]
+    # substrate ties under the vss bus, broken where the gate leads pass
+    foreach {x1 x2} [list 2.0 [expr {$xc - $x0 - 1.5}] [expr {$xc - $x0 + 1.5}] [expr {$xt - $x0 - 1.5}] \
+            [expr {$xt - $x0 + 1.5}] 84.0] {
+        rect ptap [expr {$x0 + $x1}] [expr {$y_vss - 0.6}] [expr {$x0 + $x2}] [expr {$y_vss + 0.6}]
+        rect ptapc [expr {$x0 + $x1 + 0.3}] [expr {$y_vss - 0.3}] [expr {$x0 + $x2 - 0.3}] [expr {$y_vss + 0.3}]
+        stack [expr {$x0 + ($x1 + $x2) / 2.0}] $y_vss 1 3
+    }
 
     # supply joins between the top and bipolar vdda buses
     vline metal4 [expr {$x0 + 0.5}] $y_vdda_npn $y_vdda_top
@@ -228,7 +230,7 @@ stack 1.5 $y_vss 3 4
 
 # hold switch on stage A, drains on the _p side (even stripes)
 set y_hold [expr {$y_top - 2.9}]
-rect nwell 3.0 [expr {$y_hold - 3.4}] 25.0 [expr {$y_hold + 3.4}]
+rect nwell 2.8 [expr {$y_hold - 3.4}] 25.0 [expr {$y_hold + 3.4}]
 rect hvntap 3.6 [expr {$y_hold - 2.0}] 4.8 [expr {$y_hold + 2.0}]
 rect hvntapc 3.9 [expr {$y_hold - 1.7}] 4.5 [expr {$y_hold + 1.7}]
 vline metal1 4.2 [expr {$y_hold - 1.7}] [expr {$y_sw_vdda - 0.2}] 0.6
@@ -263,6 +265,10 @@ foreach net $ring k {0 1 2 3 4 5} {
     stack [expr {$x + 0.3}] $gate 1 3
     vline metal1 [expr {$xm + 0.6}] [gate_y 10 [expr {$y_top - 5.4}] bottom] [expr {$y_kbias - 0.2}]
     stack [expr {$xm + 0.6}] $y_kbias 1 3
+    rect ptap [expr {$x + 6.9}] [expr {$y_top - 7.4}] [expr {$x + 8.1}] [expr {$y_top - 3.4}]
+    rect ptapc [expr {$x + 7.2}] [expr {$y_top - 7.1}] [expr {$x + 7.8}] [expr {$y_top - 3.7}]
+    vline metal1 [expr {$x + 7.5}] [expr {$y_top - 7.1}] [expr {$y_sw_vss + 0.2}] 0.6
+    stack [expr {$x + 7.5}] $y_sw_vss 1 3
 }
 rect ptap 92.0 [expr {$y_sw_vss - 0.6}] 94.0 [expr {$y_sw_vss + 0.6}]
 rect ptapc 92.3 [expr {$y_sw_vss - 0.3}] 93.7 [expr {$y_sw_vss + 0.3}]
