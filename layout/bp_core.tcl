@@ -86,26 +86,33 @@ set stage_width 112.0
 set core_width [expr {3 * $stage_width}]
 proc track {channel index} {
     switch $channel {
-        below { expr {7.9 + $index} }
-        above { expr {21.7 + $index} }
-        ring  { expr {-9.7 - $index} }
+        below { expr {7.9 + 1.5 * $index} }
+        above { expr {24.2 + 1.5 * $index} }
+        ring  { expr {-9.7 - 1.5 * $index} }
     }
 }
-set y_npn 17.0
-set y_pmos 34.5
+
+# Tracks are drawn last, each only as long as its taps need, to keep the ring nets' coupling low.
+set taps [dict create]
+proc tap {channel index x from} {
+    global taps
+    dict lappend taps $channel,$index $x
+    if {$from < 3} {
+        stack $x [track $channel $index] $from 3
+    } else {
+        stack $x [track $channel $index] 3 4
+    }
+}
+set y_npn 19.5
+set y_pmos 38.5
 set y_tail_bus 6.6
-set y_vdda_npn 27.9
-set y_vdda_top 41.2
-set y_pbias 42.2
+set y_vdda_npn 33.2
+set y_vdda_top 45.2
+set y_pbias 46.2
 set y_vss -6.4
 set y_nbias -7.4
 set y_ncas -8.4
 
-foreach net $ring index {0 1 2 3 4 5} {
-    foreach channel {below above ring} {
-        hline metal3 [track $channel $index] 0 $core_width
-    }
-}
 hline metal3 $y_vdda_npn 0 $core_width
 hline metal3 $y_vdda_top 0 $core_width
 hline metal3 $y_pbias 0 $core_width
@@ -138,12 +145,12 @@ proc stage {index in_p in_n out_p out_n} {
             vline metal1 [expr {$x - 0.725}] [expr {$y_npn + 1.1}] [expr {$y_vdda_npn + 0.2}]
             stack [expr {$x - 0.725}] $y_vdda_npn 1 3
             vline metal2 $x [expr {$y_npn + 0.5}] [expr {[track above $t_out] + 0.2}]
-            stack $x [track above $t_out] 2 3
+            tap above $t_out $x 2
         } else {
             vline metal1 [expr {$x - 0.725}] [expr {$y_npn + 1.1}] [expr {[track above $t_out] + 0.2}]
-            stack [expr {$x - 0.725}] [track above $t_out] 1 3
+            tap above $t_out [expr {$x - 0.725}] 1
             vline metal1 [expr {$x + 0.725}] [expr {$y_npn - 1.1}] [expr {[track below $t_in] - 0.2}]
-            stack [expr {$x + 0.725}] [track below $t_in] 1 3
+            tap below $t_in [expr {$x + 0.725}] 1
             vline metal2 $x [expr {$y_npn - 0.5}] [expr {$y_tail_bus - 0.2}]
             stack $x $y_tail_bus 2 3
         }
@@ -163,7 +170,7 @@ proc stage {index in_p in_n out_p out_n} {
         vline metal3 $x $top $y_vdda_top 0.6
         vline metal4 $x $bottom [track above $t]
         stack $x $bottom 3 4
-        stack $x [track above $t] 3 4
+        tap above $t $x 4
         set gy [gate_y 10 $y_pmos top]
         vline metal1 [expr {$x + 0.5}] $gy [expr {$y_pbias + 0.2}]
         stack [expr {$x + 0.5}] $y_pbias 1 3
@@ -202,7 +209,7 @@ proc stage {index in_p in_n out_p out_n} {
     # outputs down to the channel below and the ring channel
     foreach t [list $tout_p $tout_n] x [list [expr {$x0 + 108.0}] [expr {$x0 + 109.0}]] {
         vline metal4 $x [track above $t] [track ring $t]
-        foreach channel {above below ring} { stack $x [track $channel $t] 3 4 }
+        foreach channel {above below ring} { tap $channel $t $x 4 }
     }
 }
 
@@ -211,7 +218,7 @@ stage 1 a_p a_n b_p b_n
 stage 2 b_p b_n c_p c_n
 
 # HOLD SWITCH, KICK SINK AND DUMMIES
-set y_top -16.5
+set y_top -19.0
 set y_sw_vss [expr {$y_top - 11.7}]
 set y_kbias [expr {$y_top - 12.7}]
 set y_kick [expr {$y_top - 13.7}]
@@ -241,10 +248,10 @@ foreach name {a b c} x {9.0 15.5 22.0} gate [list $y_en $y_sw_vdda $y_sw_vdda] {
     set tn [lsearch $ring ${name}_n]
     vline metal4 [expr {$x - 1.0}] $top [track ring $tp]
     stack [expr {$x - 1.0}] $top 3 4
-    stack [expr {$x - 1.0}] [track ring $tp] 3 4
+    tap ring $tp [expr {$x - 1.0}] 4
     vline metal4 [expr {$x + 1.0}] $bottom [track ring $tn]
     stack [expr {$x + 1.0}] $bottom 3 4
-    stack [expr {$x + 1.0}] [track ring $tn] 3 4
+    tap ring $tn [expr {$x + 1.0}] 4
     vline metal1 $x [gate_y 5 $y_hold bottom] [expr {$gate - 0.2}]
     stack $x $gate 1 3
 }
@@ -258,7 +265,7 @@ foreach net $ring k {0 1 2 3 4 5} {
     hline metal3 $internal $x $xm
     vline metal4 $x $drain [track ring $k]
     stack $x $drain 3 4
-    stack $x [track ring $k] 3 4
+    tap ring $k $x 4
     vline metal3 $xm $source $y_sw_vss 0.6
     set gate [expr {$net eq "a_p" ? $y_kick : $y_sw_vss}]
     vline metal1 [expr {$x + 0.3}] [gate_y 5 [expr {$y_top - 2.9}] bottom] [expr {$gate - 0.2}]
@@ -280,7 +287,7 @@ stack 91.0 $y_sw_vss 1 3
 set cap_pitch 46.0
 set cap_size 41.1
 set cap_x0 100.0
-set cap_top -37.0
+set cap_top [expr {$y_top - 20.5}]
 foreach column {a b c} ci {0 1 2} {
     foreach row {p n} ri {0 1} offset {-3.0 3.0} {
         set cx [expr {$cap_x0 + $ci * $cap_pitch}]
@@ -293,7 +300,7 @@ foreach column {a b c} ci {0 1 2} {
         stack $tx $ty 4 6
         set t [lsearch $ring ${column}_$row]
         vline metal4 $tx $ty [track ring $t]
-        stack $tx [track ring $t] 3 4
+        tap ring $t $tx 4
         # bottom plates joined to vdda along the column and along the rows
         rect metal5 [expr {$cx + 3.0}] $cy [expr {$cx + 6.0}] [expr {$cy + $cap_size + 5.5}]
         if {$ci < 2} {
@@ -303,10 +310,18 @@ foreach column {a b c} ci {0 1 2} {
 }
 stack [expr {$cap_x0 + 4.5}] $y_sw_vdda 3 5
 
+# RING TRACKS
+foreach key [dict keys $taps] {
+    lassign [split $key ,] channel index
+    set xs [lsort -real [dict get $taps $key]]
+    hline metal3 [track $channel $index] [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}]
+}
+
 # PORTS
 foreach net $ring index {0 1 2 3 4 5} {
     set y [track ring $index]
-    pin $net metal3 0 [expr {$y - 0.3}] 1.0 [expr {$y + 0.3}]
+    set x [expr {[lindex [lsort -real [dict get $taps ring,$index]] 0] - 0.5}]
+    pin $net metal3 $x [expr {$y - 0.3}] [expr {$x + 1.0}] [expr {$y + 0.3}]
 }
 pin vdda metal3 0 [expr {$y_vdda_top - 0.3}] 1.0 [expr {$y_vdda_top + 0.3}]
 pin pbias metal3 0 [expr {$y_pbias - 0.3}] 1.0 [expr {$y_pbias + 0.3}]
