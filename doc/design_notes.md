@@ -89,3 +89,42 @@ from a 20 uA source, so it needs about 250 ns after the reference current is up.
 Fix: none in the circuit yet. The startup and clock benches raise en 300 ns after the supplies,
 and the datasheet asks for the same wait. The calibration engine raises en about 200 ns after
 start, and its first trial opens 320 ns later.
+
+## The drawn core failed LVS on its wire loads
+
+The first match of the drawn bp_core stopped before comparing anything: the schematic still held
+the estimated wire loads (cparasitic) of bp_core and bp_stage, which are ideal elements and cannot
+be drawn. They are gone from both cells, and the extraction now gives the wiring. The stage bench
+simulates bp_stage without them too.
+
+## The kit's generators in a batch Magic run
+
+Three traps met while writing layout/bp_core.tcl:
+
+- The MOS generator stops with "Box tool must be present" when the box has never been set with
+  explicit corners. The script sets it with `box values` before every generated device.
+- `move by` is not a Magic command. Devices are centred with `move e|w|n|s DISTANCE`.
+- The cap_cmim generator clamps w and l to its 30 um maximum without a word, which drew 1.37 pF
+  in place of 2.4 pF. The script raises wmax and lmax to 40 um for the 39.9 um capacitors, which
+  the kit's DRC accepts.
+
+## The first drawn core broke three DRC rules
+
+KLayout's DRC of the first GDS reported:
+
+- NW.e1: the hold switch's n-well enclosed its thick-oxide tie by 0.6 um, against 0.62 um. The
+  well now starts 0.8 um from the tie.
+- LU.a: the middle of each load-source pair was more than 20 um from an n-well tie. A third tie
+  sits between the two sources.
+- LU.b: the tail, cascode and kick devices were more than 20 um from a substrate tie, because
+  the generator draws no guard ring with guard 0. A substrate tie now runs under the vss bus of
+  every stage, broken where the gate leads pass, and one sits between the kick units.
+
+## The ring tracks coupled the two sides of a stage
+
+The first extraction had 114 fF between a_p and a_n and 107 fF between a_n and b_p, because every
+ring track ran the whole width of the core in each of its three channels at 1 um pitch. A stage's
+two sides move in opposite directions, so that coupling counts twice against the 2.4 pF stage
+capacitor. The tracks now run only between their outermost taps, at 1.5 um pitch, and the largest
+coupling between ring nets is 41 fF (c_p to c_n, whose tracks close the ring across the whole
+core).
