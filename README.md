@@ -8,15 +8,16 @@ reference until it runs at 250 MHz. Emitter followers buffer the three phases in
 detector mixer's input pair, and one phase is squared up on the 1.2 V logic supply as the
 counter's clock.
 
-This is the first cut: every block is on transistors and simulated as a schematic. Nothing is
-drawn yet, and the Python model and the logic's OpenROAD flow are not built.
+Every block is on transistors. The core (bp_core) is drawn and the whole-circuit benches simulate
+its extracted netlist; the other blocks are simulated as schematics. The Python model and the
+logic's OpenROAD flow are not built.
 
 ## Block diagram
 
 ```
                   code[7:0]                       en, kick
  iref --> bp_dac --idac--> bp_bias --bias--> bp_core --a,b,c--> bp_buffer --oa,ob,oc--> mixer copies
-            ^ code           ifix --------------^ (3 stages, 6 x 3 pF)      | oa_p
+            ^ code           ifix --------------^ (3 stages, 6 x 2.4 pF)    | oa_p
             |                                                              v cap_cmim
          bp_cal (SystemVerilog, ref_clk 50 MHz) <-------- osc_clk <------ bp_clkgen (vddd)
 ```
@@ -24,7 +25,7 @@ drawn yet, and the Python model and the logic's OpenROAD flow are not built.
 | Block | File | Contents |
 |---|---|---|
 | bp_stage | cells/bp_stage.spice | inverting npn13G2 pair (Nx 6), two diode loads (Nx 2), PMOS load sources, cascoded hv NMOS tail |
-| bp_core | cells/bp_core.spice | three stages closed straight, 3 pF cap_cmim per side, hold switch on stage A, kick sink on a_p, off dummies |
+| bp_core | cells/bp_core.spice, layout/bp_core.tcl | three stages closed straight, 2.4 pF cap_cmim per side, hold switch on stage A, kick sink on a_p, off dummies |
 | bp_dac | cells/bp_dac.spice | 20 uA reference mirror, base of 64 units, steered binary bits, level shifters for code, en and kick |
 | bp_bias | cells/bp_bias.spice | tail and load-source mirrors from idac, fixed currents for the buffers and the cascodes |
 | bp_buffer | cells/bp_buffer.spice | six followers on one shared collector diode, three mixer-input copies, clock-tap dummies |
@@ -107,6 +108,55 @@ CPU time of the same run, from the start and end of each run's log, one thread p
 | planted fault (stress at three corners) | 3 | 13 |
 | whole CI on 8 cores | | 186 CPU minutes, 27 minutes of wall time |
 
+## Drawn core
+
+bp_core is drawn by one Magic script, layout/bp_core.tcl, which `make layout` runs to write
+build/layout/bp_core.gds. It places kit devices only: the MOS and cap_cmim from the kit's Magic
+generators with no guard ring, and npn13G2 from the kit's cell in sg13g2_pr.gds. Each stage is a
+row of sixteen npn13G2 (both diode loads at each end, the pair interdigitated ABBA about the row's
+centre), the two load sources above it and the tail with its cascode below. The three stages sit
+side by side. The ring nets run on metal3 tracks in the channels on either side of the bipolar
+row and in one channel under the stages, from which the hold switch, the kick sink with its five
+dummies and the 2 x 3 array of stage capacitors (columns a, b, c, rows _p over _n) take them.
+Every capacitor has the same tab and metal4 lead. Every port is labelled on metal3 at the left
+end of its bus.
+
+signoff/core.toml checks the layout alone: DRC, LVS against cells/bp_core.spice, and the ring
+frequency of the extracted core at the bias currents of codes 0 and 255 (I_L of 64 uA and
+319 uA), fed from a mirror of the bias block's devices in benches/core.sp. signoff/braidphase.toml
+simulates the extracted bp_core in every whole-circuit bench.
+
+The figures below come from `signoff run signoff/core.toml`, which ended in SIGNOFF PASS with
+zero DRC errors and a unique LVS match, and from two `signoff sim signoff/braidphase.toml range
+--corner tt` runs, one before the core was drawn (schematic) and one after (extracted core).
+
+| Figure | Value |
+|---|---|
+| bp_core area (bp_core.area_um2) | 58,162 um2 |
+| wiring capacitance (bp_core.wiring_fF) | 1,685 fF |
+| wiring on a ring net, extracted | 101 fF (a_p) to 141 fF (c_n) |
+
+| Corner | core.low_mhz (code 0) | core.high_mhz (code 255) |
+|---|---|---|
+| tt | 110.9 | 493.3 |
+| slow | 128.8 | 540.9 |
+| fast | 94.1 | 429.9 |
+
+The core rows hold the code-0 frequency to at most 200 MHz and the code-255 frequency to at least
+320 MHz. At tt the range bench moved from 120.2 MHz and 525.1 MHz (schematic) to 115.9 MHz and
+505.2 MHz (extracted), 3.5% and 3.8% lower. The c nets carry about 40 fF more wiring than the
+a nets, because their tracks close the ring across the whole core.
+
+Two points remain open. The extracted netlist gives every npn13G2 the kit's default self-heating
+(selft=1), where the schematic sets selft=0. And it lists every MOS finger as a device of its
+own, 318 MOS in place of 40, so the range bench took 13.8 CPU minutes at tt against 3.4 on the
+schematic, and the whole-circuit benches will take about three times their old CPU time.
+
+![Layout of bp_core](doc/bp_core_layout.png)
+
+doc/bp_core_layout.png is generated: scripts/plot_layout.py drew it with the kit's layer colours
+from the build/layout/bp_core.gds that `make layout` wrote at the commit that added the image.
+
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
@@ -118,7 +168,8 @@ Two commands do all the set-up on a fresh machine:
 
 - `make demo` builds the calibration engine for d_cosim, calibrates the whole circuit at tt and
   writes build/phases.png with the three buffered phases after ready (about 12 minutes).
-- `make test` runs the script tests and `signoff run signoff/braidphase.toml`, which is what CI
+- `make test` runs the script tests, draws the core (`make layout`), and runs
+  `signoff run signoff/core.toml` and `signoff run signoff/braidphase.toml`, which is what CI
   runs (.ci/run).
 
 `signoff sim signoff/braidphase.toml BENCH --corner tt` runs one bench at one corner while
