@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL := rtl/bp_cal.sv
 COSIM := $(BUILD)/logic/bp_cal_cosim.vvp
 
-.PHONY: all rtl logic-bench unit test signoff demo clean
+.PHONY: all rtl layout logic-bench unit test signoff demo clean
 
 DEMO_RUN := $(BUILD)/signoff/braidphase.sim.calibrate/spec/calibrate/tt
 
@@ -37,6 +37,15 @@ $(BUILD)/logic/bp_cal_tb.vvp: $(RTL) tb/bp_cal_tb.sv
 logic-bench: $(BUILD)/logic/bp_cal_tb.vvp
 	vvp -n $<
 
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/bp_core.gds
+
+$(BUILD)/layout/bp_core.gds: layout/bp_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bp_core.tcl > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; false)
+	@test -s $@
+
 # CHECKS
 unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
@@ -44,7 +53,7 @@ unit: $(VENV)/ready
 # Every configuration runs even after one fails, so that CI prints all of them.
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-signoff: rtl $(VENV)/ready
+signoff: rtl layout $(VENV)/ready
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
