@@ -65,7 +65,7 @@ set num_threads=1
 * The bridges and the engine are digital, so the analog truncation tolerance is kept for them.
 set xtrtol=7
 save v(vddd) v(oa_p) v(oa_n) v(ob_p) v(ob_n) v(oc_p) v(oc_n) v(ready) v(err) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(n8) v(n7) v(n6) v(n5) v(n4) v(n3) v(n2) v(n1) v(n0)
-tran 0.1n 5.2u uic
+tran 0.1n 6u uic
 let phase_a = v(oa_p) - v(oa_n)
 
 * READY AND FREQUENCY

@@ -4,7 +4,7 @@
 module bp_cal #(
     parameter int STARTUP_CYCLES = 16,  // en to first trial
     parameter int KICK_CYCLES    = 2,
-    parameter int SETTLE_CYCLES  = 2,   // code step to window, pbias settling
+    parameter int SETTLE_CYCLES  = 6,   // code step to window, ring settling
     parameter int WINDOW_CYCLES  = 16,  // 320 ns at 50 MHz
     parameter int TARGET_COUNT   = 80,  // 250 MHz over the window
     parameter int FINAL_LOW      = 77,
@@ -154,7 +154,8 @@ module bp_cal #(
           end
         end
 
-        // clear stays up for the whole settling time
+        // Clear stays up for the whole settling time. The window opens SETTLE_CYCLES + 1 cycles
+        // (140 ns) after the code step, after the ring has settled to a quarter count.
         SETTLE: begin
           phase_ref <= PHASE_CLEAR;
           if (timer == 5'(SETTLE_CYCLES)) begin

@@ -60,6 +60,21 @@ module bp_cal_tb;
     end
   endtask
 
+  // WAIT BEFORE EACH WINDOW
+  // 140 ns is the bound of the code_settle row, which the ring's measured settling must meet.
+  localparam real SETTLE_NS = 140.0;
+  realtime code_changed = 0.0;
+  int windows_opened = 0;
+
+  always @(code) code_changed = $realtime;
+
+  always @(dut.phase_ref)
+    if (dut.phase_ref == 2'b11) begin
+      windows_opened++;
+      check($realtime - code_changed >= SETTLE_NS - 0.01,
+            $sformatf("window opens %0.1f ns after the code step", $realtime - code_changed));
+    end
+
   task automatic check_known(input string when);
     // Icarus 13 misreads $isunknown of a concatenation, so each output is tested alone.
     if ($isunknown(code) || $isunknown(en) || $isunknown(kick) || $isunknown(ready) ||
@@ -221,6 +236,7 @@ module bp_cal_tb;
     calibrate_case(100.0, 3.05, 0.0, "490 MHz first trial");
     calibrate_case(100.0, 5.625, 0.0, "820 MHz first trial");
 
+    check(windows_opened > 100, $sformatf("only %0d windows seen", windows_opened));
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
