@@ -52,22 +52,22 @@ xmtb tb bbias vss vss sg13_hv_nmos w=144u l=1u ng=24 as=28p ad=28p ps=200u pd=19
 xmtc tc bbias vss vss sg13_hv_nmos w=144u l=1u ng=24 as=28p ad=28p ps=200u pd=192u
 
 * CLOCK TAP DUMMIES
-* Each copies the clock tap's coupling capacitor and the input load behind it.
+* Each copies the clock tap's route, coupling capacitor and the input load behind it.
 xcdoa_n oa_n dna_n cap_cmim w=10u l=10u  ; same as the tap's coupling capacitor
 xcdob_p ob_p dnb_p cap_cmim w=10u l=10u
 xcdob_n ob_n dnb_n cap_cmim w=10u l=10u
 xcdoc_p oc_p dnc_p cap_cmim w=10u l=10u
 xcdoc_n oc_n dnc_n cap_cmim w=10u l=10u
-xcloa_n dna_n vss cap_cmim w=5u l=5u  ; tap input capacitance
-xclob_p dnb_p vss cap_cmim w=5u l=5u
-xclob_n dnb_n vss cap_cmim w=5u l=5u
-xcloc_p dnc_p vss cap_cmim w=5u l=5u
-xcloc_n dnc_n vss cap_cmim w=5u l=5u
-xrloa_n dna_n vss vss rhigh w=0.5u l=10u  ; tap input resistance
-xrlob_p dnb_p vss vss rhigh w=0.5u l=10u
-xrlob_n dnb_n vss vss rhigh w=0.5u l=10u
-xrloc_p dnc_p vss vss rhigh w=0.5u l=10u
-xrloc_n dnc_n vss vss rhigh w=0.5u l=10u
+xcloa_n dna_n vss cap_cmim w=3u l=3u  ; under the 7 um default, so that with the resistor it loads like the tap stage (18 to 27 fF)
+xclob_p dnb_p vss cap_cmim w=3u l=3u
+xclob_n dnb_n vss cap_cmim w=3u l=3u
+xcloc_p dnc_p vss cap_cmim w=3u l=3u
+xcloc_n dnc_n vss cap_cmim w=3u l=3u
+xrloa_n dna_n vss vss rhigh w=0.5u l=8u  ; tap input conductance
+xrlob_p dnb_p vss vss rhigh w=0.5u l=8u
+xrlob_n dnb_n vss vss rhigh w=0.5u l=8u
+xrloc_p dnc_p vss vss rhigh w=0.5u l=8u
+xrloc_n dnc_n vss vss rhigh w=0.5u l=8u
 
 * WIRE LOADS
 xwbbias bbias vss cparasitic c=20f  ; gate line along all nine sinks
@@ -99,6 +99,11 @@ xwmdb_p mdb_p vss cparasitic c=1f
 xwmdb_n mdb_n vss cparasitic c=1f
 xwmdc_p mdc_p vss cparasitic c=1f
 xwmdc_n mdc_n vss cparasitic c=1f
+xwtoa_n oa_n vss cparasitic c=5f  ; same as the route into the clock tap
+xwtob_p ob_p vss cparasitic c=5f
+xwtob_n ob_n vss cparasitic c=5f
+xwtoc_p oc_p vss cparasitic c=5f
+xwtoc_n oc_n vss cparasitic c=5f
 xwdna_n dna_n vss cparasitic c=2f
 xwdnb_p dnb_p vss cparasitic c=2f
 xwdnb_n dnb_n vss cparasitic c=2f
