@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL := rtl/bp_cal.sv
 COSIM := $(BUILD)/logic/bp_cal_cosim.vvp
 
-.PHONY: all rtl logic-bench unit test signoff demo clean
+.PHONY: all rtl logic-bench unit test signoff demo forced-ratio clean
 
 DEMO_RUN := $(BUILD)/signoff/braidphase.sim.calibrate/spec/calibrate/tt
 
@@ -51,6 +51,29 @@ demo: rtl $(VENV)/ready
 	signoff sim signoff/braidphase.toml calibrate --corner tt
 	$(PYTHON) scripts/plot_phases.py $(DEMO_RUN)/phases.txt $(BUILD)/phases.png
 	@echo "wrote $(BUILD)/phases.png"
+
+# FORCED TAIL SURPLUS
+# Run outside CI, about 110 CPU minutes. The patch goes into a copy of the project, never into
+# this tree. Every run is made even after a failure, and the target fails at the end.
+FORCED := $(BUILD)/forced_ratio
+FORCED_JOBS ?= 2
+
+forced-ratio: $(VENV)/ready
+	rm -rf $(FORCED)
+	mkdir -p $(FORCED)/project
+	rsync -a --exclude /build --exclude /.git ./ $(FORCED)/project/
+	cd $(FORCED)/project && patch -p1 < tests/forced/surplus_5pct.patch
+	$(MAKE) -C $(FORCED)/project rtl
+	cd $(FORCED)/project && \
+	  { signoff sim signoff/braidphase.toml stage --corner tt,slow,fast -j $(FORCED_JOBS) \
+	      --out build/signoff/stage || echo "FAILED: stage"; \
+	    signoff sim signoff/braidphase.toml settle startup calibrate --corner tt,slow,fast \
+	      -j $(FORCED_JOBS) --out build/signoff/runs || echo "FAILED: settle, startup or calibrate"; \
+	  } 2>&1 | grep -v '^Warning' > ../log.txt
+	{ cat $(FORCED)/log.txt; echo; cat $(FORCED)/project/build/signoff/stage/spec/table.md \
+	    $(FORCED)/project/build/signoff/runs/spec/table.md; } > $(FORCED)/results.txt
+	@echo "wrote $(FORCED)/results.txt"
+	@! grep -q '^FAILED' $(FORCED)/log.txt
 
 clean:
 	rm -rf $(BUILD)
