@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn. Each finding below was shown with a concrete
 failing case, fixed in the plan or the circuit, and is covered by the test or run named in the last
 column. Cases S1 and S2 come from a second reading of the plan and were checked against the first-cut
-transistors.
+transistors. R13 and R15 come from the review of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -93,3 +93,25 @@ transistors.
        keeps the ring running, and its fall lowers en, kick, ready and cal_error at any point and
        keeps the code.
      - logic bench: one-cycle start pulse, start dropped mid-search, second start after ready
+   * - R13
+     - After a code step the ring's period starts up to 36% off and comes within 0.3% of final
+       42 to 70 ns after the step (settle bench at tt, slow and fast, schematic), while the search
+       opened its window 60 ns after each step.
+     - moderate
+     - The window opens 140 ns after each step (SETTLE_CYCLES 6), twice the worst nominal time and
+       43 ns beyond the 97.0 ns measured at fast with the tail surplus forced to 5.6%.
+     - settle bench and code_settle row at every corner (0 to 128, 128 to 64 and 64 to 96); logic
+       bench check that no window opens sooner than 140 ns after a code change; settle bench in
+       make forced-ratio
+   * - R15
+     - Start-up and calibration had not been run with the tail surplus at its 5% bound (11% nominal,
+       8.4% in the worst of 20 mismatch samples).
+     - moderate
+     - A deliberate patch, applied only to a copy of the project, gives the load source reference
+       19 fingers, so the tail is 5.6% over three sources (5.43 to 5.44% on the stage bench).
+       Calibration at tt, slow and fast ended at 250.35 to 251.56 MHz with no cal_error, start-up
+       at tt took at most 117.1 ns over 5 samples, and settling at fast rose to 97.0 ns, inside the
+       140 ns wait. Start-up at slow and fast is not recorded yet.
+     - make forced-ratio, outside CI: stage, settle, startup (5 samples) and calibrate benches at
+       tt, slow and fast in the patched copy; figures in Design notes, "Start-up and calibration at
+       the surplus bound"

@@ -85,9 +85,8 @@ run at tt in the same CI run (schematic), after ready.
 
 Still open, and listed in signoff/pending: the drawn and extracted core (range_low, range_high
 and hd3 are met on the schematic only), the Python model and its agreement row, the stretch rows,
-the logic's OpenROAD flow rows, the layout, logic and model-moving faults, start-up and
-calibration with the tail surplus forced to its 5% bound, and the clock-tap dummies in bp_buffer,
-whose capacitors are below the kit's default size.
+the logic's OpenROAD flow rows, the layout, logic and model-moving faults, and start-up at slow
+and fast with the tail surplus forced to its 5% bound.
 
 CPU time of the same run, from the start and end of each run's log, one thread per ngspice run:
 
@@ -120,6 +119,10 @@ Two commands do all the set-up on a fresh machine:
   writes build/phases.png with the three buffered phases after ready (about 12 minutes).
 - `make test` runs the script tests and `signoff run signoff/braidphase.toml`, which is what CI
   runs (.ci/run).
+
+`make forced-ratio` is run outside CI. It applies a deliberate patch that brings the tail surplus
+down to 5.6% to a copy of the project under build/, and runs the stage, settle, startup and
+calibrate benches there at every corner (build/forced_ratio/results.txt).
 
 `signoff sim signoff/braidphase.toml BENCH --corner tt` runs one bench at one corner while
 designing.

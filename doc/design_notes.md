@@ -89,3 +89,71 @@ from a 20 uA source, so it needs about 250 ns after the reference current is up.
 Fix: none in the circuit yet. The startup and clock benches raise en 300 ns after the supplies,
 and the datasheet asks for the same wait. The calibration engine raises en about 200 ns after
 start, and its first trial opens 320 ns later.
+
+## The search counted before the ring had settled
+
+The calibration engine opened each counting window three reference cycles (60 ns) after a code
+step, plus the two flops into osc_clk. The settle bench steps the code from 0 to 128, 128 to 64
+and 64 to 96, the largest relative steps of the search, and times every period of oa after each
+step. With the 2.4 pF capacitors the ring came within 0.3% of its final period (a quarter count
+of 80) 42 to 58 ns after a step at tt, 37 to 53 ns at slow and 48 to 70 ns at fast (settle bench
+at each corner, schematic), the longest each time after the 128 to 64 step. At fast the first
+periods of a window were therefore still off.
+
+Cause: the ring's frequency follows its swing, and after a step the swing moves to its new value
+only by about the tail surplus each half period. Right after the 0 to 128 step the period is 36%
+short at tt, and after the 128 to 64 step 34% long. The error then falls by e about every two
+periods (6 ns after the first step and 8 ns after the second, same run at tt).
+
+Fix: SETTLE_CYCLES is 6, so the window opens 140 ns after the step. That is twice the worst time
+above. With the tail surplus forced down to 5.6% (the deliberate patch behind make forced-ratio)
+the same steps took 97.0 ns at fast (settle bench, fast, in a copy with that patch, schematic), so
+the wait still holds at the surplus bound. The code_settle row holds settle_ns to 140 ns at every corner, and the logic
+bench checks that no window opens sooner after a code change. The search takes 9 x 80 ns longer,
+and the calibrate bench now runs to 6 us. At tt it then calibrated to code 77 with a first count of
+106 and a final count of 80, 250.10 MHz after ready at 5.39 us (calibrate bench, tt, schematic).
+
+## The clock-tap dummies loaded their phases more than the tap
+
+bp_clkgen hangs a 10 um by 10 um coupling capacitor on oa_p, and the other five outputs carry
+dummies so that all six see the same load. The dummies had a 5 um by 5 um cap_cmim and a 0.5 um
+by 10 um rhigh behind their coupling capacitor. A design run outside the benches drove bp_clkgen
+and each candidate dummy with a 250 MHz sine of 50 and 75 mV on 2.3 V (the single-ended swing at
+oa_p in the settle runs) at tt, slow and fast, and took the fundamental of each input current
+(schematic). The real tap loads its phase with 18 to 27 fF and 19 to 59 uS, and the old dummy
+with 33 to 36 fF.
+
+Cause: the tap's input is not a plain gate. The self-biased stage's feedback resistor and its
+gain set both parts of the admittance, and the route into the tap adds 5 fF.
+
+Fix: each dummy has the route's 5 fF, the same coupling capacitor, a 3 um by 3 um cap_cmim and a
+0.5 um by 8 um rhigh, which load the phase with 23 to 26 fF and 21 to 48 uS at the same corners.
+The cap_cmim is under the kit's 7 um default size, which is the generator's default and not a
+rule (MIM.a and MIM.f allow 1.14 um and 1.30 um2). A minimum-size capacitor would have left each
+dummy at 11 to 15 fF. At tt without mismatch the phase spacing error fell from 0.075 to 0.030
+degrees (phase bench, tt, nominal, schematic).
+
+## Start-up and calibration at the surplus bound
+
+The tail_surplus rows let the tail sit as little as 5% over three load sources, against 11% in
+the circuit. `make forced-ratio` applies a deliberate patch to a copy of the project that gives the
+load source reference 19 fingers against 18 in each source, and runs the stage, settle, startup
+and calibrate benches there at tt, slow and fast. Every figure below comes from one such run
+(schematic). The stage bench printed a surplus of 5.43 to 5.44% and a stage gain of 2.72 to 2.75.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| calibrated frequency | 251.56 MHz | 251.12 MHz | 250.35 MHz |
+| final code | 116 | 92 | 143 |
+| first and final count | 85, 81 | 96, 81 | 75, 80 |
+| cal_error | 0 | 0 | 0 |
+| start-up at code 0, worst of 5 samples | 117.1 ns | not finished | not finished |
+| settling after a code step (settle_ns) | not finished | not finished | 97.0 ns |
+
+Every calibration ended without cal_error, with a final count of 80 or 81. With less surplus
+the swing is larger and the ring slower, so the code rises (116 at tt against 77 with the circuit's
+own surplus, calibrate bench at tt above) and the first trial at fast counts 75, which keeps bit 7.
+Start-up at tt took 90.3 to 117.1 ns over the 5 samples, against at most 300 ns. The settling
+figure at fast comes from a settle run at fast in a hand-made copy with the same patch, before the
+make target existed. The start-up samples at slow and fast and the settle runs of the make target
+had not finished when these notes were written.
