@@ -6,6 +6,7 @@ failing case, fixed in the plan or the circuit, and is covered by the test or ru
 column. Cases S1 and S2 come from a second reading of the plan and were checked against the first-cut
 transistors. Cases R11, R12, R14 and R18 come from the review of the first cut, and their figures are
 from single-bench runs on the schematic, named in the design notes.
+transistors. R13 and R15 come from the review of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -124,3 +125,49 @@ from single-bench runs on the schematic, named in the design notes.
        and a buffer bench that solves bp_buffer alone at its rest point for the buffer_vce row.
      - dac bench with 20 samples at tt against the old transient; buffer bench clean and with the
        planted fault at slow
+   * - R13
+     - After a code step the ring's period starts up to 36% off and comes within 0.3% of final
+       42 to 70 ns after the step (settle bench at tt, slow and fast, schematic), while the search
+       opened its window 60 ns after each step.
+     - moderate
+     - The window opens 140 ns after each step (SETTLE_CYCLES 6), twice the worst nominal time and
+       43 ns beyond the 97.0 ns measured at fast with the tail surplus forced to 5.6%.
+     - settle bench and code_settle row at every corner (0 to 128, 128 to 64 and 64 to 96); logic
+       bench check that no window opens sooner than 140 ns after a code change; settle bench in
+       make forced-ratio
+   * - R15
+     - Start-up and calibration had not been run with the tail surplus at its 5% bound (11% nominal,
+       8.4% in the worst of 20 mismatch samples).
+     - moderate
+     - A deliberate patch, applied only to a copy of the project, gives the load source reference
+       19 fingers, so the tail is 5.6% over three sources (5.43 to 5.44% on the stage bench).
+       Calibration at tt, slow and fast ended at 250.35 to 251.56 MHz with no cal_error, start-up
+       at tt took at most 117.1 ns over 5 samples, and settling at fast rose to 97.0 ns, inside the
+       140 ns wait. Start-up at slow and fast is not recorded yet.
+     - make forced-ratio, outside CI: stage, settle, startup (5 samples) and calibrate benches at
+       tt, slow and fast in the patched copy; figures in Design notes, "Start-up and calibration at
+       the surplus bound"
+   * - R10
+     - range_high was 298.4 MHz at the hot crossing (ff, 125 C, 3.0 V, res, cap and hbt wcs) with
+       3 pF per side, while code 0 ran 136.6 MHz at the cold crossing (ss, -40 C, 3.6 V, bcs). The
+       range was off centre, not too narrow.
+     - serious
+     - Stage capacitors cut from 3 pF to 2.4 pF (39.9 um square), which scales every frequency by
+       about 1.24. Range bench on the schematic: 169.6 MHz at code 0 at the cold crossing and
+       369.8 MHz at code 255 at the hot crossing, 15% margin on each side. The DAC and the
+       current at 250 MHz per unit of capacitance are unchanged, so power at 250 MHz falls.
+     - rows range_low and range_high of the crossings configuration at both crossings, on the
+       extracted core
+   * - R19
+     - Centring puts the first trial (code 128) at the cold crossing near 480 MHz with vddd at
+       1.08 V, above the 301 MHz that CI showed the clock chain at. A chain that dropped every
+       other edge there would halve the first count and the search would settle near 500 MHz.
+     - serious
+     - Scaling chosen only after the chain was run at the cold crossing with 2.4 pF (clock bench,
+       schematic): at code 128 the clock followed the ring at 476.9 MHz, every period right
+       54.6 ns after en; at code 192 it followed at 619.0 MHz (64.7 ns). At code 255 (745.8 MHz)
+       the chain stays flat and the post reports 3 clock edges, so its limit lies between 619 and
+       746 MHz, 30% or more above the first trial. The search never sets a code above 128 while
+       the ring at 128 runs above 250 MHz, so it never asks for more.
+     - row clock_trial of the crossings configuration (code 128 at the cold crossing); the code
+       192 and 255 runs were made once outside CI
