@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL := rtl/bp_cal.sv
 COSIM := $(BUILD)/logic/bp_cal_cosim.vvp
 
-.PHONY: all rtl layout logic-bench unit test signoff demo forced-ratio clean
+.PHONY: all rtl layout extracted logic-bench unit test signoff demo forced-ratio clean
 
 DEMO_RUN := $(BUILD)/signoff/braidphase.sim.calibrate/spec/calibrate/tt
 
@@ -46,6 +46,13 @@ $(BUILD)/layout/bp_core.gds: layout/bp_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bp_core.tcl > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; false)
 	@test -s $@
 
+# The whole-circuit benches simulate Magic's extraction with each device's fingers merged.
+extracted: $(BUILD)/layout/bp_core.merged.spice
+
+$(BUILD)/layout/bp_core.merged.spice: $(BUILD)/layout/bp_core.gds scripts/merge_fingers.py
+	signoff extract signoff/core.toml bp_core
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/bp_core.spice $@
+
 # CHECKS
 unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
@@ -53,7 +60,7 @@ unit: $(VENV)/ready
 # Every configuration runs even after one fails, so that CI prints all of them.
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-signoff: rtl layout $(VENV)/ready
+signoff: rtl extracted $(VENV)/ready
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
