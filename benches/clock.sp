@@ -53,7 +53,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(osc_clk) v(oa_p) v(oa_n)
-tran 50p 950n uic
+tran 50p 700n uic
 
 * CLOCK AND THE PHASE THAT FEEDS IT
 let clk = v(osc_clk)

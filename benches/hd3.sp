@@ -1,7 +1,7 @@
 braidphase third harmonic of oa - ob, trimmed to 250 MHz
 .include $ROOT/cells/bp_top.spice
 
-.param code = 105    ; first trial, near 250 MHz at tt
+.param code = 82    ; first trial, near 250 MHz at tt
 
 * SUPPLIES
 vvdda vdda 0 {vdd}

@@ -49,7 +49,7 @@ setplot const
 unlet c
 
 save v(xtop.a_p) v(xtop.a_n) v(xtop.b_p) v(xtop.b_n) v(xtop.c_p) v(xtop.c_n)
-tran 100p 1.35u uic
+tran 100p 1.05u uic
 
 * CORE PHASES
 let a = v(xtop.a_p) - v(xtop.a_n)
