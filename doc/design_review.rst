@@ -142,8 +142,8 @@ transistors. R13 and R15 come from the review of the first cut.
      - A deliberate patch, applied only to a copy of the project, gives the load source reference
        19 fingers, so the tail is 5.6% over three sources (5.43 to 5.44% on the stage bench).
        Calibration at tt, slow and fast ended at 250.35 to 251.56 MHz with no cal_error, start-up
-       at tt took at most 117.1 ns over 5 samples, and settling at fast rose to 97.0 ns, inside the
-       140 ns wait. Start-up at slow and fast is not recorded yet.
+       took at most 122.6 ns (fast, 5 samples a corner), and settling rose to 97.0 ns at fast,
+       inside the 140 ns wait.
      - make forced-ratio, outside CI: stage, settle, startup (5 samples) and calibrate benches at
        tt, slow and fast in the patched copy; figures in Design notes, "Start-up and calibration at
        the surplus bound"
