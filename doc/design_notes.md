@@ -245,3 +245,19 @@ The copy was taken before the stage bench was rebuilt around each pair's own bal
 mismatch samples used the old bench. They read a least surplus of 2.7 to 3.0% at tt and slow, and
 one sample at fast lost its operating point, the failure that the rebuilt bench removes. These
 mismatch figures carry the driving stage's offset and are not a measure of the patched circuit.
+
+## The extracted core simulated four times slower, with self-heating back on
+
+The first whole-circuit run on the extracted core, a range bench at tt, took 13.8 CPU minutes
+against 3.4 on the schematic. Magic lists every MOS finger as a device of its own (318 in place
+of 27), and it writes every npn13G2 without selft=0, so the kit's self-heating, which stalls the
+operating point above about 100 C, came back in every bench.
+
+Fix: `make extracted` runs `signoff extract` and then scripts/merge_fingers.py, which merges
+fingers that share gate, bulk, length and both diffusion nets into one multi-finger device (w,
+junction areas and perimeters summed, ng counted) and gives each npn13G2 selft=0, as in the
+schematic. Every extracted capacitor is kept. signoff/braidphase.toml and signoff/crossings.toml
+simulate that netlist, and signoff checks that it matches the schematic and holds Magic's
+capacitance. The range bench at tt then took 7.7 CPU minutes on a loaded machine (115.7 MHz at
+code 0 and 506.9 MHz at code 255, extracted), against 120.2 and 525.1 MHz on the schematic.
+signoff/core.toml still judges Magic's own netlist.
