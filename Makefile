@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL := rtl/bp_cal.sv
 COSIM := $(BUILD)/logic/bp_cal_cosim.vvp
 
-.PHONY: all rtl layout extracted logic-bench unit test signoff demo forced-ratio clean
+.PHONY: all rtl layout extracted logic-bench unit test signoff demo forced-ratio crossings-long clean
 
 DEMO_RUN := $(BUILD)/signoff/braidphase.sim.calibrate/spec/calibrate/tt
 
@@ -68,8 +68,12 @@ signoff: rtl extracted $(VENV)/ready
 
 test: unit signoff
 
+# Start-up under mismatch at the crossings, run outside CI.
+crossings-long: rtl extracted $(VENV)/ready
+	signoff sim signoff/outside_ci/crossings_long.toml startup
+
 # DEMONSTRATION
-demo: rtl $(VENV)/ready
+demo: rtl extracted $(VENV)/ready
 	signoff sim signoff/braidphase.toml calibrate --corner tt
 	$(PYTHON) scripts/plot_phases.py $(DEMO_RUN)/phases.txt $(BUILD)/phases.png
 	@echo "wrote $(BUILD)/phases.png"
