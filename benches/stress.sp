@@ -61,9 +61,9 @@ set collectors = ( )
 set emitters = ( )
 foreach stage a b c
   foreach side p n
-    set devices = ( $devices xtop.xcore.xstage_{$stage}.xq_pair_{$side} xtop.xcore.xstage_{$stage}.xq_load_{$side} )
+    set devices = ( $devices xtop.xcore.xstage_{$stage}_xq_pair_{$side} xtop.xcore.xstage_{$stage}_xq_load_{$side} )
     set collectors = ( $collectors xtop.{$stage}_{$side} vdda )
-    set emitters = ( $emitters xtop.xcore.xstage_{$stage}.tail xtop.{$stage}_{$side} )
+    set emitters = ( $emitters xtop.xcore.xstage_{$stage}_tail xtop.{$stage}_{$side} )
   end
 end
 foreach phase a b c
@@ -83,7 +83,7 @@ let device_count = $#devices
 echo "npn_count = $&device_count"
 
 save vdda oa_p oa_n ob_p ob_n oc_p oc_n xtop.a_p xtop.a_n xtop.b_p xtop.b_n xtop.c_p xtop.c_n
-save xtop.xcore.xstage_a.tail xtop.xcore.xstage_b.tail xtop.xcore.xstage_c.tail
+save xtop.xcore.xstage_a_tail xtop.xcore.xstage_b_tail xtop.xcore.xstage_c_tail
 save xtop.xbuffer.fcol xtop.xbuffer.ta xtop.xbuffer.tb xtop.xbuffer.tc
 save xtop.xbuffer.mca_p xtop.xbuffer.mca_n xtop.xbuffer.mcb_p xtop.xbuffer.mcb_n xtop.xbuffer.mcc_p xtop.xbuffer.mcc_n
 save xtop.xbuffer.mda_p xtop.xbuffer.mda_n xtop.xbuffer.mdb_p xtop.xbuffer.mdb_n xtop.xbuffer.mdc_p xtop.xbuffer.mdc_n
