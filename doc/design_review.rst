@@ -118,13 +118,19 @@ transistors. R13 and R15 come from the review of the first cut.
      - known-answer script tests with known 2nd, 3rd, 5th, 7th, 9th and 11th harmonics; hd3
        bench at tt
    * - R18
-     - The dac bench spent about 32 CPU minutes on a 1.45 us transient for static figures, and the
-       planted follower fault needed the long stress bench at three corners.
-     - moderate
+     - The CI budget was already spent: 130 to 186 CPU minutes before the crossing rows, the drawn
+       core, the model and the flow. The dac bench spent about 32 CPU minutes on a 1.45 us
+       transient for static figures, and the planted follower fault needed the long stress bench
+       at three corners.
+     - serious
      - Code currents from one operating point per code, settling in the short dac_settle bench,
        and a buffer bench that solves bp_buffer alone at its rest point for the buffer_vce row.
      - dac bench with 20 samples at tt against the old transient; buffer bench clean and with the
-       planted fault at slow
+       planted fault at slow. Not met as a whole: the CI run after the centring took 332
+       CPU minutes (README, CPU time), because every whole-circuit run now takes about twice its
+       first-cut time. Single range runs at tt on the same loaded machine took 7.9 CPU minutes
+       with the schematic core and 7.2 with the extracted one, so the extraction is not the cause.
+       The budget stays open in signoff/pending.
    * - R13
      - After a code step the ring's period starts up to 36% off and comes within 0.3% of final
        42 to 70 ns after the step (settle bench at tt, slow and fast, schematic), while the search

@@ -61,9 +61,41 @@ fast) is given, with mismatch samples where the row has them.
 
 | Row | Limit | Worst | Where | Range over runs | Taken on |
 |---|---|---|---|---|---|
-{{ROWS}}
+| calibrated frequency (function_tt at tt, calibrated_frequency) | 240 to 260 MHz | 251.47 MHz | slow | 250.52 to 251.47 MHz | extracted core |
+| lowest code (range_low) | at most 200 MHz | 133.7 MHz | slow | 98.2 to 133.7 MHz | extracted core |
+| highest code (range_high) | at least 320 MHz | 442.6 MHz | fast | 442.6 to 555.0 MHz | extracted core |
+| start-up at code 0, 5 samples a corner (startup) | at most 300 ns | 102.9 ns | fast, sample 5 | 81.1 to 102.9 ns | extracted core |
+| clock start at code 0 (clock_startup) | at most 300 ns | 19.8 ns | slow | 9.7 to 19.8 ns | extracted core |
+| phase spacing, 20 samples (phase_spacing) | at most 3 deg | 0.53 deg | tt, sample 15 | 0.05 to 0.53 deg | extracted core |
+| third harmonic of oa - ob at 250 MHz (hd3) | at most -40 dBc | -65.3 dBc | fast | -72.5 to -65.3 dBc | extracted core |
+| largest npn13G2 Vce (vce) | at most 1.5 V | not measured | | | see below |
+| power at 250 MHz (power) | at most 20 mW | 15.6 mW | tt | | extracted core |
+| logic bench failures and unknown outputs after reset | 0 | 0 | Icarus | | |
 
-{{CALNOTE}}
+The calibration settles at code 83 (tt), 64 (slow) and 109 (fast), with a final count of 80, 81
+and 80 and the first trial counting 103, 115 and 88; ready rises 5.39 us after reset. The hd3
+bench trims to 250.5 MHz at tt (code 82) and also prints the fifth harmonic and the total
+distortion of oa - ob with no limit: -45.6 dBc and -45.5 dBc at worst (fast), so the fifth
+dominates. Power at tt is 4.71 mA from vdda and 0.07 mA from vddd at 250.5 MHz.
+
+The vce row was not measured in this run. Its stress bench still probed the stage tails by their
+schematic names (xtop.xcore.xstage_a.tail), which the flat extracted netlist calls
+xtop.xcore.xstage_a_tail, so every run failed to form its Vce vectors and signoff/braidphase.toml
+ended in SIGNOFF FAIL. The bench was mended after the run and checked alone with
+`signoff sim signoff/braidphase.toml stress` at each corner: 0.961 V at tt, 1.003 V at slow and 0.896 V at fast, all met. It has not yet been
+confirmed by a whole CI run.
+
+The project's own rows in the same run hold the stage gain between 2.3 and 2.8 (2.51 to 2.58),
+the tail current at least 5% over three load sources (10.97% at every corner, 8.38% in the worst
+of 20 mismatch samples), the clock at code 128 (54.9 ns at slow), the DAC's step error (0.95 LSB
+in the worst of 20 mismatch samples, from operating points) and settling (3.3 ns), the ring's
+settling after a code step within the search's 140 ns wait (76.0 ns at fast), and the buffer's
+largest Vce (0.91 V at slow). The planted follower fault is caught by buffer_vce.
+
+signoff prints "met on the schematic" for every row of this kind of configuration. The run's
+cells.spice for range, hd3 and the other whole-circuit benches holds bp_core "extracted by the
+project", the finger-merged Magic netlist described under Drawn core; bp_dac, bp_bias, bp_buffer
+and bp_clkgen are schematics.
 
 ### Crossings
 
@@ -72,7 +104,17 @@ locked ones: cold (ss, 3.6 V, -40 C, res, cap and hbt bcs, vddd 1.08 V), where t
 fastest and the logic supply is lowest, and hot (ff, 3.0 V, 125 C, res, cap and hbt wcs, vddd
 1.32 V), where the ring runs slowest. Same CI run, extracted core:
 
-{{CROSS}}
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| range_low | at most 200 MHz | 162.7 MHz (85.0 at hot) | cold |
+| range_high | at least 320 MHz | 358.2 MHz (718.4 at cold) | hot |
+| clock_trial, code 128 | at most 300 ns | 56.0 ns | cold |
+| stage gain | 2.3 to 2.8 | 2.52 to 2.55 | both |
+| tail surplus | at least 5% | 10.92% (8.69% worst of 20 samples at hot) | both |
+| dac_dnl | at most 2 LSB | 6.7e-5 LSB | both |
+| buffer_vce | at most 1.5 V | 0.90 V | cold |
+
+signoff/crossings.toml ended in SIGNOFF PASS.
 
 Run once outside CI at the crossings (schematic core, single `signoff sim` runs, before the core
 was drawn): start-up at code 0 over 5 mismatch samples took 101.2 to 109.0 ns at hot and 73.9 to
@@ -102,7 +144,25 @@ out) is caught by LVS. `make extracted` merges the fingers of Magic's extraction
 multi-finger devices and turns npn13G2 self-heating off, as in the schematic, and the
 whole-circuit benches of signoff/braidphase.toml and signoff/crossings.toml simulate that netlist.
 
-{{CORE}}
+`signoff run signoff/core.toml` in the same CI run ended in SIGNOFF PASS: zero DRC errors in the
+kit's KLayout deck, a unique LVS match, both core rows met and the layout fault caught.
+
+| Figure | Value |
+|---|---|
+| bp_core area (bp_core.area_um2) | 58,162 um2 |
+| wiring capacitance (bp_core.wiring_fF, from the core's own sign-off run before this one) | 1,685 fF |
+| wiring on a ring net (same) | 101 fF (a_p) to 141 fF (c_n) |
+
+| Corner | core.low_mhz (code 0, at most 200) | core.high_mhz (code 255, at least 320) |
+|---|---|---|
+| tt | 110.9 | 493.3 |
+| slow | 128.8 | 540.9 |
+| fast | 94.1 | 429.9 |
+
+The c nets carry about 40 fF more wiring than the a nets, because their tracks close the ring
+across the whole core. At tt the range bench gives 121.6 MHz at code 0 and 531.2 MHz at code 255
+with the schematic core (2.4 pF, estimated wire loads) and 115.7 and 506.9 MHz with the extracted
+core, 4.8% lower (two single `signoff sim` runs after the CI run, one with --schematic).
 
 ![Layout of bp_core](doc/bp_core_layout.png)
 
@@ -119,14 +179,38 @@ been redrawn for the extracted 2.4 pF core.
 
 signoff/pending lists what is not met or not built: the Python model and its agreement row, the
 stretch rows, the logic's OpenROAD flow rows, and the logic and model-moving faults.
-{{OPEN}}
+It also holds the CI time (332 CPU minutes against the 180 that the suite must stay under).
 
 ### CPU time
 
 CPU time of the same run, one thread per ngspice run, from the start and end times in each run's
 log (user plus system time of the whole run from `/usr/bin/time`):
 
-{{CPU}}
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| calibrate (d_cosim) | 3 | 81.0 |
+| startup | 15 | 66.2 |
+| phase | 20 | 39.0 |
+| range | 3 | 24.8 |
+| clock (code 0 and code 128) | 6 | 23.8 |
+| stress | 3 | 23.4 |
+| core (signoff/core.toml) | 3 | 18.5 |
+| hd3 | 3 | 12.1 |
+| settle | 3 | 9.6 |
+| dac | 23 | 5.1 |
+| power | 1 | 3.5 |
+| dac_settle | 3 | 1.1 |
+| stage | 23 | 0.9 |
+| buffer | 3 | under 0.1 |
+| crossings: range, clock, stage, dac, buffer | 29 | 22.1 |
+| building, layout, extraction, DRC, LVS, script tests and both planted faults | | about 1 |
+| whole CI on 8 cores | | 332 CPU minutes, 54 minutes of wall time |
+
+This is well over the 180 CPU minutes that a 2-core machine allows within CI's 120 minutes, and
+the overrun stays open in signoff/pending. Every whole-circuit run takes about twice its first-cut
+time (startup 2.5 to 4.4 CPU minutes a run, calibrate 11.2 to 27). The extraction is not the
+cause: single range runs at tt on the same loaded machine took 7.9 CPU minutes with the schematic
+core and 7.2 with the extracted one.
 
 ## Using it
 
