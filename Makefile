@@ -89,7 +89,7 @@ forced-ratio: $(VENV)/ready
 	mkdir -p $(FORCED)/project
 	rsync -a --exclude /build --exclude /.git ./ $(FORCED)/project/
 	cd $(FORCED)/project && patch -p1 < tests/forced/surplus_5pct.patch
-	$(MAKE) -C $(FORCED)/project rtl
+	$(MAKE) -C $(FORCED)/project rtl extracted
 	cd $(FORCED)/project && \
 	  { signoff sim signoff/braidphase.toml stage --corner tt,slow,fast -j $(FORCED_JOBS) \
 	      --out build/signoff/stage || echo "FAILED: stage"; \
