@@ -57,9 +57,6 @@ xtop vdda vddd vss iref code7 code6 code5 code4 code3 code2 code1 code0 en kick 
 * COUNTER INPUT AND MIXER ROUTES
 xw_osc osc_clk vss cparasitic c=20f
 
-* A relative tolerance of 1e-3 halves the run time and moved the range bench's figures by 0.6%.
-.options reltol=1e-3
-
 .control
 set num_threads=1
 * The bridges and the engine are digital, so the analog truncation tolerance is kept for them.

@@ -49,8 +49,6 @@ xw_ob_n ob_n vss cparasitic c=20f
 xw_oc_p oc_p vss cparasitic c=20f
 xw_oc_n oc_n vss cparasitic c=20f
 
-.options klu
-
 .control
 set num_threads=1
 set wr_singlescale

@@ -44,10 +44,6 @@ rc0 code_low_src code0 500
 xtop vdda vddd vss iref code7 code6 code5 code4 code3 code2 code1 code0 en kick osc_clk oa_p oa_n ob_p ob_n oc_p oc_n bp_top
 xw_osc osc_clk vss cparasitic c=20f
 
-* A relative tolerance of 1e-3, as in the calibrate bench, moved no settling time by more than one
-* period against design runs at 1e-4 with 400 ns between steps (tt and fast).
-.options reltol=1e-3
-
 .control
 set num_threads=1
 set wr_singlescale

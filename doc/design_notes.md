@@ -261,3 +261,29 @@ simulate that netlist, and signoff checks that it matches the schematic and hold
 capacitance. The range bench at tt then took 7.7 CPU minutes on a loaded machine (115.7 MHz at
 code 0 and 506.9 MHz at code 255, extracted), against 120.2 and 525.1 MHz on the schematic.
 signoff/core.toml still judges Magic's own netlist.
+
+## The suite ran over its CPU budget
+
+The CI run after the centring and the drawn core took 332 CPU minutes against 180. Two causes:
+every analog bench ran at reltol 1e-4 with ngspice's default SPARSE solver, and that run shared
+the machine with other simulations, which inflated every figure of its CPU table (a start-up run
+at tt took 1.8 CPU minutes on an idle machine against 2.5 to 4.4 in that run).
+
+Fix: signoff/braidphase.toml, signoff/crossings.toml and signoff/core.toml set reltol 1e-3 and
+the KLU solver for every deck; the block benches that solve operating points keep their own
+1e-4. Start-up at tt, mismatch sample 1, four runs side by side on an otherwise idle machine:
+
+| Options | CPU seconds | t90 | amplitude | frequency |
+|---|---|---|---|---|
+| reltol 1e-4, SPARSE | 106.4 | 85.834 ns | 78.063 mV | 128.154 MHz |
+| reltol 1e-3, SPARSE | 64.0 | 85.806 ns | 78.017 mV | 128.162 MHz |
+| reltol 1e-4, KLU | 93.8 | 85.834 ns | 78.063 mV | 128.154 MHz |
+| reltol 1e-3, KLU | 57.6 | 85.806 ns | 78.019 mV | 128.163 MHz |
+
+With the new options, single `signoff sim` runs (extracted core) gave range 115.72 and 505.13 MHz
+at tt (506.9 MHz at reltol 1e-4), core.low and core.high 110.93 and 493.25 MHz at tt (as in CI),
+the worst phase spacing 0.527 degrees over 20 samples at tt (0.53), hd3 -65.6 dBc at fast (-65.3)
+and calibrate codes 83, 64 and 109 with final counts 80, 81 and 80 (as in CI), at 9.4, 10.0 and
+11.1 CPU minutes. A larger time step was tried and dropped: tran 200p in place of 100p cut the
+start-up run by only 10% (the time goes into Newton iterations, not output points) and moved the
+frequency by 0.4%.
