@@ -41,7 +41,7 @@ xw_ob_n ob_n vss cparasitic c=20f
 xw_oc_p oc_p vss cparasitic c=20f
 xw_oc_n oc_n vss cparasitic c=20f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 sparse
 
 .control
 set num_threads=1

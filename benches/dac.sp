@@ -18,7 +18,7 @@ vc2 sc2 vss {vddd*(floor(code/4) - 2*floor(code/8))}
 vc1 sc1 vss {vddd*(floor(code/2) - 2*floor(code/4))}
 vc0 sc0 vss {vddd*(code - 2*floor(code/2))}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 sparse
 .save i(vidac) i(vifix) i(viref) i(vvdda) v(vddd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control

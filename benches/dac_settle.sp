@@ -23,7 +23,7 @@ vc2 sc2 vss pwl(0 {vddd*bit(from_code, 4)} {t_step} {vddd*bit(from_code, 4)} {t_
 vc1 sc1 vss pwl(0 {vddd*bit(from_code, 2)} {t_step} {vddd*bit(from_code, 2)} {t_step+0.1n} {vddd*bit(to_code, 2)})
 vc0 sc0 vss pwl(0 {vddd*bit(from_code, 1)} {t_step} {vddd*bit(from_code, 1)} {t_step+0.1n} {vddd*bit(to_code, 1)})
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 sparse
 .save i(vidac) v(vdda) v(vddd) v(en) v(en_hv) v(kick) v(kick_hv) v(code7)
 
 .control

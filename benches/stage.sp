@@ -34,7 +34,7 @@ xc0 vdda vss sweep balance_c0 out_c0_p out_c0_n code_slice ilsb=64u
 xc80 vdda vss sweep balance_c80 out_c80_p out_c80_n code_slice ilsb=144u
 xc255 vdda vss sweep balance_c255 out_c255_p out_c255_n code_slice ilsb=319u
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 sparse
 .save v(vdda) v(xc0.idac) v(xc80.idac) v(xc255.idac) v(out_c0_p) v(out_c0_n) v(out_c80_p) v(out_c80_n) v(out_c255_p) v(out_c255_n)
 
 .control

@@ -270,8 +270,10 @@ the machine with other simulations, which inflated every figure of its CPU table
 at tt took 1.8 CPU minutes on an idle machine against 2.5 to 4.4 in that run).
 
 Fix: signoff/braidphase.toml, signoff/crossings.toml and signoff/core.toml set reltol 1e-3 and
-the KLU solver for every deck; the block benches that solve operating points keep their own
-1e-4. Start-up at tt, mismatch sample 1, four runs side by side on an otherwise idle machine:
+the KLU solver for every deck. The block benches that solve operating points (stage, dac,
+dac_settle, buffer) keep their own reltol of 1e-4 and the Sparse solver, because with KLU the
+stage bench lost its operating point in mismatch sample 6 at the hot crossing (CI run of commit
+fbc3781). With Sparse all 20 samples solve there again, with the least surplus 8.69% as before. Start-up at tt, mismatch sample 1, four runs side by side on an otherwise idle machine:
 
 | Options | CPU seconds | t90 | amplitude | frequency |
 |---|---|---|---|---|
