@@ -11,6 +11,15 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL := rtl/bp_cal.sv
 COSIM := $(BUILD)/logic/bp_cal_cosim.vvp
 
+# The engine instantiates one kit cell. Its model is taken out of the kit's Verilog at build
+# time, because Icarus prints a warning for every specify block of the other cells.
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
+CELL_MODELS := $(BUILD)/logic/kit_cells.v
+
+# The logic bench reads the model's curves. A file of the same format from the bench's linear
+# ring is made by `make build/logic/linear_curves.txt`.
+CURVES ?= tests/cases/model_curves.txt
+
 .PHONY: all rtl layout extracted logic-bench unit test signoff demo forced-ratio crossings-long clean
 
 DEMO_RUN := $(BUILD)/signoff/braidphase.sim.calibrate/spec/calibrate/tt
@@ -26,16 +35,25 @@ $(VENV)/ready:
 # LOGIC
 rtl: $(COSIM)
 
-$(COSIM): $(RTL) tb/bp_cal_cosim.sv
+$(COSIM): $(CELL_MODELS) $(RTL) tb/bp_cal_cosim.sv
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s bp_cal_cosim -o $@ $^
 
-$(BUILD)/logic/bp_cal_tb.vvp: $(RTL) tb/bp_cal_tb.sv
+$(BUILD)/logic/bp_cal_tb.vvp: $(CELL_MODELS) $(RTL) tb/bp_cal_tb.sv
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s bp_cal_tb -o $@ $^
+
+$(CELL_MODELS): $(KIT_VERILOG)
+	@mkdir -p $(dir $@)
+	{ echo '`timescale 1ns/10ps'; sed -n '/^module sg13g2_nand2_1 /,/^endmodule/p' $<; } > $@
+	grep -q '^endmodule' $@
 
 logic-bench: $(BUILD)/logic/bp_cal_tb.vvp
-	vvp -n $<
+	vvp -n $< +curves=$(CURVES)
+
+$(BUILD)/logic/linear_curves.txt: tests/linear_curves.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) tests/linear_curves.py $@
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -43,8 +43,8 @@ module bp_cal #(
   logic [1:0] phase_meta, phase_osc;
   logic       clear_osc;
   logic       toggle;
+  logic       upper_clock;
   logic [7:0] upper;
-  logic       saturated;
 
   always_ff @(posedge osc_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -62,19 +62,28 @@ module bp_cal #(
     else clear_osc <= (phase_osc == PHASE_CLEAR);
   end
 
-  assign saturated = (&upper) & toggle;
-
   // count LSB, the only flop at the oscillator rate
   always_ff @(posedge osc_clk or negedge rst_n) begin
     if (!rst_n) toggle <= 1'b0;
     else if (phase_osc == PHASE_CLEAR) toggle <= 1'b0;
-    else if (phase_osc == PHASE_COUNT && !saturated) toggle <= ~toggle;
+    else if (phase_osc == PHASE_COUNT) toggle <= ~toggle;
   end
 
-  // The upper count runs on the toggle's falling edge at half rate, and is never gated.
-  always_ff @(negedge toggle or posedge clear_osc) begin
+  // The half-rate clock leaves the toggle through a named kit gate, so that its generated clock
+  // sits on a cell pin after the register and not on the register's own output. The gate is a
+  // NAND with both inputs on the toggle, because the flow clones clock inverters next to their
+  // registers and the generated clock would lose its pin.
+  sg13g2_nand2_1 upper_clock_gate (
+      .A(toggle),
+      .B(toggle),
+      .Y(upper_clock)
+  );
+
+  // The upper count stops at its own maximum, so a saturated count reads 510 or 511 and the
+  // toggle's enable never waits on the slower clock. It is never gated.
+  always_ff @(posedge upper_clock or posedge clear_osc) begin
     if (clear_osc) upper <= '0;
-    else upper <= upper + 8'd1;
+    else if (upper != 8'hff) upper <= upper + 8'd1;
   end
 
   // REFERENCE DOMAIN
