@@ -52,8 +52,8 @@ and keeps the code.
 
 ## Results
 
-Every figure in this section comes from one CI run on a clean clone on 23 December 2026
-(`.ci/run`, which runs `signoff run` on signoff/braidphase.toml, signoff/core.toml and
+Every figure in this section comes from one CI run of commit 0c4ce56 on a clean clone on
+23 December 2026 (`.ci/run`, which runs `signoff run` on signoff/braidphase.toml, signoff/core.toml and
 signoff/crossings.toml). The core (bp_core) is simulated as extracted, capacitance only, in every
 whole-circuit bench; the other blocks are simulated as schematics with junction areas and
 estimated wire loads. No figure comes from a model. The worst value over the corners (tt, slow,
@@ -61,33 +61,26 @@ fast) is given, with mismatch samples where the row has them.
 
 | Row | Limit | Worst | Where | Range over runs | Taken on |
 |---|---|---|---|---|---|
-| calibrated frequency (function_tt at tt, calibrated_frequency) | 240 to 260 MHz | 251.47 MHz | slow | 250.52 to 251.47 MHz | extracted core |
+| calibrated frequency (function_tt at tt, calibrated_frequency) | 240 to 260 MHz | 251.46 MHz | slow | 250.54 to 251.46 MHz | extracted core |
 | lowest code (range_low) | at most 200 MHz | 133.7 MHz | slow | 98.2 to 133.7 MHz | extracted core |
-| highest code (range_high) | at least 320 MHz | 442.6 MHz | fast | 442.6 to 555.0 MHz | extracted core |
-| start-up at code 0, 5 samples a corner (startup) | at most 300 ns | 102.9 ns | fast, sample 5 | 81.1 to 102.9 ns | extracted core |
-| clock start at code 0 (clock_startup) | at most 300 ns | 19.8 ns | slow | 9.7 to 19.8 ns | extracted core |
-| phase spacing, 20 samples (phase_spacing) | at most 3 deg | 0.53 deg | tt, sample 15 | 0.05 to 0.53 deg | extracted core |
-| third harmonic of oa - ob at 250 MHz (hd3) | at most -40 dBc | -65.3 dBc | fast | -72.5 to -65.3 dBc | extracted core |
-| largest npn13G2 Vce (vce) | at most 1.5 V | not measured | | | see below |
+| highest code (range_high) | at least 320 MHz | 442.7 MHz | fast | 442.7 to 553.7 MHz | extracted core |
+| start-up at code 0, 5 samples a corner (startup) | at most 300 ns | 102.8 ns | fast, sample 5 | 81.1 to 102.8 ns | extracted core |
+| clock start at code 0 (clock_startup) | at most 300 ns | 19.7 ns | slow | 9.7 to 19.7 ns | extracted core |
+| phase spacing, 20 samples (phase_spacing) | at most 3 deg | 0.53 deg | tt, sample 15 | 0.03 to 0.53 deg | extracted core |
+| third harmonic of oa - ob at 250 MHz (hd3) | at most -40 dBc | -65.6 dBc | fast | -70.5 to -65.6 dBc | extracted core |
+| largest npn13G2 Vce (vce) | at most 1.5 V | 0.99 V | slow | 0.89 to 0.99 V | extracted core |
 | power at 250 MHz (power) | at most 20 mW | 15.6 mW | tt | | extracted core |
 | logic bench failures and unknown outputs after reset | 0 | 0 | Icarus | | |
 
 The calibration settles at code 83 (tt), 64 (slow) and 109 (fast), with a final count of 80, 81
 and 80 and the first trial counting 103, 115 and 88; ready rises 5.39 us after reset. The hd3
 bench trims to 250.5 MHz at tt (code 82) and also prints the fifth harmonic and the total
-distortion of oa - ob with no limit: -45.6 dBc and -45.5 dBc at worst (fast), so the fifth
+distortion of oa - ob with no limit: -45.0 dBc and -44.9 dBc at worst (tt), so the fifth
 dominates. Power at tt is 4.71 mA from vdda and 0.07 mA from vddd at 250.5 MHz.
-
-The vce row was not measured in this run. Its stress bench still probed the stage tails by their
-schematic names (xtop.xcore.xstage_a.tail), which the flat extracted netlist calls
-xtop.xcore.xstage_a_tail, so every run failed to form its Vce vectors and signoff/braidphase.toml
-ended in SIGNOFF FAIL. The bench was mended after the run and checked alone with
-`signoff sim signoff/braidphase.toml stress` at each corner: 0.961 V at tt, 1.003 V at slow and 0.896 V at fast, all met. It has not yet been
-confirmed by a whole CI run.
 
 The project's own rows in the same run hold the stage gain between 2.3 and 2.8 (2.51 to 2.58),
 the tail current at least 5% over three load sources (10.97% at every corner, 8.38% in the worst
-of 20 mismatch samples), the clock at code 128 (54.9 ns at slow), the DAC's step error (0.95 LSB
+of 20 mismatch samples), the clock at code 128 (55.0 ns at slow), the DAC's step error (0.95 LSB
 in the worst of 20 mismatch samples, from operating points) and settling (3.3 ns), the ring's
 settling after a code step within the search's 140 ns wait (76.0 ns at fast), and the buffer's
 largest Vce (0.91 V at slow). The planted follower fault is caught by buffer_vce.
@@ -107,7 +100,7 @@ fastest and the logic supply is lowest, and hot (ff, 3.0 V, 125 C, res, cap and 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | range_low | at most 200 MHz | 162.7 MHz (85.0 at hot) | cold |
-| range_high | at least 320 MHz | 358.2 MHz (718.4 at cold) | hot |
+| range_high | at least 320 MHz | 358.2 MHz (718.8 at cold) | hot |
 | clock_trial, code 128 | at most 300 ns | 56.0 ns | cold |
 | stage gain | 2.3 to 2.8 | 2.52 to 2.55 | both |
 | tail surplus | at least 5% | 10.92% (8.69% worst of 20 samples at hot) | both |
@@ -179,38 +172,37 @@ been redrawn for the extracted 2.4 pF core.
 
 signoff/pending lists what is not met or not built: the Python model and its agreement row, the
 stretch rows, the logic's OpenROAD flow rows, and the logic and model-moving faults.
-It also holds the CI time (332 CPU minutes against the 180 that the suite must stay under).
 
 ### CPU time
 
-CPU time of the same run, one thread per ngspice run, from the start and end times in each run's
-log (user plus system time of the whole run from `/usr/bin/time`):
+CPU time of the same run, one thread per ngspice run. Each bench's figure adds up the time from
+the start to the end of each of its runs (the runs are single-threaded and the machine ran
+nothing else), and the whole run's user plus system time comes from `/usr/bin/time`:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| calibrate (d_cosim) | 3 | 81.0 |
-| startup | 15 | 66.2 |
-| phase | 20 | 39.0 |
-| range | 3 | 24.8 |
-| clock (code 0 and code 128) | 6 | 23.8 |
-| stress | 3 | 23.4 |
-| core (signoff/core.toml) | 3 | 18.5 |
-| hd3 | 3 | 12.1 |
-| settle | 3 | 9.6 |
-| dac | 23 | 5.1 |
-| power | 1 | 3.5 |
-| dac_settle | 3 | 1.1 |
-| stage | 23 | 0.9 |
+| calibrate (d_cosim) | 3 | 28.2 |
+| startup | 15 | 13.6 |
+| phase | 20 | 10.1 |
+| clock (code 0 and code 128) | 6 | 6.5 |
+| core (signoff/core.toml) | 3 | 5.4 |
+| range | 3 | 4.9 |
+| stress | 3 | 3.9 |
+| settle | 3 | 3.6 |
+| hd3 | 3 | 3.1 |
+| dac | 23 | 2.4 |
+| power | 1 | 0.7 |
+| dac_settle | 3 | 0.5 |
+| stage | 23 | 0.4 |
 | buffer | 3 | under 0.1 |
-| crossings: range, clock, stage, dac, buffer | 29 | 22.1 |
-| building, layout, extraction, DRC, LVS, script tests and both planted faults | | about 1 |
-| whole CI on 8 cores | | 332 CPU minutes, 54 minutes of wall time |
+| crossings: range, clock, stage, dac, buffer | 29 | 5.2 |
+| building, layout, extraction, DRC, LVS, script tests and both planted faults | | about 1.3 |
+| whole CI on 8 cores | | 89.6 CPU minutes, 14.7 minutes of wall time |
 
-This is well over the 180 CPU minutes that a 2-core machine allows within CI's 120 minutes, and
-the overrun stays open in signoff/pending. Every whole-circuit run takes about twice its first-cut
-time (startup 2.5 to 4.4 CPU minutes a run, calibrate 11.2 to 27). The extraction is not the
-cause: single range runs at tt on the same loaded machine took 7.9 CPU minutes with the schematic
-core and 7.2 with the extracted one.
+The longest single run is calibrate at fast (10 minutes). The suite stays under the 180 CPU
+minutes that a 2-core machine allows within CI's 120 minutes. An earlier CI run took 332 CPU
+minutes, at reltol 1e-4 with the Sparse solver and on a machine shared with other simulations
+(design notes, the suite ran over its CPU budget).
 
 ## Using it
 
