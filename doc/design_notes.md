@@ -289,3 +289,19 @@ and calibrate codes 83, 64 and 109 with final counts 80, 81 and 80 (as in CI), a
 11.1 CPU minutes. A larger time step was tried and dropped: tran 200p in place of 100p cut the
 start-up run by only 10% (the time goes into Newton iterations, not output points) and moved the
 frequency by 0.4%.
+
+## Open: the tail reference's cascode runs in triode
+
+An operating point of the stage bench's slices at fast (ff, 3.6 V, 125 C) shows the cascode of
+bp_bias's tail reference (xm_ref_cascode) with 7 to 57 mV across it: idac sits at 0.592, 0.670 and
+0.776 V and ref_foot at 0.585, 0.652 and 0.718 V for I_L of 64, 144 and 319 uA, while ncas is
+1.70 V. The diode that makes ncas (W/L 2/4 at 20 uA) puts it far above a cascode's Vgs plus a
+Vdsat, so the reference's own foot can never reach the 0.86 to 0.97 V at which the copy and the
+stage tails sit. The reference device therefore runs at a lower drain voltage than every device
+that copies it, and the copies carry slightly more than their ratio of I_L.
+
+Not mended in this revision. The error is common to the tails and the load sources, which sit at
+equal drain voltages, so the gain and the tail surplus stay where they are designed (10.97% at
+every corner in CI), and the absolute current is what calibration trims. A lower ncas, which
+would put every foot near 0.3 V and keep the reference cascode saturated, changes the headroom of
+every tail and needs the whole suite again at the corners and crossings.
