@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL := rtl/bp_cal.sv
 COSIM := $(BUILD)/logic/bp_cal_cosim.vvp
 
-.PHONY: all rtl layout extracted logic-bench unit test signoff demo forced-ratio crossings-long clean
+.PHONY: all rtl layout extracted logic-bench unit test signoff demo plots forced-ratio crossings-long clean
 
 DEMO_RUN := $(BUILD)/signoff/braidphase.sim.calibrate/spec/calibrate/tt
 
@@ -77,6 +77,25 @@ demo: rtl extracted $(VENV)/ready
 	signoff sim signoff/braidphase.toml calibrate --corner tt
 	$(PYTHON) scripts/plot_phases.py $(DEMO_RUN)/phases.txt $(BUILD)/phases.png
 	@echo "wrote $(BUILD)/phases.png"
+
+# DATASHEET PLOTS
+# Drawn from the run folders of a whole `signoff run` of signoff/braidphase.toml and the GDS it
+# checked. Another run is named with PLOT_RUN and PLOT_GDS, for example a CI clone's build folder.
+PLOT_RUN := $(BUILD)/signoff/braidphase/spec
+PLOT_GDS := $(BUILD)/layout/bp_core.gds
+
+plots: $(VENV)/ready
+	$(PYTHON) scripts/plot_startup.py doc/startup.png \
+	    tt=$(PLOT_RUN)/startup/tt_sample_1/startup.txt \
+	    slow=$(PLOT_RUN)/startup/slow_sample_1/startup.txt \
+	    fast=$(PLOT_RUN)/startup/fast_sample_1/startup.txt \
+	    --title "Start-up at code 0, mismatch sample 1, extracted core"
+	$(PYTHON) scripts/plot_phases.py $(PLOT_RUN)/calibrate/tt/phases.txt doc/phases.png \
+	    --title "Buffered phases after calibration, tt, extracted core"
+	$(PYTHON) scripts/plot_spectrum.py $(PLOT_RUN)/hd3/tt/hd3.txt doc/spectrum.png \
+	    --title "oa - ob trimmed to 250 MHz, tt, extracted core"
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: no Python with klayout" >&2; false; }
+	$(PYTHON_EXE) scripts/plot_layout.py $(PLOT_GDS) doc/bp_core_layout.png
 
 # FORCED TAIL SURPLUS
 # Run outside CI, about 110 CPU minutes. The patch goes into a copy of the project, never into

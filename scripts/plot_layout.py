@@ -2,7 +2,9 @@
 
 import argparse
 import os
+import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 
@@ -14,7 +16,23 @@ def main():
     args = parser.parse_args()
 
     layer_properties = os.path.join(
-        os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+        os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    if not os.path.isfile(layer_properties):
+        print(f"plot_layout: no layer properties at {layer_properties}", file=sys.stderr)
+        return 1
+
+    # Read once on its own first, because a view shows an unreadable or empty file as blank.
+    try:
+        layout = db.Layout()
+        layout.read(args.gds)
+    except RuntimeError as error:
+        print(f"plot_layout: cannot read {args.gds}: {error}", file=sys.stderr)
+        return 1
+    top_cells = layout.top_cells()
+    if len(top_cells) != 1 or top_cells[0].dbbox().empty():
+        print(f"plot_layout: {args.gds} has {len(top_cells)} top cells or nothing drawn",
+              file=sys.stderr)
+        return 1
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -29,7 +47,8 @@ def main():
     view.resize(args.width, height)
     view.zoom_box(box)
     view.save_image(args.png, args.width, height)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

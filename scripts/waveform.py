@@ -81,12 +81,12 @@ def whole_periods(time, signal, stop, periods, level=0.0):
 
 # SPECTRUM
 
-def harmonics(time, signal, start, stop, periods, orders=(1, 3), samples_per_period=64):
-    """Complex amplitudes of harmonics over exactly the given number of periods.
+def spectrum(time, signal, start, stop, periods, samples_per_period=64):
+    """Frequencies and complex amplitudes of a signal over exactly the given number of periods.
 
     The interval is resampled uniformly and Hann-windowed. With whole periods each
     harmonic sits on one bin, so the window costs no accuracy and stops leakage from a
-    slightly uneven interval.
+    slightly uneven interval. Bin k is at k / periods times the fundamental.
     """
     if stop <= start or periods < 2:
         raise MeasurementError("empty interval")
@@ -96,14 +96,20 @@ def harmonics(time, signal, start, stop, periods, orders=(1, 3), samples_per_per
         raise MeasurementError("interval outside the waveform")
     values = np.interp(grid, time, signal)
     window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
-    spectrum = np.fft.rfft((values - np.mean(values)) * window)
-    gain = np.sum(window) / 2
+    amplitudes = np.fft.rfft((values - np.mean(values)) * window) / (np.sum(window) / 2)
+    frequencies = np.arange(len(amplitudes)) / (stop - start)
+    return frequencies, amplitudes
+
+
+def harmonics(time, signal, start, stop, periods, orders=(1, 3), samples_per_period=64):
+    """Complex amplitudes of harmonics over exactly the given number of periods."""
+    amplitudes = spectrum(time, signal, start, stop, periods, samples_per_period)[1]
     result = {}
     for order in orders:
         bin_index = order * periods
-        if bin_index >= len(spectrum):
+        if bin_index >= len(amplitudes):
             raise MeasurementError(f"harmonic {order} above the resampled band")
-        result[order] = spectrum[bin_index] / gain
+        result[order] = amplitudes[bin_index]
     return result
 
 
