@@ -12,6 +12,8 @@ Every block is on transistors. The core (bp_core) is drawn and the whole-circuit
 its extracted netlist; the other blocks are simulated as schematics. The Python model and the
 logic's OpenROAD flow are not built.
 
+The braidphase datasheet (doc/datasheet.md) gives the pins, operating conditions, calibration timing and figures over the corners.
+
 ## Block diagram
 
 ```
@@ -171,9 +173,9 @@ from the build/layout/bp_core.gds that `make layout` wrote at the commit that ad
 
 ![Buffered phases after calibration](doc/phases.png)
 
-doc/phases.png is generated: scripts/plot_phases.py drew it from the last 20 ns of a calibrate
-run at tt (schematic core with 3 pF per side, the first cut's CI run), after ready. It has not
-been redrawn for the extracted 2.4 pF core.
+doc/phases.png is generated: scripts/plot_phases.py drew it (`make plots`) from the last 20 ns of
+the calibrate run at tt in the CI run of commit 0c4ce56, after ready, with the extracted 2.4 pF
+core and the other blocks as schematics.
 
 ### Open
 
