@@ -18,7 +18,7 @@ CELL_MODELS := $(BUILD)/logic/kit_cells.v
 
 # The logic bench reads the model's curves. A file of the same format from the bench's linear
 # ring is made by `make build/logic/linear_curves.txt`.
-CURVES ?= tests/cases/model_curves.txt
+LOGIC_CURVES ?= tests/cases/model_curves.txt
 
 .PHONY: all rtl layout extracted logic-bench unit test signoff demo plots forced-ratio logic-flow crossings-long clean
 
@@ -49,7 +49,7 @@ $(CELL_MODELS): $(KIT_VERILOG)
 	grep -q '^endmodule' $@
 
 logic-bench: $(BUILD)/logic/bp_cal_tb.vvp
-	vvp -n $< +curves=$(CURVES)
+	vvp -n $< +curves=$(LOGIC_CURVES)
 
 $(BUILD)/logic/linear_curves.txt: tests/linear_curves.py
 	@mkdir -p $(dir $@)

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn. Each finding below was shown
 failing case, fixed in the plan or the circuit, and is covered by the test or run named in the last
 column. Cases S1 and S2 come from a second reading of the plan and were checked against the first-cut
 transistors. Cases R11, R12, R14 and R18 come from the review of the first cut, and their figures are
-from single-bench runs on the schematic, named in the design notes.
+from single-bench runs on the schematic, named in the design notes. R16 and R17 come from the
+reading of the plan for the logic flow, and their flow figures from one `signoff sim` run of the
+flow bench.
 transistors. R13 and R15 come from the review of the first cut.
 
 .. list-table::
@@ -177,3 +179,29 @@ transistors. R13 and R15 come from the review of the first cut.
        the ring at 128 runs above 250 MHz, so it never asks for more.
      - row clock_trial of the crossings configuration (code 128 at the cold crossing); the code
        192 and 255 runs were made once outside CI
+   * - R16
+     - ``saturated = (&upper) & toggle`` in the toggle's enable put the 375 MHz upper count in
+       front of the 750 MHz toggle flop, about 1.8 ns of path at slow against one osc_clk period
+       of 1.33 ns (worked by hand).
+     - serious
+     - The upper count stops at its own maximum and the toggle's enable is the window phase
+       alone, so a saturated count reads 510 or 511. The upper count runs on a named kit NAND
+       after the toggle (upper_clock_gate), which carries the generated clock upper_clk of
+       2.667 ns. The worst setup path is now the toggle's own loop, 0.53 ns of slack at slow.
+     - flow bench, setup slack at slow and fast; logic bench case with a saturating count (a
+       1.7 GHz ring, every read 510 or 511, code 0 with cal_error); the planted fault
+       upper_count_wraps.patch, caught by logic_bench (12 failures, with the model's curves
+       replaced by the bench's linear ring)
+   * - R17
+     - The count bus {upper, toggle} is a third clock crossing, read by READ on ref_clk. The
+       timing tool allowed it 1.33 ns, or 5 ps with the period typed as 1.333, for about 2.2 ns of
+       path.
+     - moderate
+     - The handshake holds the bus still from CLOSED to READ, so the SDC gives it one reference
+       period (20 ns) of data path, clock latency ignored, and no hold check. The window phase and
+       its return get one oscillator period of data path into their two-flop synchronisers.
+     - flow bench, setup and hold slack (the bus's data path is 1.93 ns at slow in a separate
+       one-corner session on the flow's final database); logic bench check at every READ that the
+       count equals the edges counted in the window and has been still for at least 40 ns, and
+       the case that reads the count at the earliest READ (a 100.5 MHz ring at ten phases, read
+       60.12 ns after its last change)

@@ -13,6 +13,8 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# synthesis maps against the slow corner
 export LIB_FILES = $(SLOW_LIB_FILES)
 
 # The SDC gives its periods as Tcl variables, which the platform's own period search cannot read.

@@ -153,17 +153,17 @@ def main():
     unrouted = max(corners[corner]["unrouted"] for corner in corners)
 
     for corner in corners:
-        print(f"flow.setup_slack_{corner}_ns = {corners[corner]['setup']:.4f}")
-        print(f"flow.hold_slack_{corner}_ns = {corners[corner]['hold']:.4f}")
-    print(f"flow.drc_errors = {drc}")
-    print(f"flow.antenna_nets = {antenna}")
-    print(f"flow.unrouted_nets = {unrouted}")
+        print(f"setup_slack_{corner}_ns = {corners[corner]['setup']:.4f}")
+        print(f"hold_slack_{corner}_ns = {corners[corner]['hold']:.4f}")
+    print(f"drc_errors = {drc}")
+    print(f"antenna_nets = {antenna}")
+    print(f"unrouted_nets = {unrouted}")
     if not arguments.reports_only:
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"flow.cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
-    print(f"flow.setup_slack_ns = {setup:.4f}")
-    print(f"flow.hold_slack_ns = {hold:.4f}")
-    print(f"flow.violations = {drc + antenna + unrouted}")
+        print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+    print(f"violations = {drc + antenna + unrouted}")
 
 
 if __name__ == "__main__":

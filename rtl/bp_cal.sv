@@ -80,7 +80,7 @@ module bp_cal #(
   );
 
   // The upper count stops at its own maximum, so a saturated count reads 510 or 511 and the
-  // toggle's enable never waits on the slower clock. It is never gated.
+  // toggle's enable never waits on the slower clock.
   always_ff @(posedge upper_clock or posedge clear_osc) begin
     if (clear_osc) upper <= '0;
     else if (upper != 8'hff) upper <= upper + 8'd1;

@@ -9,8 +9,8 @@ detector mixer's input pair, and one phase is squared up on the 1.2 V logic supp
 counter's clock.
 
 Every block is on transistors. The core (bp_core) is drawn and the whole-circuit benches simulate
-its extracted netlist; the other blocks are simulated as schematics. The Python model and the
-logic's OpenROAD flow are not built.
+its extracted netlist; the other blocks are simulated as schematics. The calibration engine goes
+through the stock OpenROAD flow (see Logic flow). The Python model is not built.
 
 The braidphase datasheet (doc/datasheet.md) gives the pins, operating conditions, calibration timing and figures over the corners.
 
@@ -173,7 +173,8 @@ core and the other blocks as schematics.
 ### Open
 
 signoff/pending lists what is not met or not built: the Python model and its agreement row, the
-stretch rows, the logic's OpenROAD flow rows, and the logic and model-moving faults.
+stretch rows and the model-moving fault. It also holds the logic bench and the planted logic
+fault, which fail until the model's frequency curves are in the tree (see Logic flow).
 
 ### CPU time
 
@@ -206,6 +207,61 @@ minutes that a 2-core machine allows within CI's 120 minutes. An earlier CI run 
 minutes, at reltol 1e-4 with the Sparse solver and on a machine shared with other simulations
 (design notes, the suite ran over its CPU budget).
 
+## Logic flow
+
+bp_cal is taken from rtl/bp_cal.sv to a routed layout by the stock OpenROAD flow for
+ihp-sg13g2. flow/config.mk and flow/bp_cal.sdc set it up, and flow/run_flow.py (the flow bench,
+or `make logic-flow`) runs it in build/flow on 2 cores and reads its reports. The flow repairs
+the kit's slow and fast Liberty corners (1.08 V and 125 C, 1.32 V and -40 C) in one session,
+with a 5% derate (0.95 early, 1.05 late). The script then times the final database and its
+extracted parasitics with one corner loaded at a time, and each row takes the worse of those
+figures and the flow's own finish figures. The die is 150 um square with a 110 um core.
+
+| Clock | Period | Defined on | Registers |
+|---|---|---|---|
+| ref_clk | 20 ns | port ref_clk | search, start synchroniser, return of the window phase |
+| osc_clk | 1.333 ns (750 MHz) | port osc_clk | toggle (count LSB), window synchroniser, clear |
+| upper_clk | 2.667 ns, osc_clk divided by 2 | upper_clock_gate/Y, a kit NAND after the toggle | upper count |
+
+| Crossing | Scheme | Constraint |
+|---|---|---|
+| window phase, ref_clk to osc_clk | Gray code, two flops | one osc_clk period of data path, no hold check |
+| its return, osc_clk to ref_clk | Gray code, two flops | one osc_clk period of data path, no hold check |
+| count bus {upper, toggle} to ref_clk | held still by the handshake from CLOSED to READ | one ref_clk period of data path, no hold check |
+| clear_osc to the upper count | released only where upper_clk falls | recovery timed, removal dropped |
+| start, rst_n | start through two flops, rst_n released with the ring held | 4 ns input delay on ref_clk, none into osc_clk |
+
+The figures below come from a single `signoff sim signoff/braidphase.toml flow` run of the flow
+bench on 23 December 2026, on the flow's routed layout with OpenRCX parasitics.
+
+| Figure | slow | fast | Row |
+|---|---|---|---|
+| worst setup slack | 0.529 ns | 1.005 ns | flow_setup_slack, at least 0: 0.529 ns |
+| worst hold slack | 0.267 ns | 0.112 ns | flow_hold_slack, at least 0: 0.112 ns |
+| routing DRC, antenna and unrouted nets | 0, 0, 0 | | flow_violations, at most 0: 0 |
+
+The worst setup path is the toggle's own loop at slow, and the worst hold path is the return
+synchroniser (back_meta to back) at fast. The flow's own finish metrics give 0.529 ns and
+0.113 ns for both corners together. The block has 296 standard cells (4,761 um2, 51
+flops). The run took 3.7 CPU minutes (3.65 from the script's own count of its child processes),
+within the 15 that the flow bench may spend.
+
+The logic bench (`make logic-bench`) reads the model's frequency-against-code curves from
+tests/cases/model_curves.txt (tt, slow, fast and worst_step, one line `CURVE CODE FREQ_MHZ`
+per code) and checks that each search ends on a code that the counter can resolve on that curve.
+A missing or unreadable file counts as a failure. That file is written by the model, which is not
+in the tree yet, so the bench now reports failures = 1. With a file of the same format made from
+the bench's own linear ring (`make build/logic/linear_curves.txt`, then
+`make logic-bench LOGIC_CURVES=build/logic/linear_curves.txt`) it reports failures = 0 and
+unknown_outputs = 0 over 30 calibration cases, among them a saturating ring at 1.7 GHz that ends at
+code 0 with cal_error, and a 100.5 MHz ring whose count is read 60.12 ns after its last change,
+the earliest READ that the handshake allows. The planted fault tests/faults/upper_count_wraps.patch
+takes the hold at the maximum off the upper count, and gives 12 failures with the same file.
+
+After the change to the counter, one calibrate run at tt (`signoff sim`, extracted core, logic in
+d_cosim) calibrated to 250.93 MHz at code 83, with a first count of 103 and a final count of 80,
+no cal_error and ready at 5.39 us, as in the CI run of commit 0c4ce56.
+
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
@@ -225,6 +281,9 @@ down to 5.6% to a copy of the project under build/, and runs the stage, settle, 
 calibrate benches there at every corner (build/forced_ratio/results.txt).
 
 `make crossings-long` runs the start-up bench under mismatch at both crossings, outside CI.
+
+`make logic-flow` runs the stock OpenROAD flow on bp_cal and prints its figures (about 4 CPU
+minutes on 2 cores).
 
 `signoff sim signoff/braidphase.toml BENCH --corner tt` runs one bench at one corner while
 designing.

@@ -305,3 +305,55 @@ equal drain voltages, so the gain and the tail surplus stay where they are desig
 every corner in CI), and the absolute current is what calibration trims. A lower ncas, which
 would put every foot near 0.3 V and keep the reference cascode saturated, changes the headroom of
 every tail and needs the whole suite again at the corners and crossings.
+
+## The toggle's enable waited on the upper count
+
+The review of the logic flow plan found that the toggle flop's enable held `saturated =
+(&upper) & toggle`, so the timing tool sees one osc_clk period (1.33 ns) from the 375 MHz upper
+count to the 750 MHz toggle, for about 1.8 ns of path at slow. That figure was worked by hand in
+the review. The old RTL was never run through the flow.
+
+Fix: the upper count stops at its own maximum, and the toggle's enable is the window phase alone,
+so a saturated count reads 510 or 511, still far above 81. The upper count runs on the rising
+edge of a named kit gate after the toggle (upper_clock_gate), where the SDC places the generated
+clock upper_clk at 2.667 ns. The worst setup path of the flow is now the toggle's own loop, with
+0.53 ns of slack at slow (flow bench, one `signoff sim` run). The logic bench has a saturating
+case, a ring at 1.7 GHz at every code, in which every read is 510 or 511 and the search ends at
+code 0 with cal_error. The calibrate bench at tt still ends at code 83 with a first count of 103
+and a final count of 80 (250.93 MHz, one `signoff sim` run, extracted core, logic in d_cosim).
+
+## The clock tree builder crashed on the generated clock
+
+The first flow run put the divided clock on a kit inverter (sg13g2_inv_1), and
+clock_tree_synthesis stopped with a segmentation fault.
+
+Cause: the flow runs repair_clock_inverters just before it builds the tree. It cloned the inverter
+next to each of the eight upper registers and removed the original, so the pin that upper_clk was
+defined on no longer existed. In a separate OpenROAD session, set_dont_touch on the inverter kept
+it, but the stock flow has no setting for that.
+
+Fix: the gate is a sg13g2_nand2_1 with both inputs on the toggle, which the repair leaves alone.
+The RTL says why, and the logic benches simulate the kit's own model of that cell.
+
+## The upper count's clear failed its removal check
+
+The first complete flow run ended with -0.50 ns of hold slack at fast on eight endpoints, the
+removal check of clear_osc at every upper register.
+
+Cause: the timing tool checks the release of the clear against a rising edge of upper_clk at the
+same oscillator edge. The clear is released only at the oscillator edge after the window phase
+reaches COUNT, where the toggle rises and upper_clk falls. On every other release (after reset,
+or when start falls during the settling wait) the toggle is held low and upper_clk has no edge.
+
+Fix: the SDC drops the removal check from clear_osc to upper_clk, with that reason. The recovery
+check against the next rising edge, one oscillator period later, stays timed and has 1.18 ns of
+slack at slow with that corner alone loaded (flow bench, one `signoff sim` run).
+
+## Icarus traps in the curve reader
+
+Two faults of Icarus 13 were met while writing the logic bench's reader for the model's curves:
+
+- Calling a string method on an element of a string array (words[1].atoi()) crashes vvp with a
+  segmentation fault. The reader copies each word into a plain string first.
+- "\r" is not an escape in Icarus and compares as the letter r, which split words at every r.
+  A carriage return is compared as 8'd13.
