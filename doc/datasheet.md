@@ -249,10 +249,10 @@ fault was caught by buffer_vce. Every open item is listed in signoff/pending.
 | model agreement, model against transistors at five codes, every corner | at most 3% | not yet built |
 | estimated phase noise at 1 MHz offset, from .noise of one stage (stretch) | at most -100 dBc/Hz | not yet built |
 | calibrated error with a long window, from the model (stretch) | at most 1.5% | not yet built |
-| logic flow, worst setup slack at slow and fast with a 5% derate | at least 0 ns | not yet built |
-| logic flow, worst hold slack at slow and fast with a 5% derate | at least 0 ns | not yet built |
-| logic flow, routing DRC, antenna and unrouted nets | 0 | not yet built |
-| planted logic fault | caught | not yet built |
+| logic flow, worst setup slack at slow and fast with a 5% derate | at least 0 ns | built after this run, met in one flow bench run (README, Logic flow) |
+| logic flow, worst hold slack at slow and fast with a 5% derate | at least 0 ns | built after this run, met in one flow bench run (README, Logic flow) |
+| logic flow, routing DRC, antenna and unrouted nets | 0 | built after this run, met in one flow bench run (README, Logic flow) |
+| planted logic fault | caught | built after this run, caught with a stand-in for the model's curves (README, Logic flow) |
 | planted circuit fault that moves a model figure | caught | not yet built |
 
 - The Python model does not exist yet, so no figure here comes from a model, and frequency against
@@ -260,8 +260,9 @@ fault was caught by buffer_vce. Every open item is listed in signoff/pending.
   code with model and transistor points is left for the model.
 - Phase noise is not given. When it is built it will be an estimate from .noise of one stage,
   because ngspice has no periodic noise analysis and its devices are silent in transient.
-- bp_cal has been run in Icarus and in d_cosim only. It has not been synthesised or timed, so its
-  750 MHz toggle flop and 375 MHz counter are not yet shown to close timing.
+- In this run bp_cal was run in Icarus and in d_cosim only. The stock OpenROAD flow was added
+  after it, and a single run of the flow bench closed the 750 MHz toggle flop and the 375 MHz
+  counter at slow and fast (README, Logic flow).
 - The tail reference's cascode in bp_bias runs in triode at fast, so every copy of I_L carries
   slightly more than its ratio. The tails and load sources share the error, and calibration trims
   the absolute current (design notes, the tail reference's cascode runs in triode).
