@@ -204,3 +204,47 @@ def test_layout_refuses_bad_input(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_text("not a stream file\n")
     assert_refused(run("plot_layout.py", garbled, output, python=klayout_python()), output)
+
+
+# FREQUENCY AGAINST CODE
+def write_curves(path, curves):
+    with open(path, "w") as handle:
+        handle.write("# curve code freq_mhz\n")
+        for name, slope in curves.items():
+            for code in range(256):
+                handle.write(f"{name} {code} {100 + slope * code:.3f}\n")
+
+
+def test_frequency_known_error(tmp_path):
+    curves = tmp_path / "curves.txt"
+    write_curves(curves, {"tt": 1.0, "fast": 2.0})
+    tt_log = tmp_path / "tt.log"
+    tt_log.write_text("top_0_mhz = 100\ntop_128_mhz = 240\n")
+    fast_log = tmp_path / "fast.log"
+    fast_log.write_text("top_255_mhz = 610\ntop_0_mhz = 100\n")
+    output = tmp_path / "frequency.png"
+    result = run("plot_frequency.py", output, curves, f"tt={tt_log}", f"fast={fast_log}")
+    assert_drawn(result, output)
+    # tt model 228 MHz at code 128 against 240 is 5.00%; fast 610 against 610 is 0%
+    assert numbers(r"tt: 2 transistor points, largest model error ([\d.]+)%", result.stdout) == [5.0]
+    assert numbers(r"fast: 2 transistor points, largest model error ([\d.]+)%", result.stdout) == [0.0]
+
+
+def test_frequency_refuses_bad_input(tmp_path):
+    curves = tmp_path / "curves.txt"
+    write_curves(curves, {"tt": 1.0})
+    log = tmp_path / "tt.log"
+    log.write_text("top_0_mhz = 100\n")
+    output = tmp_path / "frequency.png"
+    assert_refused(run("plot_frequency.py", output, tmp_path / "none.txt", f"tt={log}"), output)
+    assert_refused(run("plot_frequency.py", output, curves, f"tt={tmp_path / 'none.log'}"), output)
+    assert_refused(run("plot_frequency.py", output, curves, f"slow={log}"), output)
+    short = tmp_path / "short.txt"
+    short.write_text("tt 0 100\ntt 1 101\n")
+    assert_refused(run("plot_frequency.py", output, short, f"tt={log}"), output)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(curves.read_text().replace("tt 7 107.000", "tt 7 fast"))
+    assert_refused(run("plot_frequency.py", output, garbled, f"tt={log}"), output)
+    empty_log = tmp_path / "empty.log"
+    empty_log.write_text("freq_error_pct = 1\n")
+    assert_refused(run("plot_frequency.py", output, curves, f"tt={empty_log}"), output)
