@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL := rtl/bp_cal.sv
 COSIM := $(BUILD)/logic/bp_cal_cosim.vvp
 
-.PHONY: all rtl layout extracted logic-bench unit test signoff demo forced-ratio crossings-long clean
+.PHONY: all rtl layout extracted logic-bench unit test signoff demo forced-ratio crossings-long model-sweeps clean
 
 DEMO_RUN := $(BUILD)/signoff/braidphase.sim.calibrate/spec/calibrate/tt
 
@@ -71,6 +71,22 @@ test: unit signoff
 # Start-up under mismatch at the crossings, run outside CI.
 crossings-long: rtl extracted $(VENV)/ready
 	signoff sim signoff/outside_ci/crossings_long.toml startup
+
+# MODEL SWEEPS
+# Run outside CI. Every code at the three corners and the DAC under 20 mismatch samples,
+# recorded in doc/model_sweeps.txt, with the curves for the logic bench in
+# tests/cases/model_curves.txt.
+SWEEPS := $(BUILD)/model_sweeps
+SWEEP_JOBS ?= 3
+
+model-sweeps: rtl extracted $(VENV)/ready
+	rm -rf $(SWEEPS)
+	signoff sim signoff/outside_ci/model_sweeps.toml sweep --corner tt,slow,fast -j $(SWEEP_JOBS) \
+	    --out $(SWEEPS)/corners
+	signoff sim signoff/outside_ci/model_sweeps.toml sweep_dac --corner tt --samples 20 \
+	    -j $(SWEEP_JOBS) --out $(SWEEPS)/dac
+	$(PYTHON) scripts/model_sweeps.py collect $(SWEEPS)/corners $(SWEEPS)/dac \
+	    --curves tests/cases/model_curves.txt --record doc/model_sweeps.txt
 
 # DEMONSTRATION
 demo: rtl extracted $(VENV)/ready

@@ -1,0 +1,338 @@
+"""ngspice decks of the model bench, written as text for one corner."""
+
+import numpy as np
+
+# TABLE GRIDS
+# Base-emitter and output voltages from the balance point, in V. At the three corners the
+# ring stays inside -0.11 to 0.03 V and -0.10 to 0.05 V, the tails inside 0 to 0.07 V; the
+# limit cycle is checked against the grids and fails outside them.
+X_GRID = (-0.20, 0.05, 0.01)
+U_GRID = (-0.14, 0.06, 0.005)
+TAIL_GRID = (-0.10, 0.10, 0.01)
+CAP_X = (-0.20, -0.08, -0.015, 0.0, 0.02, 0.05)
+CAP_HZ = 200e6
+PAIR_OFF = -0.8
+PORTS = ("in_p", "in_n", "out_p", "out_n", "tail")
+MIRROR = (1, 0, 3, 2, 4)    # the port on the other side of the stage
+
+
+def driven_ports(offset):
+    """Ports driven at one base-emitter offset. Away from balance the n side is the mirror
+    of the p side, so only the p ports and the tail are driven."""
+    return PORTS if offset == 0.0 else ("in_p", "out_p", "tail")
+
+CORE_PORTS = ("vdda", "vss", "nbias", "ncas", "pbias", "kbias", "en_hv", "kick_hv",
+              "a_p", "a_n", "b_p", "b_n", "c_p", "c_n")
+
+
+def grid(limits):
+    start, stop, step = limits
+    return np.round(np.arange(start, stop + step / 2, step), 6)
+
+
+def spice_list(values):
+    return " ".join(f"{value:.6g}" for value in values)
+
+
+def frame(title, header, netlist, body, control):
+    return "\n".join([title, f".include {header}", f".include {netlist}", body,
+                      ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      control, ".endc", ".end", ""])
+
+
+# CORE DEVICES ON ONE PHASE
+
+def instance_nodes(fields):
+    """Nodes of an instance line: the fields before its model or subcircuit name."""
+    names = [index for index, field in enumerate(fields) if "=" not in field]
+    return fields[1:names[-1]]
+
+
+def phase_a_devices(core_schematic, slice_index):
+    """The devices of bp_core that hang on phase a, other than its stage, as lines for one
+    slice: the stage capacitors, the hold switch and the kick sink with its dummy. The
+    hold switch is off and the kick sink idle, as while the ring runs."""
+    lines, inside = [], False
+    for line in core_schematic.splitlines():
+        fields = line.split(";")[0].split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and fields[1] == "bp_core":
+            inside = True
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0].lower().startswith("x"):
+            lines.append(fields)
+    if not lines:
+        raise ValueError("no bp_core devices in the core schematic")
+    chosen = [fields for fields in lines if {"a_p", "a_n"} & set(instance_nodes(fields))
+              and "bp_stage" not in fields]
+    inner = {node for fields in chosen for node in instance_nodes(fields)} - set(CORE_PORTS)
+    chosen += [fields for fields in lines if fields not in chosen
+               and inner & set(instance_nodes(fields))
+               and not {"b_p", "b_n", "c_p", "c_n"} & set(instance_nodes(fields))]
+    rename = {"a_p": f"out_p{slice_index}", "a_n": f"out_n{slice_index}", "vdda": "vdda",
+              "vss": "vss", "en_hv": "vdda", "kick_hv": "vss", "kbias": f"kbias{slice_index}"}
+    result = []
+    for fields in chosen:
+        nodes = instance_nodes(fields)
+        mapped = [rename.get(node, f"{node}{slice_index}") for node in nodes]
+        result.append(" ".join([f"{fields[0]}_s{slice_index}"] + mapped
+                               + fields[1 + len(nodes):]))
+    return "\n".join(result)
+
+
+# DAC
+
+DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 255)
+
+
+def dac_deck(header, netlist):
+    body = """
+.param code = 0
+
+* SUPPLIES
+vvdda vdda vss {vdd}
+vvddd vddd vss {vddd}
+vvss vss 0 0
+
+* DAC INTO THE BIAS BLOCK
+xdut vdda vddd vss iref en kick code7 code6 code5 code4 code3 code2 code1 code0 idac ifix en_hv kick_hv bp_dac
+* bench reference as in the whole-circuit benches, 20 uA with 5 Mohm across it
+isink iref_src vss 20u
+rsink iref_src vss 5meg
+viref iref iref_src 0
+vidac idac nidac 0
+vifix ifix nifix 0
+xbias vdda vss nidac nifix nbias ncas pbias kbias bbias bp_bias
+xbuffer_reference bbias bbias vss vss sg13_hv_nmos w=12u l=1u ng=2 as=2.2p ad=2.3p ps=14u pd=13u    ; bp_buffer's reference diode
+
+* LOGIC LEVELS
+ven en vss {vddd}
+vkick kick vss 0
+vc7 code7 vss {vddd*(floor(code/128) - 2*floor(code/256))}
+vc6 code6 vss {vddd*(floor(code/64) - 2*floor(code/128))}
+vc5 code5 vss {vddd*(floor(code/32) - 2*floor(code/64))}
+vc4 code4 vss {vddd*(floor(code/16) - 2*floor(code/32))}
+vc3 code3 vss {vddd*(floor(code/8) - 2*floor(code/16))}
+vc2 code2 vss {vddd*(floor(code/4) - 2*floor(code/8))}
+vc1 code1 vss {vddd*(floor(code/2) - 2*floor(code/4))}
+vc0 code0 vss {vddd*(code - 2*floor(code/2))}
+
+.options method=gear reltol=1e-4 sparse
+"""
+    control = f"""
+* One operating point per code. The code is read back from the pins, because alterparam
+* keeps the old value silently when it fails.
+foreach code {" ".join(str(code) for code in DAC_CODES)}
+  alterparam code = $code
+  reset
+  op
+  let applied = 0
+  foreach bit 7 6 5 4 3 2 1 0
+    let applied = applied + 2^$bit * (v(code$bit) gt v(vddd)/2)
+  end
+  let current = i(vidac)
+  let fixed = i(vifix)
+  echo "dac_point $code $&applied"
+  print current fixed
+end
+"""
+    return frame("braidphase model DAC bit currents", header, netlist, body, control)
+
+
+# STAGE
+
+STAGE_SLICE = """
+* SLICE {k}: I_L = {current:.6g} A
+idac{k} vdda idac{k} {current:.9g}
+ifix{k} vdda ifix{k} {fixed:.9g}
+xbias{k} vdda vss idac{k} ifix{k} nbias{k} ncas{k} pbias{k} kbias{k} bbias{k} bp_bias
+
+* rest point: a stage whose inputs follow its own output common mode
+xrest{k} vdda vss nbias{k} ncas{k} pbias{k} rcm{k} rcm{k} rest_p{k} rest_n{k} bp_stage
+brcm{k} rcm{k} 0 v=0.5*(v(rest_p{k}) + v(rest_n{k}))
+
+* stage under test, every port held by a source that also carries the AC drive
+xdut{k} vdda vss nbias{k} ncas{k} pbias{k} in_p{k} in_n{k} out_p{k} out_n{k} bp_stage
+bin_p{k} in_p_src{k} 0 v=v(rcm{k}) + v(tail_offset) + v(base_offset)
+vin_p{k} in_p_src{k} in_p{k} dc 0 ac 0
+bin_n{k} in_n_src{k} 0 v=v(rcm{k}) + v(tail_offset) + v(base_offset)
+vin_n{k} in_n_src{k} in_n{k} dc 0 ac 0
+bout_p{k} out_p_src{k} 0 v=v(rcm{k}) - v(output_drop)
+vout_p{k} out_p_src{k} out_p{k} dc 0 ac 0
+bout_n{k} out_n_src{k} 0 v=v(rcm{k}) - v(output_drop)
+vout_n{k} out_n_src{k} out_n{k} dc 0 ac 0
+btail{k} tail_src{k} 0 v=v(xrest{k}.tail) + v(tail_offset)
+vtail{k} tail_src{k} xdut{k}.tail dc 0 ac 0
+
+* loads of phase a in bp_top: the core's devices, the followers and the clock tap
+{phase_devices}
+xbuffer{k} vdda vss bbias{k} out_p{k} out_n{k} rcm{k} rcm{k} rcm{k} rcm{k} oa_p{k} oa_n{k} ob_p{k} ob_n{k} oc_p{k} oc_n{k} bp_buffer
+xclock{k} vddd vss oa_p{k} clk_raw{k} bp_clkgen
+
+* The three stages of the ring load the bias lines in balance, so the lines carry no signal
+* there. Here one stage would move them, and these capacitors hold them still instead.
+cquiet_pbias{k} pbias{k} vdda 1u
+cquiet_nbias{k} nbias{k} vss 1u
+cquiet_ncas{k} ncas{k} vss 1u
+"""
+
+
+def stage_sources(count):
+    return [f"v{port}{k}" for k in range(count) for port in PORTS]
+
+
+def stage_deck(header, netlist, core_schematic, currents, fixed, prefix="stage"):
+    """DC tables and capacitance tables of one stage at each bias current.
+
+    Each port source runs from its driving node into the port, so i() is the current into
+    the stage and an AC magnitude of 1 sets the port to -1 V."""
+    slices = [STAGE_SLICE.format(k=k, current=current, fixed=fixed,
+                                 phase_devices=phase_a_devices(core_schematic, k))
+              for k, current in enumerate(currents)]
+    body = "\n".join(["", "* SUPPLIES", "vvdda vdda 0 {vdd}", "vvddd vddd 0 {vddd}", "vvss vss 0 0",
+                      "", "* OFFSETS FROM BALANCE", "vbase base_offset 0 0",
+                      "voutput output_drop 0 0", "vtailoffset tail_offset 0 0"] + slices
+                     + [".options method=gear reltol=1e-4 sparse"])
+    sources = stage_sources(len(currents))
+    currents_list = " ".join(f"i({source})" for source in sources)
+    lines = [
+        "op",
+        f"wrdata {prefix}_rest.txt " + " ".join(f"v(rcm{k}) v(xrest{k}.tail)"
+                                            for k in range(len(currents))),
+        "",
+        "* PAIR, LOADS AND BASES",
+        "* The output is the inner sweep, which takes half the iterations of the other order.",
+        f"dc voutput {U_GRID[0]} {U_GRID[1]} {U_GRID[2]} vbase {X_GRID[0]} {X_GRID[1]} {X_GRID[2]}",
+        f"wrdata {prefix}_dc.txt {currents_list}",
+        "",
+        "* LOADS AND TAIL SINK, PAIR OFF",
+        f"alter vbase dc={PAIR_OFF}",
+        f"dc voutput {U_GRID[0]} {U_GRID[1]} {U_GRID[2]}",
+        f"wrdata {prefix}_load.txt {currents_list}",
+        "alter voutput dc=0",
+        f"dc vtailoffset {TAIL_GRID[0]} {TAIL_GRID[1]} {TAIL_GRID[2]}",
+        f"wrdata {prefix}_tail.txt {currents_list}",
+        "",
+        "* CAPACITANCE",
+        "* One port of every slice is driven at a time; the slices share no signal node.",
+    ]
+    driven = None
+    for index, offset in enumerate(CAP_X):
+        lines.append(f"alter vbase dc={offset}")
+        for port in driven_ports(offset):
+            for k in range(len(currents)):
+                if driven is not None:
+                    lines.append(f"alter v{driven}{k} acmag=0")
+                lines.append(f"alter v{port}{k} acmag=1")
+            driven = port
+            lines.append(f"ac lin 1 {CAP_HZ:.6g} {CAP_HZ:.6g}")
+            lines.append(f"wrdata {prefix}_ac_{index}_{port}.txt {currents_list}")
+    return frame("braidphase model stage tables", header, netlist, body, "\n".join(lines))
+
+
+# NOISE
+
+def noise_deck(header, netlist, current, fixed, rest, frequencies):
+    """Noise of one stage at its rest point, with an output and the tail as the output
+    node, and the impedance at the same node, so that the node's noise current follows.
+    The inputs sit at the rest voltage from quiet sources, so the noise at each node is
+    that of the devices on it."""
+    body = f"""
+* SUPPLIES
+vvdda vdda 0 {{vdd}}
+vvss vss 0 0
+
+* STAGE AT ITS REST POINT
+idac vdda idac {current:.9g}
+ifix vdda ifix {fixed:.9g}
+xbias vdda vss idac ifix nbias ncas pbias kbias bbias bp_bias
+xbuffer_reference bbias bbias vss vss sg13_hv_nmos w=12u l=1u ng=2 as=2.2p ad=2.3p ps=14u pd=13u
+xstage vdda vss nbias ncas pbias in_p in_n out_p out_n bp_stage
+vrest rest 0 {rest:.9g}
+bin_p in_p 0 v=v(rest) + 0.5*v(drive)
+bin_n in_n 0 v=v(rest) - 0.5*v(drive)
+vdrive drive 0 dc 0 ac 0
+xc_p out_p vdda cap_cmim w=39.9u l=39.9u
+xc_n out_n vdda cap_cmim w=39.9u l=39.9u
+iprobe_out 0 out_p dc 0 ac 0
+iprobe_tail 0 xstage.tail dc 0 ac 0
+
+* KLU breaks .noise, so this deck selects the Sparse solver over the project's options.
+.options method=gear reltol=1e-4 sparse
+"""
+    lines = []
+    for node, probe in (("out_p", "iprobe_out"), ("xstage.tail", "iprobe_tail")):
+        for frequency in frequencies:
+            lines += [f"noise v({node}) vdrive lin 1 {frequency:.6g} {frequency:.6g}",
+                      "let density = onoise_spectrum",
+                      f"echo \"noise_density {node} {frequency:.6g} $&density\"",
+                      f"alter {probe} acmag=1",
+                      f"ac lin 1 {frequency:.6g} {frequency:.6g}",
+                      f"let impedance = mag(v({node}))",
+                      f"echo \"noise_impedance {node} {frequency:.6g} $&impedance\"",
+                      f"alter {probe} acmag=0"]
+    return frame("braidphase model stage noise", header, netlist, body, "\n".join(lines))
+
+
+# WHOLE CIRCUIT
+
+# Code 0 from power-up as in the range bench, then each code 100 ns after its step, which is
+# beyond the settle bench's worst 76 ns; every window is checked for settling.
+ENABLE = 100e-9
+SCHEDULE = ((0, 0.0, 400e-9, 520e-9), (64, 520e-9, 620e-9, 690e-9),
+            (128, 690e-9, 790e-9, 840e-9), (192, 840e-9, 940e-9, 980e-9),
+            (255, 980e-9, 1080e-9, 1110e-9))    # code, step, window start and stop
+EDGE = 50e-12
+
+
+def bit_source(bit):
+    points = [(0.0, 0)]
+    for code, step, _, _ in SCHEDULE[1:]:
+        level = (code >> bit) & 1
+        previous = points[-1][1]
+        if level != previous:
+            points += [(step, previous), (step + EDGE, level)]
+    text = " ".join(f"{time:.6g} {'{vddd}' if level else '0'}" for time, level in points)
+    return f"vcode{bit} code{bit}_src 0 pwl({text})\nrc{bit} code{bit}_src code{bit} 500"
+
+
+def top_deck(header, netlist, top_schematic):
+    stop = SCHEDULE[-1][3]
+    body = "\n".join([
+        f".include {top_schematic}",
+        "",
+        "* SUPPLIES",
+        "* The run starts from zero with the supplies ramping, as the range bench does.",
+        "vvdda vdda 0 pwl(0 0 20n {vdd})",
+        "vvddd vddd 0 pwl(0 0 20n {vddd})",
+        "vvss vss 0 0",
+        "",
+        "* REFERENCE CURRENT",
+        "isink iref_src 0 pwl(0 0 20n 0 30n 20u)",
+        "rsink iref_src 0 5meg",
+        "viref iref iref_src 0",
+        "",
+        "* ENABLE AND KICK",
+        f"ven en_src 0 pwl(0 0 {ENABLE:.6g} 0 {ENABLE + EDGE:.6g} {{vddd}})",
+        f"vkick kick_src 0 pwl(0 0 {ENABLE:.6g} 0 {ENABLE + EDGE:.6g} {{vddd}} "
+        f"{ENABLE + 40e-9:.6g} {{vddd}} {ENABLE + 40e-9 + EDGE:.6g} 0)",
+        "ren en_src en 500",
+        "rkick kick_src kick 500",
+        "",
+        "* CODE STEPS",
+        "\n".join(bit_source(bit) for bit in range(7, -1, -1)),
+        "",
+        "* SOURCE UNDER TEST",
+        "xtop vdda vddd vss iref code7 code6 code5 code4 code3 code2 code1 code0 en kick osc_clk "
+        "oa_p oa_n ob_p ob_n oc_p oc_n bp_top",
+        "xw_osc osc_clk vss cparasitic c=20f",
+    ])
+    control = f"""save v(oa_p) v(oa_n)
+tran 50p {stop:.6g} uic
+let oa = v(oa_p) - v(oa_n)
+wrdata top.txt oa
+rusage"""
+    return frame("braidphase model five codes on the whole circuit", header, netlist, body,
+                 control)
