@@ -6,7 +6,7 @@ failing case, fixed in the plan or the circuit, and is covered by the test or ru
 column. Cases S1 and S2 come from a second reading of the plan and were checked against the first-cut
 transistors. Cases R11, R12, R14 and R18 come from the review of the first cut, and their figures are
 from single-bench runs on the schematic, named in the design notes.
-transistors. R13 and R15 come from the review of the first cut.
+transistors. R13, R15 and R20 come from the review of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +33,11 @@ transistors. R13 and R15 come from the review of the first cut.
    * - R3
      - A model with one effective capacitance cannot follow the bend from R_E and the load current.
      - serious
-     - Model form with the load current and R_s from the stage bench.
-     - not built yet (model_agreement is on the pending list)
+     - The model integrates the ring's node equations, with each pair device's currents and
+       capacitances tabulated against its own base-emitter voltage and each load against its
+       output voltage, from decks of bp_stage fed by bp_bias at the bias current of each code.
+       Emitter resistance and the load current's bend are inside the tables.
+     - row model_agreement (model bench, codes 0, 64, 128, 192 and 255 at every corner)
    * - R4
      - With the tails switched off while disabled, the sources park all outputs at vdda, and the
        ring starts in a large-swing mode at 13 to 22 MHz that spoils the first trial.
@@ -177,3 +180,12 @@ transistors. R13 and R15 come from the review of the first cut.
        the ring at 128 runs above 250 MHz, so it never asks for more.
      - row clock_trial of the crossings configuration (code 128 at the cold crossing); the code
        192 and 255 runs were made once outside CI
+   * - R20
+     - A model whose effective capacitance or any other constant is fitted to the ring frequency of
+       bp_top agrees with the transistors by construction, so model_agreement would prove nothing.
+     - serious
+     - Every parameter comes from the model bench's own block decks at the corner (stage DC and
+       AC, DAC operating points, .noise of one stage) and the extracted wiring; the five-code run
+       of bp_top is read only for the comparison.
+     - row model_agreement; planted fault tests/faults/dac_bits_swapped.patch, which only the
+       five-code run can see

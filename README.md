@@ -9,8 +9,9 @@ detector mixer's input pair, and one phase is squared up on the 1.2 V logic supp
 counter's clock.
 
 Every block is on transistors. The core (bp_core) is drawn and the whole-circuit benches simulate
-its extracted netlist; the other blocks are simulated as schematics. The Python model and the
-logic's OpenROAD flow are not built.
+its extracted netlist; the other blocks are simulated as schematics. A Python model of the ring,
+DAC and counter takes its parameters from block decks at each corner and is held to the whole
+circuit at five codes. The logic's OpenROAD flow is not built.
 
 ## Block diagram
 
@@ -177,8 +178,8 @@ been redrawn for the extracted 2.4 pF core.
 
 ### Open
 
-signoff/pending lists what is not met or not built: the Python model and its agreement row, the
-stretch rows, the logic's OpenROAD flow rows, and the logic and model-moving faults.
+signoff/pending lists what is not met or not built: the logic's OpenROAD flow rows and the logic
+fault.
 It also holds the CI time (332 CPU minutes against the 180 that the suite must stay under).
 
 ### CPU time
@@ -212,6 +213,68 @@ time (startup 2.5 to 4.4 CPU minutes a run, calibrate 11.2 to 27). The extractio
 cause: single range runs at tt on the same loaded machine took 7.9 CPU minutes with the schematic
 core and 7.2 with the extracted one.
 
+## Model
+
+The model (scripts/ring_model.py) integrates the ring's own node equations with scipy. Its state
+is the six ring nets and the three tails, and each node obeys C(v) dv/dt = i(v). The currents
+are tables from DC sweeps of bp_stage fed by bp_bias at the bias current of each code: each pair
+device's collector and base current against its own base-emitter voltage and output, the loads
+against the output, and the cascoded tail against the tail voltage. The capacitances come from AC
+of the same stage, with every port held by a source, at six base-emitter offsets, and the
+entries that belong to one pair device follow that device's voltage. Every capacitor of the
+extracted core's wiring on the ring nets and tails is read from the netlist that signoff
+simulates. The DAC is its base and eight bit currents from operating points, fed from the
+whole-circuit benches' 20 uA reference.
+
+The specification's f0 = sqrt(3) I_L / (4 pi V_T C) assumes small-signal stages. The ring limits
+on its load diodes instead, with a swing set by the tail current's 11% surplus over three load
+sources, and the model finds the swing and the frequency together. With C the stage capacitor
+plus device capacitance and wiring (2.35 to 2.83 pF per side) the model runs at 0.88 to 0.71 of
+f0, falling as I_L rises, because the swing grows with the current (92 to 108 mV from code 0 to
+code 255 at tt). The tail's capacitance trims the swing and is what lifts the ring to these
+ratios (design notes).
+
+The model bench (`model`, scripts/model_bench.py) runs its own decks at each corner: the DAC, the
+stage tables at codes 0, 64, 128, 192 and 255, the same tables at the calibrated code, and
+.noise of one stage. It then runs bp_top once, steps the code through the five codes and
+measures each code's frequency on oa after the ring has settled. The table below comes from one
+`signoff sim signoff/braidphase.toml model --corner tt,slow,fast -j 3` run, that is one single
+run at each corner, model against the extracted core.
+
+| Corner | Code 0 | Code 64 | Code 128 | Code 192 | Code 255 | freq_error_pct |
+|---|---|---|---|---|---|---|
+| tt, model | 116.50 MHz | 223.34 MHz | 324.55 MHz | 420.51 MHz | 510.31 MHz | 1.03 |
+| tt, extracted | 115.75 MHz | 221.70 MHz | 322.48 MHz | 417.10 MHz | 505.13 MHz | |
+| slow, model | 134.47 MHz | 254.52 MHz | 364.60 MHz | 466.11 MHz | 558.77 MHz | 1.03 |
+| slow, extracted | 133.75 MHz | 252.69 MHz | 362.09 MHz | 461.34 MHz | 553.66 MHz | |
+| fast, model | 98.99 MHz | 190.51 MHz | 278.56 MHz | 363.74 MHz | 445.17 MHz | 0.75 |
+| fast, extracted | 98.27 MHz | 189.11 MHz | 276.49 MHz | 361.04 MHz | 442.71 MHz | |
+
+| Figure (same runs, from the model) | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| phase_noise_dbc_hz at 1 MHz, estimate | -86.4 | -85.9 | -87.2 | at most -100 (stretch, not met) |
+| long_window_error_pct, 256 reference cycles | 0.34 | 0.35 | 0.54 | at most 1.5 (stretch) |
+| 16-cycle window error, % | 0.94 | 1.09 | 1.10 | |
+| calibrated code | 81 | 61 | 107 | |
+| phase spacing error from the wiring, degrees | 0.11 | 0.10 | 0.12 | |
+| CPU minutes of the run (ngspice and Python) | 4.2 | 4.3 | 4.6 | 6 |
+
+ngspice has no periodic noise analysis, so the phase noise is an estimate. The noise current of
+each output and tail comes from .noise of one stage at its balance point (Sparse solver, because
+KLU breaks .noise), and it acts through the phase response of the model's limit cycle at the
+calibrated code, found as the periodic solution of the adjoint equation. The noise is taken as
+stationary and flicker noise is not included. Calibration errors are the worst over every
+outcome of the counter's quantization (each window counting either whole number of periods
+around its true count), with the model's frequency at every code.
+
+The planted fault tests/faults/dac_bits_swapped.patch swaps code5 and code6 at the DAC inside
+bp_top, which the block decks cannot see. In a single run at tt in a patched copy the model bench
+printed freq_error_pct = 31.8 (169.48 MHz at code 64 against 223.34 MHz from the model).
+
+`make model-sweeps` (outside CI) sweeps all 256 codes at each corner and the DAC under 20
+mismatch samples, and records the results in doc/model_sweeps.txt, with the curves for the logic
+bench in tests/cases/model_curves.txt.
+
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
@@ -231,6 +294,9 @@ down to 5.6% to a copy of the project under build/, and runs the stage, settle, 
 calibrate benches there at every corner (build/forced_ratio/results.txt).
 
 `make crossings-long` runs the start-up bench under mismatch at both crossings, outside CI.
+
+`make model-sweeps` runs the model at every code and corner and the DAC under mismatch, outside CI
+(doc/model_sweeps.txt, tests/cases/model_curves.txt).
 
 `signoff sim signoff/braidphase.toml BENCH --corner tt` runs one bench at one corner while
 designing.

@@ -289,3 +289,63 @@ and calibrate codes 83, 64 and 109 with final counts 80, 81 and 80 (as in CI), a
 11.1 CPU minutes. A larger time step was tried and dropped: tran 200p in place of 100p cut the
 start-up run by only 10% (the time goes into Newton iterations, not output points) and moved the
 frequency by 0.4%.
+
+## The first ring model ran 8% slow
+
+The model integrates the ring's node equations with each stage's currents taken from DC tables
+of bp_stage fed by bp_bias. Its first form had only the six ring nets as states, with the pair
+currents tabulated against the differential input and a constant capacitance matrix from AC at
+balance. At tt and 64 uA it gave 106.6 MHz with 100.5 mV of differential swing, where the whole
+circuit ran 115.9 MHz with 93 mV at code 0 (design runs of the model decks and of the five-code
+transient, extracted core).
+
+Cause: the pair's tail node carries about 150 fF of device capacitance and 76 to 82 fF of
+extracted wiring. The tail follows the higher base and moves about 35 mV at twice the ring
+frequency, so its capacitor takes a share of the tail current during each switch. That trims the
+swing, and the ring's frequency follows its swing. A bare ring of three schematic stages with
+200 fF added on each tail ran 4.7% faster than without (transient design runs outside the
+benches, tt, 64 uA).
+
+Fix: each tail is a state of its own. The stage decks hold the tail at a swept voltage through the
+schematic's node name (xdut.tail), so the tables give each pair device's collector and base
+current against its own base-emitter voltage and the tail sink against the tail voltage. On the
+same bare ring the model then gave 116.86 MHz against 116.76 MHz on transistors, and 35.4 mV of
+tail swing against 35.6 mV. From the same block runs as above the model of the whole ring rose
+from 106.6 to 114.4 MHz.
+
+## Capacitances at balance left the model slow at the top code
+
+With the tails in place the bare ring still ran 1.4% slow in the model at 319 uA (516.5 against
+523.3 MHz on transistors, 523.9 MHz at reltol 1e-4 and a 10 ps step).
+
+Cause: the capacitance between a pair device's base, collector and the tail grows with its
+current (diffusion charge and the transfer current's delay), and at the top code a switched pair
+spends most of the cycle far from balance.
+
+Fix: the AC deck drives every port at six base-emitter offsets from -0.20 to +0.05 V, and the
+entries that belong to one pair device follow that device's own base-emitter voltage in the
+model. The two sides of the stage are mirror images away from balance, so only the p ports are
+driven there. The bare ring then came to 527.9 MHz at 319 uA (+0.9%) and 117.27 MHz at 64 uA
+(+0.4%).
+
+## The model's DAC ran 2% short of the whole circuit's
+
+After those fixes the model still ran 1.6% slow at tt and 1.9% slow at fast against the
+five-code run, while a ring of the schematic core with its buffers, fed from ideal 64 uA and
+20 uA sources, agreed with the model within 0.03% (118.80 MHz on transistors, 118.83 MHz from the
+model).
+
+Cause: the DAC deck took its reference from an ideal 20 uA sink, as the dac bench does. The
+whole-circuit benches draw 20 uA with 5 Mohm across the source, which adds about 0.45 uA at the
+reference diode's voltage, so the DAC gave 65.48 uA at code 0 in bp_top against 64.00 uA in the
+deck (current meters in a copy of bp_top at tt, 500 to 600 ns).
+
+Fix: the model's DAC deck uses the whole-circuit benches' reference. The model then ran 0.7% to
+1.0% fast at every corner.
+
+## The stage tables took a minute at fast
+
+The DC sweep of five stage slices took 58 CPU seconds at fast against about 12 at tt, at about 15
+Newton iterations a point. With the output drop as the inner sweep and the base-emitter voltage as
+the outer one, the same grid took half as long, and the grid was narrowed to what the ring uses at
+every corner (-0.20 to +0.05 V of base-emitter voltage, -0.14 to +0.06 V of output drop).
