@@ -156,9 +156,25 @@ def parse_stages(directory, currents, prefix="stage"):
     return stages
 
 
-def rest_voltage(directory, prefix):
-    """Output common mode of the first slice's rest stage."""
-    return float(read_table(os.path.join(directory, f"{prefix}_rest.txt"), None)[0, 1])
+def parse_rest(log, count):
+    """Output common mode and tail voltage of the rest stage at each bias current."""
+    rests = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] == ["rest_point"] and len(fields) == 4:
+            rests[int(fields[1])] = (float(fields[2]), float(fields[3]))
+    if sorted(rests) != list(range(count)):
+        raise BenchError(f"rest points found for slices {sorted(rests)}, expected {count}")
+    return [rests[k] for k in range(count)]
+
+
+def stage_tables(directory, header, netlist, core_schematic, currents, fixed, prefix):
+    rests = parse_rest(run_ngspice(directory, f"{prefix}_rest",
+                                   decks.rest_deck(header, netlist, currents, fixed), "SPARSE"),
+                       len(currents))
+    run_ngspice(directory, prefix, decks.stage_deck(header, netlist, core_schematic, currents,
+                                                    fixed, rests, prefix), "SPARSE")
+    return parse_stages(directory, currents, prefix), rests
 
 
 def side_capacitance(stage):
@@ -274,9 +290,7 @@ def bench(directory, header, netlist, temp, wiring, core_schematic, skip_top):
 
     # STAGE AND RING AT THE FIVE CODES
     currents = [float(dac.current(code)) for code in CODES]
-    run_ngspice(directory, "stage", decks.stage_deck(header, netlist, core_schematic, currents,
-                                                     fixed), "SPARSE")
-    stages = parse_stages(directory, currents)
+    stages, _ = stage_tables(directory, header, netlist, core_schematic, currents, fixed, "stage")
     cycles = ring_cycles(stages, wiring, temp)
     model_hz = {code: cycle.frequency for code, (_, cycle) in zip(CODES, cycles)}
     for code, stage, (_, cycle) in zip(CODES, stages, cycles):
@@ -291,9 +305,8 @@ def bench(directory, header, netlist, temp, wiring, core_schematic, skip_top):
     curve = model.code_curve(dac, currents, [model_hz[code] for code in CODES])
     calibrated = int(np.argmin(np.abs(curve - model.TARGET_HZ)))
     current = float(dac.current(calibrated))
-    run_ngspice(directory, "calibrated", decks.stage_deck(header, netlist, core_schematic,
-                                                          [current], fixed, "calibrated"), "SPARSE")
-    stage_cal = parse_stages(directory, [current], "calibrated")
+    stage_cal, rests = stage_tables(directory, header, netlist, core_schematic, [current], fixed,
+                                    "calibrated")
     ring, cycle = ring_cycles(stage_cal, wiring, temp)[0]
     if calibrated in CODES:
         curve = model.code_curve(dac, currents, [model_hz[code] for code in CODES])
@@ -310,7 +323,7 @@ def bench(directory, header, netlist, temp, wiring, core_schematic, skip_top):
     # PHASE NOISE
     noise_log = run_ngspice(directory, "noise",
                             decks.noise_deck(header, netlist, current, fixed,
-                                             rest_voltage(directory, "calibrated"),
+                                             rests[0][0],
                                              [OFFSET_HZ, cycle.frequency]), "SPARSE")
     frequencies = (OFFSET_HZ, cycle.frequency)
     noise = parse_noise(noise_log, ("out_p", "xstage.tail"), frequencies)

@@ -143,17 +143,24 @@ end
 
 # STAGE
 
-STAGE_SLICE = """
+REST_SLICE = """
 * SLICE {k}: I_L = {current:.6g} A
 idac{k} vdda idac{k} {current:.9g}
 ifix{k} vdda ifix{k} {fixed:.9g}
 xbias{k} vdda vss idac{k} ifix{k} nbias{k} ncas{k} pbias{k} kbias{k} bbias{k} bp_bias
-
-* rest point: a stage whose inputs follow its own output common mode
+xbuffer_reference{k} bbias{k} bbias{k} vss vss sg13_hv_nmos w=12u l=1u ng=2 as=2.2p ad=2.3p ps=14u pd=13u
 xrest{k} vdda vss nbias{k} ncas{k} pbias{k} rcm{k} rcm{k} rest_p{k} rest_n{k} bp_stage
 brcm{k} rcm{k} 0 v=0.5*(v(rest_p{k}) + v(rest_n{k}))
+"""
+
+STAGE_SLICE = """
+* SLICE {k}: I_L = {current:.6g} A, rest point {rest:.6f} V, tail {tail:.6f} V
+idac{k} vdda idac{k} {current:.9g}
+ifix{k} vdda ifix{k} {fixed:.9g}
+xbias{k} vdda vss idac{k} ifix{k} nbias{k} ncas{k} pbias{k} kbias{k} bbias{k} bp_bias
 
 * stage under test, every port held by a source that also carries the AC drive
+vrcm{k} rcm{k} 0 {rest:.9g}
 xdut{k} vdda vss nbias{k} ncas{k} pbias{k} in_p{k} in_n{k} out_p{k} out_n{k} bp_stage
 bin_p{k} in_p_src{k} 0 v=v(rcm{k}) + v(tail_offset) + v(base_offset)
 vin_p{k} in_p_src{k} in_p{k} dc 0 ac 0
@@ -163,7 +170,7 @@ bout_p{k} out_p_src{k} 0 v=v(rcm{k}) - v(output_drop)
 vout_p{k} out_p_src{k} out_p{k} dc 0 ac 0
 bout_n{k} out_n_src{k} 0 v=v(rcm{k}) - v(output_drop)
 vout_n{k} out_n_src{k} out_n{k} dc 0 ac 0
-btail{k} tail_src{k} 0 v=v(xrest{k}.tail) + v(tail_offset)
+btail{k} tail_src{k} 0 v={tail:.9g} + v(tail_offset)
 vtail{k} tail_src{k} xdut{k}.tail dc 0 ac 0
 
 * loads of phase a in bp_top: the core's devices, the followers and the clock tap
@@ -179,18 +186,35 @@ cquiet_ncas{k} ncas{k} vss 1u
 """
 
 
+def rest_deck(header, netlist, currents, fixed):
+    """Rest point of a stage at each bias current: its inputs follow its own output common
+    mode, as in the ring where every pair is driven by an identical stage. The stage tables
+    are taken about this point, with every port held, so that no deck holds a loop that its
+    operating point must find."""
+    slices = [REST_SLICE.format(k=k, current=current, fixed=fixed)
+              for k, current in enumerate(currents)]
+    body = "\n".join(["", "* SUPPLIES", "vvdda vdda 0 {vdd}", "vvss vss 0 0"] + slices
+                     + [".options method=gear reltol=1e-4 sparse"])
+    lines = ["op"]
+    for k in range(len(currents)):
+        lines += [f"let rest = v(rcm{k})", f"let tail = v(xrest{k}.tail)",
+                  f"echo \"rest_point {k} $&rest $&tail\""]
+    return frame("braidphase model stage rest points", header, netlist, body, "\n".join(lines))
+
+
 def stage_sources(count):
     return [f"v{port}{k}" for k in range(count) for port in PORTS]
 
 
-def stage_deck(header, netlist, core_schematic, currents, fixed, prefix="stage"):
-    """DC tables and capacitance tables of one stage at each bias current.
+def stage_deck(header, netlist, core_schematic, currents, fixed, rests, prefix="stage"):
+    """DC tables and capacitance tables of one stage at each bias current, about the rest
+    points (output common mode and tail) that rest_deck found.
 
     Each port source runs from its driving node into the port, so i() is the current into
     the stage and an AC magnitude of 1 sets the port to -1 V."""
-    slices = [STAGE_SLICE.format(k=k, current=current, fixed=fixed,
+    slices = [STAGE_SLICE.format(k=k, current=current, fixed=fixed, rest=rest, tail=tail,
                                  phase_devices=phase_a_devices(core_schematic, k))
-              for k, current in enumerate(currents)]
+              for k, (current, (rest, tail)) in enumerate(zip(currents, rests))]
     body = "\n".join(["", "* SUPPLIES", "vvdda vdda 0 {vdd}", "vvddd vddd 0 {vddd}", "vvss vss 0 0",
                       "", "* OFFSETS FROM BALANCE", "vbase base_offset 0 0",
                       "voutput output_drop 0 0", "vtailoffset tail_offset 0 0"] + slices
@@ -198,10 +222,6 @@ def stage_deck(header, netlist, core_schematic, currents, fixed, prefix="stage")
     sources = stage_sources(len(currents))
     currents_list = " ".join(f"i({source})" for source in sources)
     lines = [
-        "op",
-        f"wrdata {prefix}_rest.txt " + " ".join(f"v(rcm{k}) v(xrest{k}.tail)"
-                                            for k in range(len(currents))),
-        "",
         "* PAIR, LOADS AND BASES",
         "* The output is the inner sweep, which takes half the iterations of the other order.",
         f"dc voutput {U_GRID[0]} {U_GRID[1]} {U_GRID[2]} vbase {X_GRID[0]} {X_GRID[1]} {X_GRID[2]}",

@@ -37,9 +37,8 @@ def corner():
     low, high = float(dac.current(0)), float(dac.current(255))
     # 3% beyond the end codes, so that a DAC under mismatch stays inside the curve
     currents = list(np.geomspace(0.97 * low, 1.03 * high, CURRENTS))
-    bench.run_ngspice(directory, "stage", decks.stage_deck(header, netlist, core_schematic,
-                                                           currents, fixed), "SPARSE")
-    stages = bench.parse_stages(directory, currents)
+    stages, _ = bench.stage_tables(directory, header, netlist, core_schematic, currents, fixed,
+                                   "stage")
     cycles = bench.ring_cycles(stages, wiring, temp)
     frequencies = [cycle.frequency for _, cycle in cycles]
     curve = model.code_curve(dac, currents, frequencies)

@@ -349,3 +349,18 @@ The DC sweep of five stage slices took 58 CPU seconds at fast against about 12 a
 Newton iterations a point. With the output drop as the inner sweep and the base-emitter voltage as
 the outer one, the same grid took half as long, and the grid was narrowed to what the ring uses at
 every corner (-0.20 to +0.05 V of base-emitter voltage, -0.14 to +0.06 V of output drop).
+
+## The stage tables lost their operating point with thirteen slices at fast
+
+The first `make model-sweeps` stopped at fast: with thirteen bias currents in one stage deck the
+tail sweep's first point failed gmin and source stepping ("timestep too small" on a pair device
+of slice 0's rest stage), although the five-slice deck of the model bench had solved at every
+corner.
+
+Cause: each slice held its own rest stage, whose inputs follow its outputs through a behavioural
+source, and the table deck had to find that loop's operating point again at the start of every
+sweep and AC run.
+
+Fix: the rest points come from a deck of their own, and the table deck holds every port of the
+stage under test from fixed voltages about them. The model bench gave the same figures at fast
+as before (freq_error_pct 0.748, single `signoff sim` run, extracted core).
