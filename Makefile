@@ -81,6 +81,7 @@ SWEEP_JOBS ?= 3
 
 model-sweeps: rtl extracted $(VENV)/ready
 	rm -rf $(SWEEPS)
+	mkdir -p tests/cases
 	signoff sim signoff/outside_ci/model_sweeps.toml sweep --corner tt,slow,fast -j $(SWEEP_JOBS) \
 	    --out $(SWEEPS)/corners
 	signoff sim signoff/outside_ci/model_sweeps.toml sweep_dac --corner tt --samples 20 \
