@@ -237,9 +237,9 @@ ratios (design notes).
 The model bench (`model`, scripts/model_bench.py) runs its own decks at each corner: the DAC, the
 stage tables at codes 0, 64, 128, 192 and 255, the same tables at the calibrated code, and
 .noise of one stage. It then runs bp_top once, steps the code through the five codes and
-measures each code's frequency on oa after the ring has settled. The table below comes from one
-`signoff sim signoff/braidphase.toml model --corner tt,slow,fast -j 3` run, that is one single
-run at each corner, model against the extracted core.
+measures each code's frequency on oa after the ring has settled. The tables below come from three
+single runs, `signoff sim signoff/braidphase.toml model --corner X` at tt, slow and fast, model
+against the extracted core, with each run's CPU time from `/usr/bin/time`.
 
 | Corner | Code 0 | Code 64 | Code 128 | Code 192 | Code 255 | freq_error_pct |
 |---|---|---|---|---|---|---|
@@ -257,7 +257,7 @@ run at each corner, model against the extracted core.
 | 16-cycle window error, % | 0.94 | 1.09 | 1.10 | |
 | calibrated code | 81 | 61 | 107 | |
 | phase spacing error from the wiring, degrees | 0.11 | 0.10 | 0.12 | |
-| CPU minutes of the run (ngspice and Python) | 4.2 | 4.3 | 4.6 | 6 |
+| CPU minutes of the run (ngspice and Python) | 3.1 | 3.2 | 3.8 | 6 |
 
 ngspice has no periodic noise analysis, so the phase noise is an estimate. The noise current of
 each output and tail comes from .noise of one stage at its balance point (Sparse solver, because
@@ -273,7 +273,10 @@ printed freq_error_pct = 31.8 (169.48 MHz at code 64 against 223.34 MHz from the
 
 `make model-sweeps` (outside CI) sweeps all 256 codes at each corner and the DAC under 20
 mismatch samples, and records the results in doc/model_sweeps.txt, with the curves for the logic
-bench in tests/cases/model_curves.txt.
+bench in tests/cases/model_curves.txt. In its run at the commit that added both files, the
+worst DAC step under mismatch was -0.94 LSB into code 128 (sample 6), and with each sample's DAC
+the calibrated error at tt stayed within 1.24% with the 16-cycle window and within 0.72% with the
+256-cycle window (model, extracted core).
 
 ## Using it
 
