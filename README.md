@@ -63,6 +63,11 @@ whole-circuit bench; the other blocks are simulated as schematics with junction 
 estimated wire loads. No figure comes from a model. The worst value over the corners (tt, slow,
 fast) is given, with mismatch samples where the row has them.
 
+The CI run of commit 6c29b65, which adds the model, the logic flow and their planted faults,
+ended in SIGNOFF PASS on all three configurations, repeated every transistor figure below to at
+least four significant digits, and caught all four planted faults. Its model and flow figures
+equal those of the single runs given under Model and Logic flow.
+
 | Row | Limit | Worst | Where | Range over runs | Taken on |
 |---|---|---|---|---|---|
 | calibrated frequency (function_tt at tt, calibrated_frequency) | 240 to 260 MHz | 251.46 MHz | slow | 250.54 to 251.46 MHz | extracted core |
@@ -179,32 +184,37 @@ row, which is printed and gates nothing (see Model).
 
 ### CPU time
 
-CPU time of the same run, one thread per ngspice run. Each bench's figure adds up the time from
-the start to the end of each of its runs (the runs are single-threaded and the machine ran
-nothing else), and the whole run's user plus system time comes from `/usr/bin/time`:
+CPU time of the last CI run, of commit 6c29b65 on a clean clone with an empty HOME. It ran with
+one thread per ngspice run. Each bench's figure adds up the time from the start to the end of its
+runs, which are single-threaded except the flow's. The whole run's user plus system time comes
+from `/usr/bin/time`. The machine also carried one or two unrelated single-threaded simulations
+for the first minutes of the run.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| calibrate (d_cosim) | 3 | 28.2 |
-| startup | 15 | 13.6 |
-| phase | 20 | 10.1 |
-| clock (code 0 and code 128) | 6 | 6.5 |
-| core (signoff/core.toml) | 3 | 5.4 |
-| range | 3 | 4.9 |
-| stress | 3 | 3.9 |
-| settle | 3 | 3.6 |
-| hd3 | 3 | 3.1 |
-| dac | 23 | 2.4 |
-| power | 1 | 0.7 |
-| dac_settle | 3 | 0.5 |
+| calibrate (d_cosim) | 3 | 31.4 |
+| startup | 15 | 14.8 |
+| model | 3 | 11.2 |
+| phase | 20 | 9.8 |
+| clock (code 0 and code 128) | 6 | 7.1 |
+| core (signoff/core.toml) | 3 | 5.9 |
+| range | 3 | 5.5 |
+| stress | 3 | 4.9 |
+| settle | 3 | 4.4 |
+| hd3 | 3 | 4.1 |
+| flow (2 cores, 2.7 minutes of wall time) | 1 | about 4 |
+| dac | 23 | 2.6 |
+| power | 1 | 0.9 |
+| dac_settle | 3 | 0.6 |
 | stage | 23 | 0.4 |
-| buffer | 3 | under 0.1 |
-| crossings: range, clock, stage, dac, buffer | 29 | 5.2 |
-| building, layout, extraction, DRC, LVS, script tests and both planted faults | | about 1.3 |
-| whole CI on 8 cores | | 89.6 CPU minutes, 14.7 minutes of wall time |
+| buffer, logic | 4 | under 0.1 |
+| crossings: range, clock, stage, dac, buffer | 29 | 5.0 |
+| the four planted faults (the model fault reruns the model bench at three corners), building, layout, extraction, DRC, LVS and script tests | | about 10 |
+| whole CI on 8 cores | | 122.7 CPU minutes, 24.9 minutes of wall time |
 
-The longest single run is calibrate at fast (10 minutes). The suite stays under the 180 CPU
-minutes that a 2-core machine allows within CI's 120 minutes. An earlier CI run took 332 CPU
+The longest single run is calibrate at fast. The suite stays under the 180 CPU minutes that a
+2-core machine allows within CI's 120 minutes. The CI run of commit 0c4ce56, before the model and
+the flow, took 89.6 CPU minutes and 14.7 minutes of wall time. An earlier run took 332 CPU
 minutes, at reltol 1e-4 with the Sparse solver and on a machine shared with other simulations
 (design notes, the suite ran over its CPU budget).
 
