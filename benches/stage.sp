@@ -21,11 +21,12 @@ idac vdda idac {ilsb}
 rdac vdda idac 500k    ; DAC output resistance
 ifix vdda ifix 20u
 rfix vdda ifix 500k
-xbias vdda vss idac ifix nbias ncas pbias kbias bbias bp_bias
+xbias vdda vss ifix icas bbias bp_bias
+xref vdda vss idac icas nbias pbias kbias bp_ref
 xbuffer_diode bbias bbias vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 bin_p in_p 0 v=0.5*(v(out_p) + v(out_n)) + 0.5*(v(sweep) + v(balance))
 bin_n in_n 0 v=0.5*(v(out_p) + v(out_n)) - 0.5*(v(sweep) + v(balance))
-xdut vdda vss nbias ncas pbias in_p in_n out_p out_n bp_stage
+xdut vdda vss nbias icas pbias in_p in_n out_p out_n bp_stage
 xnext_p out_p vss cparasitic c=3p    ; stand-in for the next stage and the core capacitor
 xnext_n out_n vss cparasitic c=3p
 .ends code_slice

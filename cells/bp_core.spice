@@ -1,10 +1,14 @@
-.subckt bp_core vdda vss nbias ncas pbias kbias en_hv kick_hv a_p a_n b_p b_n c_p c_n
+.subckt bp_core vdda vss idac icas en_hv kick_hv a_p a_n b_p b_n c_p c_n
+
+* BIAS REFERENCES
+* idac and icas arrive as currents, so every mirror's reference shares its copies' supply.
+xref vdda vss idac icas nbias pbias kbias bp_ref
 
 * RING
-* Closed straight, C driving A, so the DC loop gain is -27 and the ring cannot latch.
-xstage_a vdda vss nbias ncas pbias c_p c_n a_p a_n bp_stage
-xstage_b vdda vss nbias ncas pbias a_p a_n b_p b_n bp_stage
-xstage_c vdda vss nbias ncas pbias b_p b_n c_p c_n bp_stage
+* Closed straight, C driving A, so the DC loop gain is about -16 and the ring cannot latch.
+xstage_a vdda vss nbias icas pbias c_p c_n a_p a_n bp_stage
+xstage_b vdda vss nbias icas pbias a_p a_n b_p b_n bp_stage
+xstage_c vdda vss nbias icas pbias b_p b_n c_p c_n bp_stage
 
 * STAGE CAPACITORS
 xc_a_p a_p vdda cap_cmim w=39.9u l=39.9u    ; 2.4 pF, centres the range between the crossings
@@ -22,7 +26,7 @@ xm_hold_c c_p vdda c_n vdda sg13_hv_pmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=2
 
 * KICK SINK
 xm_kick_switch a_p kick_hv kick_a_p vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u    ; small drain load on a_p
-xm_kick_mirror kick_a_p kbias vss vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u    ; copies the kbias diode, I_L/4
+xm_kick_mirror kick_a_p kbias vss vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u    ; copies the kbias diode, 0.225 I_L
 
 * KICK DUMMIES
 xm_kick_switch_an a_n vss kick_a_n vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u

@@ -14,8 +14,8 @@ xbuf_kick kick_b kick vddd vss sg13g2_buf_1
 
 * BLOCKS
 xdac vdda vddd vss iref en_b kick_b code7_b code6_b code5_b code4_b code3_b code2_b code1_b code0_b idac ifix en_hv kick_hv bp_dac
-xbias vdda vss idac ifix nbias ncas pbias kbias bbias bp_bias
-xcore vdda vss nbias ncas pbias kbias en_hv kick_hv a_p a_n b_p b_n c_p c_n bp_core
+xbias vdda vss ifix icas bbias bp_bias
+xcore vdda vss idac icas en_hv kick_hv a_p a_n b_p b_n c_p c_n bp_core
 xbuffer vdda vss bbias a_p a_n b_p b_n c_p c_n oa_p oa_n ob_p ob_n oc_p oc_n bp_buffer
 xclock vddd vss oa_p clk_raw bp_clkgen
 
@@ -25,6 +25,7 @@ xbuf_clk osc_clk clk_raw vddd vss sg13g2_buf_2    ; drives the route to the coun
 * WIRE LOADS
 xw_idac idac vss cparasitic c=20f
 xw_ifix ifix vss cparasitic c=20f
+xw_icas icas vss cparasitic c=20f
 xw_bbias bbias vss cparasitic c=20f
 xw_clk_raw clk_raw vss cparasitic c=3f
 xw_code7 code7_b vss cparasitic c=10f    ; logic-to-analog route
