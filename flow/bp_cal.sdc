@@ -16,11 +16,12 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORTS
-set_input_delay [expr {0.2 * $ref_period}] -clock ref_clk [get_ports {start rst_n}]
+set_input_delay [expr {0.2 * $ref_period}] -clock ref_clk [get_ports start]
 set_output_delay [expr {0.2 * $ref_period}] -clock ref_clk [all_outputs]
 
-# rst_n is released while the ring is held, so its removal into the oscillator side is not timed.
-set_false_path -from [get_ports rst_n] -to [get_clocks {osc_clk upper_clk}]
+# rst_n reaches only the two-flop reset synchronisers of each domain, whose release is timed from
+# their own clock, so the port itself is asynchronous.
+set_false_path -from [get_ports rst_n]
 
 # The upper count's clear is released only at an oscillator edge where the toggle rises and
 # upper_clk falls, so no rising edge of upper_clk meets it and its removal check is dropped. Its

@@ -37,7 +37,26 @@ foreach net [[ord::get_db_block] getNets] {{
   if {{[$net getWire] eq "NULL"}} {{ incr unrouted }}
 }}
 puts "unrouted nets $unrouted"
+puts "max slew violations [sta::max_slew_violation_count]"
+puts "max capacitance violations [sta::max_capacitance_violation_count]"
+check_setup -verbose -unconstrained_endpoints
+puts "unconstrained check done"
 """
+
+# Power at the calibrated rate: the typical library, and osc_clk at 250 MHz in place of the 750 MHz
+# that the timing corners take. Activities are the tool's defaults, so the figure is an estimate.
+POWER_SCRIPT = """\
+read_liberty {liberty}
+read_db {results}/6_final.odb
+read_sdc {results}/6_final.sdc
+read_spef {results}/6_final.spef
+create_clock -name osc_clk -period 4.0 [get_ports osc_clk]
+create_generated_clock -name upper_clk -source [get_ports osc_clk] -divide_by 2 -invert \\
+    [get_pins upper_clock_gate/Y]
+set_propagated_clock [all_clocks]
+report_power
+"""
+TYPICAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
 class ReportError(Exception):
@@ -64,18 +83,45 @@ def metric(path, key):
 
 
 def corner_report(path):
-    """Worst setup and hold slack and unrouted nets from one corner's report."""
+    """Worst slacks and the counts of unrouted nets, slew, capacitance and unconstrained endpoints
+    from one corner's report."""
     text = read_text(path)
     found = {}
     for name, pattern in (("setup", r"^worst slack max (-?\d+(?:\.\d+)?)$"),
                           ("hold", r"^worst slack min (-?\d+(?:\.\d+)?)$"),
-                          ("unrouted", r"^unrouted nets (\d+)$")):
+                          ("unrouted", r"^unrouted nets (\d+)$"),
+                          ("slew", r"^max slew violations (\d+)$"),
+                          ("capacitance", r"^max capacitance violations (\d+)$")):
         values = re.findall(pattern, text, re.M)
         if len(values) != 1:
             raise ReportError(f"{path}: expected one '{name}' line, found {len(values)}")
         found[name] = float(values[0])
-    found["unrouted"] = int(found["unrouted"])
+    for name in ("unrouted", "slew", "capacitance"):
+        found[name] = int(found[name])
+
+    # check_setup names unconstrained endpoints only when there are some
+    if len(re.findall(r"^unconstrained check done$", text, re.M)) != 1:
+        raise ReportError(f"{path}: the unconstrained endpoint check did not finish")
+    counts = re.findall(r"There (?:are|is) (\d+) unconstrained endpoints?\.", text)
+    if len(counts) > 1:
+        raise ReportError(f"{path}: {len(counts)} unconstrained endpoint counts")
+    found["unconstrained"] = int(counts[0]) if counts else 0
     return found
+
+
+def total_power_mw(path):
+    """Total power from report_power, in mW."""
+    values = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%$", read_text(path),
+                        re.M)
+    if len(values) != 1:
+        raise ReportError(f"{path}: expected one power total, found {len(values)}")
+    try:
+        internal, switching, leakage, total = (float(value) for value in values[0])
+    except ValueError as error:
+        raise ReportError(f"{path}: unreadable power total {values[0]}") from error
+    if abs(internal + switching + leakage - total) > 0.02 * total or total <= 0:
+        raise ReportError(f"{path}: power parts do not add up to {total}")
+    return total * 1e3
 
 
 def drc_count(report_path, metrics_path):
@@ -139,6 +185,12 @@ def main():
                                                   results=results))
             run(["openroad", "-no_init", "-exit", "-threads", "1", script],
                 os.path.join(reports, f"corner_{corner}.rpt"), work)
+        script = os.path.join(work, "power.tcl")
+        with open(script, "w") as handle:
+            handle.write(POWER_SCRIPT.format(liberty=os.path.join(LIBRARY, TYPICAL_LIBERTY),
+                                             results=results))
+        run(["openroad", "-no_init", "-exit", "-threads", "1", script],
+            os.path.join(reports, "power_typical.rpt"), work)
 
     # REPORTS
     corners = {corner: corner_report(os.path.join(reports, f"corner_{corner}.rpt"))
@@ -152,18 +204,33 @@ def main():
     antenna = antenna_nets(os.path.join(logs, "5_2_route.log"))
     unrouted = max(corners[corner]["unrouted"] for corner in corners)
 
+    # The fanout count comes from the flow's own finish metrics only, because
+    # sta::max_fanout_violation_count crashes openroad in a session that reads one corner.
+    slew = max(int(metric(finish, "finish__timing__drv__max_slew")),
+               *(corners[corner]["slew"] for corner in corners))
+    capacitance = max(int(metric(finish, "finish__timing__drv__max_cap")),
+                      *(corners[corner]["capacitance"] for corner in corners))
+    fanout = int(metric(finish, "finish__timing__drv__max_fanout"))
+    unconstrained = max(corners[corner]["unconstrained"] for corner in corners)
+    power = total_power_mw(os.path.join(reports, "power_typical.rpt"))
+
     for corner in corners:
         print(f"setup_slack_{corner}_ns = {corners[corner]['setup']:.4f}")
         print(f"hold_slack_{corner}_ns = {corners[corner]['hold']:.4f}")
     print(f"drc_errors = {drc}")
     print(f"antenna_nets = {antenna}")
     print(f"unrouted_nets = {unrouted}")
+    print(f"slew_violations = {slew}")
+    print(f"capacitance_violations = {capacitance}")
+    print(f"fanout_violations = {fanout}")
+    print(f"unconstrained_endpoints = {unconstrained}")
+    print(f"power_250mhz_typical_mw = {power:.4f}")
     if not arguments.reports_only:
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
-    print(f"violations = {drc + antenna + unrouted}")
+    print(f"violations = {drc + antenna + unrouted + slew + capacitance + fanout + unconstrained}")
 
 
 if __name__ == "__main__":

@@ -2,13 +2,12 @@
 `timescale 1ns / 1ps
 
 module bp_cal #(
+    parameter int BIAS_CYCLES    = 11,  // reset release to the first en, bias settling
     parameter int STARTUP_CYCLES = 16,  // en to first trial
     parameter int KICK_CYCLES    = 2,
     parameter int SETTLE_CYCLES  = 6,   // code step to window, ring settling
     parameter int WINDOW_CYCLES  = 16,  // 320 ns at 50 MHz
     parameter int TARGET_COUNT   = 80,  // 250 MHz over the window
-    parameter int FINAL_LOW      = 77,
-    parameter int FINAL_HIGH     = 81,
     parameter int TIMEOUT_CYCLES = 15   // window close to acknowledge
 ) (
     input  logic       ref_clk,
@@ -21,6 +20,11 @@ module bp_cal #(
     output logic       ready,
     output logic       cal_error
 );
+
+  // A final count inside ceil(0.96 t) + 1 to floor(1.04 t) - 1 keeps the ring within 4% of the
+  // target t whichever way the window's quantization fell (78 to 82 at 80).
+  localparam int FINAL_LOW = (96 * TARGET_COUNT + 99) / 100 + 1;
+  localparam int FINAL_HIGH = (104 * TARGET_COUNT) / 100 - 1;
 
   // Window handshake in Gray order: hold, clear, count, closed.
   localparam logic [1:0] PHASE_HOLD = 2'b00;
@@ -41,13 +45,25 @@ module bp_cal #(
   // OSCILLATOR DOMAIN
   logic [1:0] phase_ref;
   logic [1:0] phase_meta, phase_osc;
+  logic       reset_osc_meta, reset_osc_n;
   logic       clear_osc;
   logic       toggle;
   logic       upper_clock;
   logic [7:0] upper;
 
+  // Reset is released on an oscillator edge, which comes only once en has started the ring.
   always_ff @(posedge osc_clk or negedge rst_n) begin
     if (!rst_n) begin
+      reset_osc_meta <= 1'b0;
+      reset_osc_n    <= 1'b0;
+    end else begin
+      reset_osc_meta <= 1'b1;
+      reset_osc_n    <= reset_osc_meta;
+    end
+  end
+
+  always_ff @(posedge osc_clk or negedge reset_osc_n) begin
+    if (!reset_osc_n) begin
       phase_meta <= PHASE_HOLD;
       phase_osc  <= PHASE_HOLD;
     end else begin
@@ -57,14 +73,14 @@ module bp_cal #(
   end
 
   // Registered so that the upper counter's asynchronous clear never glitches.
-  always_ff @(posedge osc_clk or negedge rst_n) begin
-    if (!rst_n) clear_osc <= 1'b1;
+  always_ff @(posedge osc_clk or negedge reset_osc_n) begin
+    if (!reset_osc_n) clear_osc <= 1'b1;
     else clear_osc <= (phase_osc == PHASE_CLEAR);
   end
 
   // count LSB, the only flop at the oscillator rate
-  always_ff @(posedge osc_clk or negedge rst_n) begin
-    if (!rst_n) toggle <= 1'b0;
+  always_ff @(posedge osc_clk or negedge reset_osc_n) begin
+    if (!reset_osc_n) toggle <= 1'b0;
     else if (phase_osc == PHASE_CLEAR) toggle <= 1'b0;
     else if (phase_osc == PHASE_COUNT) toggle <= ~toggle;
   end
@@ -87,8 +103,11 @@ module bp_cal #(
   end
 
   // REFERENCE DOMAIN
+  logic       reset_ref_meta, reset_ref_n;
+  logic [3:0] bias_timer;
+  logic       bias_ready;
   logic [1:0] start_meta;
-  logic       start_sync, start_last;
+  logic       start_sync;
   logic [1:0] back_meta, back;
   logic       seen_count;
   state_t     state;
@@ -99,13 +118,33 @@ module bp_cal #(
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
+      reset_ref_meta <= 1'b0;
+      reset_ref_n    <= 1'b0;
+    end else begin
+      reset_ref_meta <= 1'b1;
+      reset_ref_n    <= reset_ref_meta;
+    end
+  end
+
+  // The core's cascode line charges from the 20 uA icas after power-up, so the first en waits
+  // BIAS_CYCLES after the synchronised reset, and rises on the 14th reference edge after rst_n.
+  always_ff @(posedge ref_clk or negedge reset_ref_n) begin
+    if (!reset_ref_n) begin
+      bias_timer <= '0;
+      bias_ready <= 1'b0;
+    end else if (!bias_ready) begin
+      bias_timer <= bias_timer + 4'd1;
+      bias_ready <= bias_timer == 4'(BIAS_CYCLES - 1);
+    end
+  end
+
+  always_ff @(posedge ref_clk or negedge reset_ref_n) begin
+    if (!reset_ref_n) begin
       start_meta <= '0;
-      start_last <= 1'b0;
       back_meta  <= PHASE_HOLD;
       back       <= PHASE_HOLD;
     end else begin
       start_meta <= {start_meta[0], start};
-      start_last <= start_sync;
       back_meta  <= phase_osc;
       back       <= back_meta;
     end
@@ -116,8 +155,8 @@ module bp_cal #(
   // Stable since the oscillator side closed the window two flops ago.
   assign count = {upper, toggle};
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge ref_clk or negedge reset_ref_n) begin
+    if (!reset_ref_n) begin
       state       <= IDLE;
       phase_ref   <= PHASE_HOLD;
       timer       <= '0;
@@ -141,8 +180,9 @@ module bp_cal #(
       timer <= timer + 5'd1;
 
       case (state)
+        // IDLE is left with start high only after reset or after start has been low.
         IDLE: begin
-          if (!start_last) begin
+          if (bias_ready) begin
             state       <= WAKE;
             timer       <= '0;
             code        <= '0;

@@ -6,8 +6,9 @@ module bp_cal_tb;
   localparam real REF_PERIOD_NS = 20.0;
   localparam real WINDOW_NS = 16 * REF_PERIOD_NS;
   localparam int TARGET_COUNT = 80;
-  localparam int FINAL_LOW = 77;
-  localparam int FINAL_HIGH = 81;
+  localparam int FINAL_LOW = 78;  // ceil(0.96 x 80) + 1
+  localparam int FINAL_HIGH = 82;  // floor(1.04 x 80) - 1
+  localparam int EN_EDGES = 14;  // reference edges from reset release to the first en
   localparam int MAX_CURVES = 16;
 
   logic       ref_clk = 1'b0;
@@ -414,11 +415,43 @@ module bp_cal_tb;
     end
 
     // CALIBRATION ON THE MODEL'S CURVES
+    // Each curve is the ring at a corner or under DAC mismatch, so each must end within 4%.
     if (readable)
       for (int curve = 0; curve < curve_total; curve++) begin
         for (int at_code = 0; at_code < 256; at_code++) ring_mhz[at_code] = curve_mhz[curve][at_code];
-        calibrate_case({"model ", curve_names[curve]}, 0.29 * curve, 1'b0);
+        calibrate_case({"model ", curve_names[curve]}, 0.29 * curve, 1'b1);
       end
+
+    // RING OUT OF REACH
+    // 76 and 84 periods a window are 5% slow and fast at every code, so both must raise cal_error.
+    linear_ring(237.5, 0.0);
+    calibrate_case("5% slow at every code", 0.21, 1'b0);
+    check(final_code == 8'hff && final_error, "5% slow ends at code 255 with cal_error");
+    linear_ring(262.5, 0.0);
+    calibrate_case("5% fast at every code", 0.43, 1'b0);
+    check(final_code == 8'h00 && final_error, "5% fast ends at code 0 with cal_error");
+
+    // START HIGH FROM RESET
+    // The first en waits for the bias, a fixed number of reference edges after rst_n rises.
+    linear_ring(113.0, 1.78);
+    rst_n = 1'b0;
+    start = 1'b1;
+    repeat (2) @(posedge ref_clk);
+    #3 rst_n = 1'b1;
+    begin
+      int edges;
+      edges = 0;
+      while (!en && edges < 40) begin
+        @(posedge ref_clk);
+        edges++;
+        #1;
+      end
+      check(en && edges == EN_EDGES, $sformatf("en rose %0d reference edges after reset", edges));
+    end
+    wait_ready(400, reached);
+    check(reached && !cal_error, "calibration with start high from reset");
+    start = 1'b0;
+    repeat (4) @(posedge ref_clk);
 
     // KICK AFTER ENABLE
     linear_ring(113.0, 1.78);

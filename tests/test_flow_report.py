@@ -15,6 +15,21 @@ worst slack max 0.5293
 worst slack min -0.0125
 Startpoint: toggle
 unrouted nets 3
+max slew violations 2
+max capacitance violations 0
+Warning: There are 7 unconstrained endpoints.
+unconstrained check done
+"""
+
+POWER = """\
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             2.50e-04   1.04e-05   2.89e-08   2.61e-04  69.1%
+Clock                  4.46e-05   3.44e-05   5.29e-09   7.90e-05  20.9%
+----------------------------------------------------------------
+Total                  3.09e-04   6.86e-05   6.04e-08   3.77e-04 100.0%
+                          81.8%      18.2%       0.0%
 """
 
 DRC = """\
@@ -39,7 +54,13 @@ def route_metrics(tmp_path, errors):
 
 def test_corner_report_known_answer(tmp_path):
     found = run_flow.corner_report(write(tmp_path, "corner.rpt", CORNER))
-    assert found == {"setup": 0.5293, "hold": -0.0125, "unrouted": 3}
+    assert found == {"setup": 0.5293, "hold": -0.0125, "unrouted": 3, "slew": 2, "capacitance": 0,
+                     "unconstrained": 7}
+
+
+def test_corner_report_no_unconstrained_endpoints(tmp_path):
+    text = CORNER.replace("Warning: There are 7 unconstrained endpoints.\n", "")
+    assert run_flow.corner_report(write(tmp_path, "corner.rpt", text))["unconstrained"] == 0
 
 
 @pytest.mark.parametrize("text", [
@@ -47,6 +68,10 @@ def test_corner_report_known_answer(tmp_path):
     CORNER.replace("-0.0125", "nan"),
     CORNER + "worst slack max 0.1\n",
     CORNER.replace("unrouted nets 3", "unrouted nets"),
+    CORNER.replace("max slew violations 2\n", ""),
+    CORNER.replace("max capacitance violations 0", "max capacitance violations x"),
+    CORNER.replace("unconstrained check done\n", ""),
+    CORNER + "Warning: There are 2 unconstrained endpoints.\n",
     "",
 ])
 def test_corner_report_garbled_fails(tmp_path, text):
@@ -64,6 +89,8 @@ def test_missing_reports_fail(tmp_path):
         run_flow.antenna_nets(missing)
     with pytest.raises(ReportError):
         run_flow.drc_count(missing, route_metrics(tmp_path, 0))
+    with pytest.raises(ReportError):
+        run_flow.total_power_mw(missing)
 
 
 def test_metric_known_answer_and_garbled(tmp_path):
@@ -105,3 +132,18 @@ def test_antenna_takes_last_check(tmp_path):
     assert run_flow.antenna_nets(write(tmp_path, "route.log", log)) == 1
     with pytest.raises(ReportError):
         run_flow.antenna_nets(write(tmp_path, "short.log", "[INFO DRT-0198] Complete.\n"))
+
+
+def test_power_known_answer(tmp_path):
+    assert run_flow.total_power_mw(write(tmp_path, "power.rpt", POWER)) == pytest.approx(0.377)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    POWER.replace("3.77e-04 100.0%", "3.77e-02 100.0%"),
+    POWER.replace("3.09e-04", "x"),
+    POWER + POWER.split("\n")[6] + "\n",
+])
+def test_power_garbled_fails(tmp_path, text):
+    with pytest.raises(ReportError):
+        run_flow.total_power_mw(write(tmp_path, "power.rpt", text))
