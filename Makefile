@@ -108,7 +108,7 @@ model-sweeps: rtl extracted $(VENV)/ready
 	    --out $(SWEEPS)/corners
 	signoff sim signoff/outside_ci/model_sweeps.toml sweep_dac --corner tt --samples 20 \
 	    -j $(SWEEP_JOBS) --out $(SWEEPS)/dac
-	$(PYTHON) scripts/model_sweeps.py collect $(SWEEPS)/corners $(SWEEPS)/dac \
+	$(PYTHON) model/sweeps.py collect $(SWEEPS)/corners $(SWEEPS)/dac \
 	    --curves tests/cases/model_curves.txt --record doc/model_sweeps.txt
 
 # DEMONSTRATION

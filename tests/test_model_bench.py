@@ -9,14 +9,15 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(1, os.path.join(ROOT, "scripts"))
 
-import model_bench as bench  # noqa: E402
-import model_decks as decks  # noqa: E402
-from model_bench import BenchError  # noqa: E402
+import bench  # noqa: E402
+import decks  # noqa: E402
+from bench import BenchError  # noqa: E402
 from waveform import MeasurementError  # noqa: E402
 
-SCRIPT = os.path.join(ROOT, "scripts", "model_bench.py")
+SCRIPT = os.path.join(ROOT, "model", "bench.py")
 
 
 # DAC LOG

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(1, os.path.join(ROOT, "scripts"))
 
 import ring_model as model  # noqa: E402
 from ring_model import ModelError  # noqa: E402

@@ -11,14 +11,15 @@ import time
 
 import numpy as np
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import model_decks as decks  # noqa: E402
+sys.path.insert(1, os.path.join(ROOT, "scripts"))
+import decks  # noqa: E402
 import ring_model as model  # noqa: E402
 import waveform  # noqa: E402
 from ring_model import ModelError  # noqa: E402
 from waveform import MeasurementError  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CODES = (0, 64, 128, 192, 255)
 OFFSET_HZ = 1e6
 SETTLED = 0.003     # a quarter count of 80 between the two halves of a window
