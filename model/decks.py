@@ -21,8 +21,8 @@ def driven_ports(offset):
     of the p side, so only the p ports and the tail are driven."""
     return PORTS if offset == 0.0 else ("in_p", "out_p", "tail")
 
-CORE_PORTS = ("vdda", "vss", "nbias", "ncas", "pbias", "kbias", "en_hv", "kick_hv",
-              "a_p", "a_n", "b_p", "b_n", "c_p", "c_n")
+CORE_PORTS = ("vdda", "vss", "idac", "icas", "en_hv", "kick_hv", "a_p", "a_n", "b_p", "b_n",
+              "c_p", "c_n")
 
 
 def grid(limits):
@@ -96,7 +96,7 @@ vvdda vdda vss {vdd}
 vvddd vddd vss {vddd}
 vvss vss 0 0
 
-* DAC INTO THE BIAS BLOCK
+* DAC INTO THE BIAS BLOCK AND THE CORE'S REFERENCES
 xdut vdda vddd vss iref en kick code7 code6 code5 code4 code3 code2 code1 code0 idac ifix en_hv kick_hv bp_dac
 * bench reference as in the whole-circuit benches, 20 uA with 5 Mohm across it
 isink iref_src vss 20u
@@ -104,7 +104,8 @@ rsink iref_src vss 5meg
 viref iref iref_src 0
 vidac idac nidac 0
 vifix ifix nifix 0
-xbias vdda vss nidac nifix nbias ncas pbias kbias bbias bp_bias
+xbias vdda vss nifix icas bbias bp_bias
+xref vdda vss nidac icas nbias pbias kbias bp_ref
 xbuffer_reference bbias bbias vss vss sg13_hv_nmos w=12u l=1u ng=2 as=2.2p ad=2.3p ps=14u pd=13u    ; bp_buffer's reference diode
 
 * LOGIC LEVELS
@@ -147,9 +148,10 @@ REST_SLICE = """
 * SLICE {k}: I_L = {current:.6g} A
 idac{k} vdda idac{k} {current:.9g}
 ifix{k} vdda ifix{k} {fixed:.9g}
-xbias{k} vdda vss idac{k} ifix{k} nbias{k} ncas{k} pbias{k} kbias{k} bbias{k} bp_bias
+xbias{k} vdda vss ifix{k} icas{k} bbias{k} bp_bias
+xref{k} vdda vss idac{k} icas{k} nbias{k} pbias{k} kbias{k} bp_ref
 xbuffer_reference{k} bbias{k} bbias{k} vss vss sg13_hv_nmos w=12u l=1u ng=2 as=2.2p ad=2.3p ps=14u pd=13u
-xrest{k} vdda vss nbias{k} ncas{k} pbias{k} rcm{k} rcm{k} rest_p{k} rest_n{k} bp_stage
+xrest{k} vdda vss nbias{k} icas{k} pbias{k} rcm{k} rcm{k} rest_p{k} rest_n{k} bp_stage
 brcm{k} rcm{k} 0 v=0.5*(v(rest_p{k}) + v(rest_n{k}))
 """
 
@@ -157,11 +159,12 @@ STAGE_SLICE = """
 * SLICE {k}: I_L = {current:.6g} A, rest point {rest:.6f} V, tail {tail:.6f} V
 idac{k} vdda idac{k} {current:.9g}
 ifix{k} vdda ifix{k} {fixed:.9g}
-xbias{k} vdda vss idac{k} ifix{k} nbias{k} ncas{k} pbias{k} kbias{k} bbias{k} bp_bias
+xbias{k} vdda vss ifix{k} icas{k} bbias{k} bp_bias
+xref{k} vdda vss idac{k} icas{k} nbias{k} pbias{k} kbias{k} bp_ref
 
 * stage under test, every port held by a source that also carries the AC drive
 vrcm{k} rcm{k} 0 {rest:.9g}
-xdut{k} vdda vss nbias{k} ncas{k} pbias{k} in_p{k} in_n{k} out_p{k} out_n{k} bp_stage
+xdut{k} vdda vss nbias{k} icas{k} pbias{k} in_p{k} in_n{k} out_p{k} out_n{k} bp_stage
 bin_p{k} in_p_src{k} 0 v=v(rcm{k}) + v(tail_offset) + v(base_offset)
 vin_p{k} in_p_src{k} in_p{k} dc 0 ac 0
 bin_n{k} in_n_src{k} 0 v=v(rcm{k}) + v(tail_offset) + v(base_offset)
@@ -182,7 +185,7 @@ xclock{k} vddd vss oa_p{k} clk_raw{k} bp_clkgen
 * there. Here one stage would move them, and these capacitors hold them still instead.
 cquiet_pbias{k} pbias{k} vdda 1u
 cquiet_nbias{k} nbias{k} vss 1u
-cquiet_ncas{k} ncas{k} vss 1u
+cquiet_icas{k} icas{k} vss 1u
 """
 
 
@@ -267,9 +270,10 @@ vvss vss 0 0
 * STAGE AT ITS REST POINT
 idac vdda idac {current:.9g}
 ifix vdda ifix {fixed:.9g}
-xbias vdda vss idac ifix nbias ncas pbias kbias bbias bp_bias
+xbias vdda vss ifix icas bbias bp_bias
+xref vdda vss idac icas nbias pbias kbias bp_ref
 xbuffer_reference bbias bbias vss vss sg13_hv_nmos w=12u l=1u ng=2 as=2.2p ad=2.3p ps=14u pd=13u
-xstage vdda vss nbias ncas pbias in_p in_n out_p out_n bp_stage
+xstage vdda vss nbias icas pbias in_p in_n out_p out_n bp_stage
 vrest rest 0 {rest:.9g}
 bin_p in_p 0 v=v(rest) + 0.5*v(drive)
 bin_n in_n 0 v=v(rest) - 0.5*v(drive)
