@@ -196,24 +196,132 @@ def ring_cycles(stages, wiring, temp):
     return cycles
 
 
-def parse_noise(log, nodes, frequencies):
-    """Noise current density in A^2/Hz at each node and frequency, from the node's noise
-    voltage and its impedance."""
-    densities, impedances = {}, {}
-    for line in log.splitlines():
-        fields = line.split()
-        if fields[:1] == ["noise_density"] and len(fields) == 4:
-            densities[(fields[1], float(fields[2]))] = float(fields[3])
-        elif fields[:1] == ["noise_impedance"] and len(fields) == 4:
-            impedances[(fields[1], float(fields[2]))] = float(fields[3])
+def parse_noise(log, probes, frequencies):
+    """Each device's noise at each probe and frequency, as {name: density in A^2/Hz}, and
+    the held currents at the operating point. A device's name is its instance path, for
+    example xstage0.xq_pair_p."""
+    runs, held = {}, None
+    lines = log.splitlines()
+    index = 0
+    while index < len(lines):
+        fields = lines[index].split()
+        if fields[:1] == ["noise_held"] and len(fields) == 3:
+            held = (float(fields[1]), float(fields[2]))
+        if fields[:1] == ["noise_run"] and len(fields) == 3:
+            key = (fields[1], float(fields[2]))
+            values = {}
+            index += 1
+            while index < len(lines) and lines[index].strip() != "noise_end":
+                name, separator, value = lines[index].rpartition(" = ")
+                if separator:
+                    values[name.strip()] = float(value)
+                index += 1
+            runs[key] = values
+        index += 1
+    if held is None:
+        raise BenchError("noise deck printed no operating point")
     result = {}
-    for node in nodes:
+    for probe in probes:
         for frequency in frequencies:
-            key = (node, float(f"{frequency:.6g}"))
-            if key not in densities or key not in impedances or impedances[key] <= 0:
-                raise BenchError(f"no noise or impedance at {node}, {frequency:.6g} Hz")
-            result[(node, frequency)] = (densities[key] / impedances[key]) ** 2
-    return result
+            key = (probe, float(f"{frequency:.6g}"))
+            values = runs.get(key)
+            if not values or "onoise_spectrum" not in values \
+                    or abs(values.get("frequency", 0) / key[1] - 1) > 1e-6:
+                raise BenchError(f"no noise run for {probe} at {frequency:.6g} Hz")
+            result[(probe, frequency)] = device_noise(values)
+    return result, held
+
+
+def device_noise(values):
+    """Density of each device from ngspice's list of contributions. A device's total is
+    the entry that no other entry extends; the kit's devices are subcircuits, so a share
+    such as r.xstage0.xq_pair_p.rsub belongs to xstage0.xq_pair_p."""
+    names = [name for name in values if name.startswith("onoise_")
+             and name != "onoise_spectrum"]
+    totals = [name for name in names
+              if not any(other != name and name.startswith(other + "_") for other in names)]
+    devices, flicker = {}, {}
+    for name in totals:
+        parts = name[len("onoise_"):].split(".")
+        inner = parts[1:-1] or parts[-1:]
+        path = ".".join(inner[:2]) if inner[0].startswith("xstage") else inner[0]
+        density = values[name] ** 2
+        slow = sum(values[other] ** 2 for other in names if other.startswith(name + "_")
+                   and re.search(r"flicker|1overf|1/f", other))
+        devices[path] = devices.get(path, 0.0) + density
+        flicker[path] = flicker.get(path, 0.0) + slow
+    listed = sum(devices.values())
+    if listed <= 0 or abs(listed / values["onoise_spectrum"] ** 2 - 1) > 1e-3:
+        raise BenchError("the device noise does not add up to the total")
+    return {"devices": devices, "flicker": flicker}
+
+
+def noise_share(noise, group):
+    """Density and flicker part of the devices whose names start with one of the group."""
+    chosen = [name for name in noise["devices"] if name.startswith(group)]
+    return (sum(noise["devices"][name] for name in chosen),
+            sum(noise["flicker"][name] for name in chosen))
+
+
+# Stage A's devices at each probe; stages B and C are the same devices at their own nodes.
+NOISE_PROBES = ("probe_out", "probe_tail", "probe_ring")
+NOISE_GROUPS = {"load": ("probe_out", ("xstage0.xq_load_p", "xstage0.xm_source_p")),
+                "pair": ("probe_out", ("xstage0.xq_pair_p",)),
+                "tail": ("probe_tail", ("xstage0.xm_tail", "xstage0.xm_cascode"))}
+NOISE_NAMES = {"load": "the load diodes and sources", "pair": "the pairs' collector noise",
+               "tail": "the tail devices", "bias": "the bias chain and DAC"}
+UNCOUNTED = 0.1    # other stages reach a probe through the shared bias lines, a few % at the carrier
+
+
+def ring_noise(response, noise, frequencies):
+    """Phase diffusion rate (rad^2/s^2 per Hz) of each group of noise sources, and the flicker
+    part of each group's density at the offset.
+
+    Each output's load and source, each pair device and each tail is a source of its own.
+    A pair device's collector noise flows from its output into its tail, so it acts through
+    the difference of the two nodes' responses. The bias chain reaches every stage at once;
+    probe_ring already holds its frequency modulation, so its density is the rate."""
+    offset, carrier = frequencies
+    densities, shares = {}, {}
+    for name, (probe, devices) in NOISE_GROUPS.items():
+        slow = [noise_share(noise[(probe, offset)], device) for device in devices]
+        fast = [noise_share(noise[(probe, carrier)], device) for device in devices]
+        densities[name] = (sum(value for value, _ in slow), sum(value for value, _ in fast))
+        if min(value for value, _ in slow + fast) <= 0:
+            raise BenchError(f"no noise from {', '.join(devices)} in the noise deck")
+        shares[name] = sum(part for _, part in slow) / densities[name][0]
+
+    # Stage noise at a probe outside the groups would be left out. The pairs reach the tail
+    # probe too and are counted at their outputs.
+    known = tuple(device for _, group in NOISE_GROUPS.values() for device in group) \
+        + ("xstage0.xq_pair",)
+    for probe in ("probe_out", "probe_tail"):
+        for frequency in frequencies:
+            devices = noise[(probe, frequency)]["devices"]
+            counted = sum(value for device, value in devices.items() if device.startswith(known))
+            stray = sum(value for device, value in devices.items()
+                        if device.startswith("xstage") and not device.startswith(known))
+            if stray > UNCOUNTED * counted:
+                raise BenchError(f"{probe} at {frequency:.6g} Hz holds {stray:.3g} A^2/Hz of stage "
+                                 f"noise outside the counted devices")
+
+    rates = {"load": 0.0, "pair": 0.0, "tail": 0.0}
+    for k in range(3):
+        tail = response[6 + k]
+        for side in (0, 1):
+            output = response[2 * k + side]
+            rates["load"] += model.isf_rate(output, *densities["load"])
+            rates["pair"] += model.isf_rate(output - tail, *densities["pair"])
+        rates["tail"] += model.isf_rate(tail, *densities["tail"])
+    ring_probe = noise[("probe_ring", offset)]
+    rates["bias"] = sum(value for device, value in ring_probe["devices"].items()
+                        if not device.startswith("xstage"))
+    slow = sum(value for device, value in ring_probe["flicker"].items()
+               if not device.startswith("xstage"))
+    if rates["bias"] <= 0:
+        raise BenchError("no bias noise at the ring probe")
+    shares["bias"] = slow / rates["bias"]
+    return rates, shares
 
 
 # WHOLE CIRCUIT
@@ -322,22 +430,22 @@ def bench(directory, header, netlist, temp, wiring, core_schematic, skip_top):
     figure("phase_error_deg", spacing)
 
     # PHASE NOISE
-    noise_log = run_ngspice(directory, "noise",
-                            decks.noise_deck(header, netlist, current, fixed,
-                                             rests[0][0],
-                                             [OFFSET_HZ, cycle.frequency]), "SPARSE")
-    frequencies = (OFFSET_HZ, cycle.frequency)
-    noise = parse_noise(noise_log, ("out_p", "xstage.tail"), frequencies)
     _, response = model.phase_response(ring, cycle)
-    at_offset, at_carrier = (np.array([noise[("out_p", frequency)]] * 6
-                                      + [noise[("xstage.tail", frequency)]] * 3)
-                             for frequency in frequencies)
-    note(f"noise current per output {np.sqrt(at_carrier[0]) * 1e12:.3f} pA/rtHz and per tail "
-         f"{np.sqrt(at_carrier[6]) * 1e12:.3f} pA/rtHz at {cycle.frequency / 1e6:.1f} MHz")
-    figure("phase_noise_dbc_hz", model.phase_noise_dbc(response, at_offset, at_carrier, OFFSET_HZ))
+    frequencies = (OFFSET_HZ, cycle.frequency)
+    deck = decks.noise_deck(header, netlist, calibrated, rests[0][0], rests[0][1],
+                            np.mean(response, axis=1), frequencies)
+    noise, held = parse_noise(run_ngspice(directory, "noise", deck, "SPARSE"),
+                              NOISE_PROBES, frequencies)
+    rates, shares = ring_noise(response, noise, frequencies)
+    for name, rate in rates.items():
+        note(f"phase noise at 1 MHz from {NOISE_NAMES[name]}: {model.dbc_hz(rate, OFFSET_HZ):.1f} "
+             f"dBc/Hz, {100 * shares[name]:.0f}% of its density at the offset is flicker")
+    note(f"held currents at the rest point: output {held[0] * 1e9:.1f} nA, tail "
+         f"{held[1] * 1e9:.1f} nA")
+    figure("phase_noise_dbc_hz", model.dbc_hz(sum(rates.values()), OFFSET_HZ))
     note("The phase noise is an estimate. ngspice has no periodic noise analysis, so each "
-         "node's noise current is taken from .noise of one stage at its balance point and "
-         "applied through the phase response of the model's limit cycle at the calibrated code.")
+         "noise current comes from .noise at the rest point and acts through the phase "
+         "response of the model's limit cycle at the calibrated code.")
 
     # CALIBRATION ERROR
     short, _ = model.calibration_error(curve, model.SHORT_WINDOW_CYCLES)

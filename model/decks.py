@@ -257,47 +257,79 @@ def stage_deck(header, netlist, core_schematic, currents, fixed, rests, prefix="
 
 # NOISE
 
-def noise_deck(header, netlist, current, fixed, rest, frequencies):
-    """Noise of one stage at its rest point, with an output and the tail as the output
-    node, and the impedance at the same node, so that the node's noise current follows.
-    The inputs sit at the rest voltage from quiet sources, so the noise at each node is
-    that of the devices on it."""
+NOISE_STAGE = """
+xstage{k} vdda vss nbias icas pbias in_p{k} in_n{k} out_p{k} out_n{k} bp_stage
+vin_p{k} in_p{k} 0 {rest:.9g}
+vin_n{k} in_n{k} 0 {rest:.9g}
+vout_p{k} out_p{k} 0 {rest:.9g}
+vout_n{k} out_n{k} 0 {rest:.9g}
+vtail{k} xstage{k}.tail 0 {tail:.9g}
+"""
+
+# ring node of each held port: stage k drives outputs 2k and 2k + 1 and owns tail 6 + k
+NOISE_PROBES = tuple((f"vout_p{k}", 2 * k) for k in range(3)) \
+    + tuple((f"vout_n{k}", 2 * k + 1) for k in range(3)) \
+    + tuple((f"vtail{k}", 6 + k) for k in range(3))
+
+
+def code_levels(code):
+    return "\n".join(f"vc{bit} code{bit} vss {'{vddd}' if (code >> bit) & 1 else 0}"
+                      for bit in range(7, -1, -1))
+
+
+def noise_deck(header, netlist, code, rest, tail, weights, frequencies):
+    """Noise of the three stages and their bias at the rest point of the calibrated code.
+
+    The bias chain is the DAC at that code with the benches' reference, bp_bias and bp_ref,
+    loaded by three stages. Every stage port is held by a quiet source, so the current in
+    each holding source is the noise that the ring's node receives from the devices on it.
+    Two probes read stage A's output and tail, and a third sums every held current with the
+    weights given per ring node, so that the bias chain's share arrives as one coherent
+    frequency modulation. ngspice lists each device's share of every run."""
+    if len(weights) != 9:
+        raise ValueError("one weight per ring node")
+    stages = "".join(NOISE_STAGE.format(k=k, rest=rest, tail=tail) for k in range(3))
+    total = " + ".join(f"({weights[node]:.9g})*i({probe})" for probe, node in NOISE_PROBES)
     body = f"""
 * SUPPLIES
-vvdda vdda 0 {{vdd}}
+vvdda vdda vss {{vdd}}
+vvddd vddd vss {{vddd}}
 vvss vss 0 0
 
-* STAGE AT ITS REST POINT
-idac vdda idac {current:.9g}
-ifix vdda ifix {fixed:.9g}
+* REFERENCE, DAC AND BIAS
+isink iref_src vss 20u
+rsink iref_src vss 5meg
+viref iref iref_src 0
+xdac vdda vddd vss iref en kick code7 code6 code5 code4 code3 code2 code1 code0 idac ifix en_hv kick_hv bp_dac
 xbias vdda vss ifix icas bbias bp_bias
 xref vdda vss idac icas nbias pbias kbias bp_ref
 xbuffer_reference bbias bbias vss vss sg13_hv_nmos w=12u l=1u ng=2 as=2.2p ad=2.3p ps=14u pd=13u
-xstage vdda vss nbias icas pbias in_p in_n out_p out_n bp_stage
-vrest rest 0 {rest:.9g}
-bin_p in_p 0 v=v(rest) + 0.5*v(drive)
-bin_n in_n 0 v=v(rest) - 0.5*v(drive)
-vdrive drive 0 dc 0 ac 0
-xc_p out_p vdda cap_cmim w=39.9u l=39.9u
-xc_n out_n vdda cap_cmim w=39.9u l=39.9u
-iprobe_out 0 out_p dc 0 ac 0
-iprobe_tail 0 xstage.tail dc 0 ac 0
+ven en vss {{vddd}}
+vkick kick vss 0
+{code_levels(code)}
+
+* STAGES WITH EVERY PORT HELD
+{stages}
+* PROBES
+* Behavioural sources are noiseless, so each probe adds nothing of its own.
+bprobe_out probe_out 0 v=i(vout_p0)
+bprobe_tail probe_tail 0 v=i(vtail0)
+bprobe_ring probe_ring 0 v={total}
+vdrive drive 0 dc 0 ac 1
 
 * KLU breaks .noise, so this deck selects the Sparse solver over the project's options.
 .options method=gear reltol=1e-4 sparse
 """
-    lines = []
-    for node, probe in (("out_p", "iprobe_out"), ("xstage.tail", "iprobe_tail")):
+    lines = ["op", "let held = i(vout_p0)", "let held_tail = i(vtail0)",
+             "echo \"noise_held $&held $&held_tail\""]
+    for probe in ("probe_out", "probe_tail", "probe_ring"):
         for frequency in frequencies:
-            lines += [f"noise v({node}) vdrive lin 1 {frequency:.6g} {frequency:.6g}",
-                      "let density = onoise_spectrum",
-                      f"echo \"noise_density {node} {frequency:.6g} $&density\"",
-                      f"alter {probe} acmag=1",
-                      f"ac lin 1 {frequency:.6g} {frequency:.6g}",
-                      f"let impedance = mag(v({node}))",
-                      f"echo \"noise_impedance {node} {frequency:.6g} $&impedance\"",
-                      f"alter {probe} acmag=0"]
-    return frame("braidphase model stage noise", header, netlist, body, "\n".join(lines))
+            # The spectral plot is the current one after each run; the bench checks that the
+            # printed frequency is the one asked for.
+            lines += [f"noise v({probe}) vdrive lin 1 {frequency:.6g} {frequency:.6g} 1",
+                      f"echo \"noise_run {probe} {frequency:.6g}\"", "print all",
+                      "echo \"noise_end\""]
+    return frame("braidphase model ring noise", header, netlist, body, "\n".join(lines))
 
 
 # WHOLE CIRCUIT

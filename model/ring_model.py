@@ -544,15 +544,17 @@ def phase_response(ring, cycle, samples=600, max_periods=60, tolerance=1e-6):
     return times[0:2 * samples:2], response
 
 
-def phase_noise_dbc(response, noise_at_offset, noise_at_carrier, offset_hz):
-    """Single-sideband phase noise at the offset from white node current noise.
+def isf_rate(response, offset_density, carrier_density):
+    """Phase diffusion rate in rad^2/s^2 per Hz from one noise current with the given phase
+    response over a period (rad/C). The noise near the offset acts through the response's
+    mean, and the noise near the carrier and its harmonics through the rest of it."""
+    mean = float(np.mean(response))
+    variance = float(np.mean(response ** 2)) - mean ** 2
+    return mean ** 2 * offset_density + variance * carrier_density
 
-    noise_* hold each node's current noise density (A^2/Hz) near the offset, where it is
-    upconverted by the mean of the phase response, and near the carrier and its harmonics,
-    where the rest of the response acts."""
-    mean = np.mean(response, axis=1)
-    variance = np.mean(response ** 2, axis=1) - mean ** 2
-    rate = np.sum(mean ** 2 * noise_at_offset + variance * noise_at_carrier)
+
+def dbc_hz(rate, offset_hz):
+    """Single-sideband phase noise at the offset from a phase diffusion rate."""
     return 10 * math.log10(rate / (2 * (2 * math.pi * offset_hz) ** 2))
 
 

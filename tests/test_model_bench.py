@@ -124,17 +124,107 @@ def test_stage_tables_for_other_currents_fail(tmp_path):
 
 # NOISE LOG
 
-def test_noise_current_from_voltage_and_impedance():
-    log = "\n".join(["noise_density out_p 1e+06 4e-09", "noise_impedance out_p 1e+06 400",
-                     "noise_density out_p 2.5e+08 2e-09", "noise_impedance out_p 2.5e+08 100"])
-    noise = bench.parse_noise(log, ("out_p",), (1e6, 250e6))
-    assert noise[("out_p", 1e6)] == pytest.approx(1e-22)
-    assert noise[("out_p", 250e6)] == pytest.approx(4e-22)
+def noise_run(probe, frequency, devices, total=None, printed=None):
+    """One run as the noise deck prints it; devices maps a contribution name to its
+    white and flicker parts in A/rtHz."""
+    lines = [f"noise_run {probe} {frequency:.6g}",
+             f"frequency = {printed if printed is not None else frequency:.10e}"]
+    squares = 0.0
+    for name, (white, flicker) in devices.items():
+        lines += [f"onoise_{name} = {math.hypot(white, flicker):.10e}",
+                  f"onoise_{name}_thermal = {white:.10e}", f"onoise_{name}_flicker = {flicker:.10e}"]
+        squares += white ** 2 + flicker ** 2
+    total = math.sqrt(squares) if total is None else total
+    return "\n".join(lines + [f"onoise_spectrum = {total:.10e}", "noise_end"])
+
+
+STAGE_DEVICES = {"n.xstage0.xm_source_p.nsg13_hv_pmos": (3e-12, 1e-12),
+                 "q.xstage0.xq_load_p.qnpn13g2": (4e-12, 0.0),
+                 "r.xstage0.xq_load_p.rsub": (1e-14, 0.0),
+                 "q.xstage0.xq_pair_p.qnpn13g2": (6e-12, 0.0),
+                 "n.xref.xm_copy.nsg13_hv_nmos": (2e-12, 2e-12),
+                 "n.xdac.x7.xm.nsg13_hv_pmos": (1e-12, 0.0),
+                 "rsink": (1e-13, 0.0)}
+TAIL_DEVICES = {"n.xstage0.xm_tail.nsg13_hv_nmos": (5e-12, 5e-12),
+                "n.xstage0.xm_cascode.nsg13_hv_nmos": (1e-13, 0.0),
+                "q.xstage0.xq_pair_p.qnpn13g2": (6e-12, 0.0),
+                "q.xstage0.xq_pair_n.qnpn13g2": (6e-12, 0.0)}
+RING_DEVICES = {"n.xref.xm_copy.nsg13_hv_nmos": (3.0, 4.0), "n.xdac.x7.xm.nsg13_hv_pmos": (12.0, 0.0),
+                "q.xstage1.xq_pair_p.qnpn13g2": (100.0, 0.0)}
+
+
+def noise_log(skip=None, changes=None):
+    runs = ["noise_held -5e-08 9e-08"]
+    for probe, devices in (("probe_out", STAGE_DEVICES), ("probe_tail", TAIL_DEVICES),
+                           ("probe_ring", RING_DEVICES)):
+        for frequency in (1e6, 250e6):
+            if (probe, frequency) != skip:
+                runs.append(noise_run(probe, frequency, devices, **(changes or {}).get((probe, frequency), {})))
+    return "\n".join(runs)
+
+
+def test_noise_log_groups_devices():
+    noise, held = bench.parse_noise(noise_log(), bench.NOISE_PROBES, (1e6, 250e6))
+    assert held == (-5e-8, 9e-8)
+    out = noise[("probe_out", 1e6)]
+    assert out["devices"]["xstage0.xq_load_p"] == pytest.approx(16e-24 + 1e-28)
+    assert out["devices"]["xref"] == pytest.approx(8e-24)
+    assert out["flicker"]["xref"] == pytest.approx(4e-24)
+    assert out["devices"]["xdac"] == pytest.approx(1e-24)
+    assert out["devices"]["rsink"] == pytest.approx(1e-26)
+    assert bench.noise_share(out, "xstage0.xm_source_p") == pytest.approx((10e-24, 1e-24))
+
+
+@pytest.mark.parametrize("log", [
+    noise_log(skip=("probe_tail", 250e6)),
+    noise_log(changes={("probe_ring", 1e6): {"printed": 2e6}}),
+    noise_log(changes={("probe_out", 1e6): {"total": 1e-11}}),
+    noise_log().replace("noise_held -5e-08 9e-08", ""),
+    noise_log().replace("onoise_n.xref.xm_copy.nsg13_hv_nmos = ", "onoise_n.xref.xm_copy.nsg13_hv_nmos = x"),
+    "",
+])
+def test_noise_log_missing_or_garbled_fails(log):
+    with pytest.raises((BenchError, ValueError)):
+        bench.parse_noise(log, bench.NOISE_PROBES, (1e6, 250e6))
+
+
+def test_ring_noise_counts_each_source_once():
+    noise, _ = bench.parse_noise(noise_log(), bench.NOISE_PROBES, (1e6, 250e6))
+    # outputs and tails with steady responses of unequal size
+    response = np.zeros((9, 64))
+    response[:6] = 2e12
+    response[6:] = -3e12
+    rates, shares = bench.ring_noise(response, noise, (1e6, 250e6))
+    load = 16e-24 + 1e-28 + 10e-24
+    assert rates["load"] == pytest.approx(6 * 4e24 * load)
+    # the pair's collector noise acts through output less tail, 5e12 rad/C
+    assert rates["pair"] == pytest.approx(6 * 25e24 * 36e-24)
+    assert rates["tail"] == pytest.approx(3 * 9e24 * (50e-24 + 1e-26))
+    # the bias chain arrives coherent at the ring probe; stage devices there are left out
+    assert rates["bias"] == pytest.approx(25.0 + 144.0)
+    assert shares["bias"] == pytest.approx(16.0 / 169.0)
+    assert shares["tail"] == pytest.approx(25e-24 / (50e-24 + 1e-26))
+
+
+def test_ring_noise_uses_the_carrier_density_for_the_varying_part():
+    noise, _ = bench.parse_noise(noise_log(), bench.NOISE_PROBES,
+                                 (1e6, 250e6))
+    response = np.zeros((9, 64))
+    response[0] = 1e12 * np.sin(2 * np.pi * np.arange(64) / 64)
+    rates, _ = bench.ring_noise(response, noise, (1e6, 250e6))
+    # only a_p varies: half its square times the density near the carrier, once for the
+    # load and once for the pair device, whose tail response is zero here
+    assert rates["load"] == pytest.approx(0.5e24 * (16e-24 + 1e-28 + 10e-24))
+    assert rates["pair"] == pytest.approx(0.5e24 * 36e-24)
+
+
+def test_noise_from_a_missing_device_fails():
+    devices = {name: value for name, value in STAGE_DEVICES.items() if "xq_load_p" not in name}
+    log = noise_log().replace(noise_run("probe_out", 1e6, STAGE_DEVICES),
+                              noise_run("probe_out", 1e6, devices))
+    noise, _ = bench.parse_noise(log, bench.NOISE_PROBES, (1e6, 250e6))
     with pytest.raises(BenchError):
-        bench.parse_noise(log, ("out_p", "xstage.tail"), (1e6,))
-    with pytest.raises(BenchError):
-        bench.parse_noise(log.replace("impedance out_p 1e+06 400", "impedance out_p 1e+06 0"),
-                          ("out_p",), (1e6,))
+        bench.ring_noise(np.ones((9, 64)), noise, (1e6, 250e6))
 
 
 # WHOLE-CIRCUIT RECORD
@@ -199,8 +289,9 @@ def test_worst_error_in_either_order(model_hz, worst_code):
 
 # DECKS
 
-CORE = """.subckt bp_core vdda vss nbias ncas pbias kbias en_hv kick_hv a_p a_n b_p b_n c_p c_n
-xstage_a vdda vss nbias ncas pbias c_p c_n a_p a_n bp_stage
+CORE = """.subckt bp_core vdda vss idac icas en_hv kick_hv a_p a_n b_p b_n c_p c_n
+xref vdda vss idac icas nbias pbias kbias bp_ref
+xstage_a vdda vss nbias icas pbias c_p c_n a_p a_n bp_stage
 xc_a_p a_p vdda cap_cmim w=39.9u l=39.9u    ; stage capacitor
 xm_hold a_p en_hv a_n vdda sg13_hv_pmos w=20u l=0.45u ng=4
 xm_kick a_p kick_hv kick_a_p vss sg13_hv_nmos w=5u l=0.45u ng=1

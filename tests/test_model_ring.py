@@ -111,7 +111,7 @@ def test_closed_form_known_value():
 
 
 NETLIST = """* test core
-.subckt bp_core vdda vss nbias ncas pbias kbias en_hv kick_hv a_p a_n b_p b_n c_p c_n
+.subckt bp_core vdda vss idac icas en_hv kick_hv a_p a_n b_p b_n c_p c_n
 X1 a_p vdda cap_cmim l=39.9u w=39.9u
 Cw0 a_p a_n 20f
 Cw1 a_p vdda 1e-13
@@ -143,14 +143,12 @@ def test_core_wiring_without_the_core_fails():
 # PHASE NOISE
 
 def test_phase_noise_of_a_known_response():
-    # a response of 1e12 rad/C peak, sinusoidal, on one node with 1e-23 A^2/Hz
-    samples = np.sin(2 * np.pi * np.arange(256) / 256)
-    response = np.zeros((9, 256))
-    response[0] = 1e12 * samples
-    density = np.zeros(9)
-    density[0] = 1e-23
+    # a response of 1e12 rad/C peak, sinusoidal, with 1e-23 A^2/Hz
+    response = 1e12 * np.sin(2 * np.pi * np.arange(256) / 256)
     expected = 10 * math.log10(0.5e24 * 1e-23 / (2 * (2 * math.pi * 1e6) ** 2))
-    assert model.phase_noise_dbc(response, density * 0, density, 1e6) == pytest.approx(expected, abs=1e-6)
+    assert model.dbc_hz(model.isf_rate(response, 0, 1e-23), 1e6) == pytest.approx(expected, abs=1e-6)
     # noise near the offset acts only through the mean of the response
-    assert model.phase_noise_dbc(response + 1e12, density, density * 0, 1e6) == \
+    rate = model.isf_rate(response + 1e12, 1e-23, 0)
+    assert model.dbc_hz(rate, 1e6) == \
         pytest.approx(10 * math.log10(1e24 * 1e-23 / (2 * (2 * math.pi * 1e6) ** 2)), abs=1e-6)
+    assert model.isf_rate(response + 1e12, 1e-23, 2e-23) == pytest.approx(1e24 * 1e-23 + 0.5e24 * 2e-23)
