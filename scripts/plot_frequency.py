@@ -2,13 +2,12 @@
 """Plot ring frequency against code: the model's curves with the transistor points."""
 
 import argparse
+import os
 import re
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from plotting import labelled_path, new_axes, refuse, save  # noqa: E402
 
 CODES = 256
 POINT = re.compile(r"^\s*top_(\d+)_mhz\s*=\s*(\S+)\s*$")
@@ -69,18 +68,11 @@ def read_points(path):
     return dict(sorted(points.items()))
 
 
-def run_argument(text):
-    label, separator, path = text.partition("=")
-    if not separator or not label or not path:
-        raise argparse.ArgumentTypeError(f"expected CORNER=PATH, got {text!r}")
-    return label, path
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("curves", help="the model's table, CURVE CODE FREQ_MHZ")
-    parser.add_argument("runs", nargs="+", type=run_argument, metavar="CORNER=PATH",
+    parser.add_argument("runs", nargs="+", type=labelled_path, metavar="CORNER=PATH",
                         help="log of a model run at that corner")
     parser.add_argument("--title", default="Frequency against code")
     arguments = parser.parse_args()
@@ -93,10 +85,9 @@ def main():
                 raise InputError(f"{arguments.curves}: no curve {corner}")
             corners.append((corner, read_points(path)))
     except InputError as error:
-        print(f"plot_frequency: {error}", file=sys.stderr)
-        return 1
+        return refuse("plot_frequency", error)
 
-    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    figure, axes = new_axes(3.5)
     for corner, points in corners:
         line, = axes.plot(range(CODES), curves[corner], label=f"{corner}, model")
         axes.plot(list(points), list(points.values()), "o", color=line.get_color(),
@@ -105,13 +96,8 @@ def main():
         print(f"{corner}: {len(points)} transistor points, largest model error {100 * worst:.2f}%")
     axes.axhline(250, color="0.4", linestyle="--", linewidth=1)
     axes.set_xlim(0, CODES - 1)
-    axes.set_xlabel("code")
-    axes.set_ylabel("ring frequency (MHz)")
-    axes.set_title(arguments.title, fontsize="medium")
-    axes.legend(loc="upper left", fontsize="small", ncol=2)
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(arguments.output)
+    save(figure, axes, arguments.output, "code", "ring frequency (MHz)", arguments.title,
+         legend="upper left", columns=2)
     return 0
 
 

@@ -7,6 +7,9 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from plotting import refuse  # noqa: E402
+
 
 def main():
     parser = argparse.ArgumentParser()
@@ -18,21 +21,17 @@ def main():
     layer_properties = os.path.join(
         os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     if not os.path.isfile(layer_properties):
-        print(f"plot_layout: no layer properties at {layer_properties}", file=sys.stderr)
-        return 1
+        return refuse("plot_layout", f"no layer properties at {layer_properties}")
 
     # Read once on its own first, because a view shows an unreadable or empty file as blank.
     try:
         layout = db.Layout()
         layout.read(args.gds)
     except RuntimeError as error:
-        print(f"plot_layout: cannot read {args.gds}: {error}", file=sys.stderr)
-        return 1
+        return refuse("plot_layout", f"cannot read {args.gds}: {error}")
     top_cells = layout.top_cells()
     if len(top_cells) != 1 or top_cells[0].dbbox().empty():
-        print(f"plot_layout: {args.gds} has {len(top_cells)} top cells or nothing drawn",
-              file=sys.stderr)
-        return 1
+        return refuse("plot_layout", f"{args.gds} has {len(top_cells)} top cells or nothing drawn")
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")

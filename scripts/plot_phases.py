@@ -7,13 +7,9 @@ import sys
 
 import numpy as np
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform  # noqa: E402
+from plotting import new_axes, refuse, save  # noqa: E402
 
 
 def main():
@@ -29,32 +25,24 @@ def main():
         time = waveform.column(data, "time")
         phases = {name: waveform.column(data, name) for name in ("oa", "ob", "oc")}
     except waveform.MeasurementError as error:
-        print(f"plot_phases: {error}", file=sys.stderr)
-        return 1
+        return refuse("plot_phases", error)
 
     shown = time >= time[-1] - arguments.span
     if shown.sum() < 10:
-        print("plot_phases: too few points in the span", file=sys.stderr)
-        return 1
+        return refuse("plot_phases", "too few points in the span")
     try:
         frequency = waveform.frequency(time[shown], phases["oa"][shown], time[shown][0], time[-1])
     except waveform.MeasurementError as error:
-        print(f"plot_phases: {error}", file=sys.stderr)
-        return 1
+        return refuse("plot_phases", error)
     print(f"oa at {frequency / 1e6:.1f} MHz")
 
-    figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
+    figure, axes = new_axes()
     for name, signal in phases.items():
         amplitude = 0.5 * (np.max(signal[shown]) - np.min(signal[shown]))
         print(f"{name}: {amplitude * 1e3:.1f} mV amplitude")
         axes.plot((time[shown] - time[shown][0]) * 1e9, signal[shown] * 1e3, label=name)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("differential output (mV)")
-    axes.set_title(arguments.title, fontsize="medium")
-    axes.legend(loc="upper right", fontsize="small")
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(arguments.output)
+    save(figure, axes, arguments.output, "time (ns)", "differential output (mV)", arguments.title,
+         legend="upper right")
     return 0
 
 

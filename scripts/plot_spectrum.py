@@ -7,13 +7,9 @@ import sys
 
 import numpy as np
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform  # noqa: E402
+from plotting import new_axes, refuse, save  # noqa: E402
 
 HIGHEST_HARMONIC = 9
 FLOOR_DBC = -120
@@ -49,27 +45,21 @@ def main():
             frequencies, levels, harmonics, fundamental = difference_spectrum(
                 arguments.data, arguments.periods)
     except (waveform.MeasurementError, FloatingPointError) as error:
-        print(f"plot_spectrum: {error}", file=sys.stderr)
-        return 1
+        return refuse("plot_spectrum", error)
 
     print(f"fundamental {fundamental / 1e6:.1f} MHz")
     for order, level in harmonics.items():
         print(f"harmonic {order}: {level:.1f} dBc")
 
     shown = frequencies <= (HIGHEST_HARMONIC + 0.5) * fundamental
-    figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
+    figure, axes = new_axes()
     axes.plot(frequencies[shown] / 1e9, levels[shown], linewidth=1)
     for order in (3, 5):
         axes.annotate(f"H{order} {harmonics[order]:.1f} dBc",
                       (order * fundamental / 1e9, max(harmonics[order], FLOOR_DBC)),
                       textcoords="offset points", xytext=(4, 6), fontsize="small")
     axes.set_ylim(FLOOR_DBC, 10)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("level (dBc)")
-    axes.set_title(arguments.title, fontsize="medium")
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(arguments.output)
+    save(figure, axes, arguments.output, "frequency (GHz)", "level (dBc)", arguments.title)
     return 0
 
 

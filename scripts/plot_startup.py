@@ -7,13 +7,9 @@ import sys
 
 import numpy as np
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform  # noqa: E402
+from plotting import labelled_path, new_axes, refuse, save  # noqa: E402
 
 PHASES = ("a", "b", "c")
 FINAL_CYCLES = 20
@@ -34,17 +30,10 @@ def envelope(path, enable):
     return ends - enable, amplitudes, settled, amplitude, period
 
 
-def run_argument(text):
-    label, separator, path = text.partition("=")
-    if not separator or not label or not path:
-        raise argparse.ArgumentTypeError(f"expected LABEL=PATH, got {text!r}")
-    return label, path
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", help="PNG to write")
-    parser.add_argument("runs", nargs="+", type=run_argument, metavar="LABEL=PATH",
+    parser.add_argument("runs", nargs="+", type=labelled_path, metavar="LABEL=PATH",
                         help="startup.txt with columns time a b c")
     parser.add_argument("--enable", type=float, default=300e-9, help="enable time, s")
     parser.add_argument("--limit", type=float, default=300e-9, help="start-up limit, s")
@@ -57,10 +46,9 @@ def main():
             for label, path in arguments.runs:
                 traces.append((label, *envelope(path, arguments.enable)))
     except (waveform.MeasurementError, FloatingPointError) as error:
-        print(f"plot_startup: {error}", file=sys.stderr)
-        return 1
+        return refuse("plot_startup", error)
 
-    figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
+    figure, axes = new_axes()
     for label, after, amplitudes, settled, amplitude, period in traces:
         line, = axes.plot(after * 1e9, amplitudes * 1e3, label=label)
         axes.plot(settled * 1e9, np.interp(settled, after, amplitudes) * 1e3, "o",
@@ -69,13 +57,8 @@ def main():
               f"amplitude {amplitude * 1e3:.1f} mV, {1e-6 / period:.1f} MHz")
     axes.axvline(arguments.limit * 1e9, color="0.4", linestyle="--", linewidth=1)
     axes.set_xlim(0, 1.2 * arguments.limit * 1e9)
-    axes.set_xlabel("time after en (ns)")
-    axes.set_ylabel("amplitude of a (mV)")
-    axes.set_title(arguments.title, fontsize="medium")
-    axes.legend(loc="lower right", fontsize="small")
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(arguments.output)
+    save(figure, axes, arguments.output, "time after en (ns)", "amplitude of a (mV)",
+         arguments.title, legend="lower right")
     return 0
 
 
