@@ -270,7 +270,8 @@ NOISE_GROUPS = {"load": ("probe_out", ("xstage0.xq_load_p", "xstage0.xm_source_p
                 "tail": ("probe_tail", ("xstage0.xm_tail", "xstage0.xm_cascode"))}
 NOISE_NAMES = {"load": "the load diodes and sources", "pair": "the pairs' collector noise",
                "tail": "the tail devices", "bias": "the bias chain and DAC"}
-UNCOUNTED = 0.1    # other stages reach a probe through the shared bias lines, a few % at the carrier
+# Other stages reach a probe through the shared bias lines, a few percent at the carrier.
+UNCOUNTED = 0.1
 
 
 def ring_noise(response, noise, frequencies):

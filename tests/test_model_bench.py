@@ -132,7 +132,8 @@ def noise_run(probe, frequency, devices, total=None, printed=None):
     squares = 0.0
     for name, (white, flicker) in devices.items():
         lines += [f"onoise_{name} = {math.hypot(white, flicker):.10e}",
-                  f"onoise_{name}_thermal = {white:.10e}", f"onoise_{name}_flicker = {flicker:.10e}"]
+                  f"onoise_{name}_thermal = {white:.10e}",
+                  f"onoise_{name}_flicker = {flicker:.10e}"]
         squares += white ** 2 + flicker ** 2
     total = math.sqrt(squares) if total is None else total
     return "\n".join(lines + [f"onoise_spectrum = {total:.10e}", "noise_end"])
@@ -149,7 +150,8 @@ TAIL_DEVICES = {"n.xstage0.xm_tail.nsg13_hv_nmos": (5e-12, 5e-12),
                 "n.xstage0.xm_cascode.nsg13_hv_nmos": (1e-13, 0.0),
                 "q.xstage0.xq_pair_p.qnpn13g2": (6e-12, 0.0),
                 "q.xstage0.xq_pair_n.qnpn13g2": (6e-12, 0.0)}
-RING_DEVICES = {"n.xref.xm_copy.nsg13_hv_nmos": (3.0, 4.0), "n.xdac.x7.xm.nsg13_hv_pmos": (12.0, 0.0),
+RING_DEVICES = {"n.xref.xm_copy.nsg13_hv_nmos": (3.0, 4.0),
+                "n.xdac.x7.xm.nsg13_hv_pmos": (12.0, 0.0),
                 "q.xstage1.xq_pair_p.qnpn13g2": (100.0, 0.0)}
 
 
@@ -159,7 +161,8 @@ def noise_log(skip=None, changes=None):
                            ("probe_ring", RING_DEVICES)):
         for frequency in (1e6, 250e6):
             if (probe, frequency) != skip:
-                runs.append(noise_run(probe, frequency, devices, **(changes or {}).get((probe, frequency), {})))
+                change = (changes or {}).get((probe, frequency), {})
+                runs.append(noise_run(probe, frequency, devices, **change))
     return "\n".join(runs)
 
 
@@ -180,7 +183,7 @@ def test_noise_log_groups_devices():
     noise_log(changes={("probe_ring", 1e6): {"printed": 2e6}}),
     noise_log(changes={("probe_out", 1e6): {"total": 1e-11}}),
     noise_log().replace("noise_held -5e-08 9e-08", ""),
-    noise_log().replace("onoise_n.xref.xm_copy.nsg13_hv_nmos = ", "onoise_n.xref.xm_copy.nsg13_hv_nmos = x"),
+    noise_log().replace("xm_copy.nsg13_hv_nmos = ", "xm_copy.nsg13_hv_nmos = x"),
     "",
 ])
 def test_noise_log_missing_or_garbled_fails(log):

@@ -146,9 +146,11 @@ def test_phase_noise_of_a_known_response():
     # a response of 1e12 rad/C peak, sinusoidal, with 1e-23 A^2/Hz
     response = 1e12 * np.sin(2 * np.pi * np.arange(256) / 256)
     expected = 10 * math.log10(0.5e24 * 1e-23 / (2 * (2 * math.pi * 1e6) ** 2))
-    assert model.dbc_hz(model.isf_rate(response, 0, 1e-23), 1e6) == pytest.approx(expected, abs=1e-6)
+    rate = model.isf_rate(response, 0, 1e-23)
+    assert model.dbc_hz(rate, 1e6) == pytest.approx(expected, abs=1e-6)
     # noise near the offset acts only through the mean of the response
     rate = model.isf_rate(response + 1e12, 1e-23, 0)
     assert model.dbc_hz(rate, 1e6) == \
         pytest.approx(10 * math.log10(1e24 * 1e-23 / (2 * (2 * math.pi * 1e6) ** 2)), abs=1e-6)
-    assert model.isf_rate(response + 1e12, 1e-23, 2e-23) == pytest.approx(1e24 * 1e-23 + 0.5e24 * 2e-23)
+    assert model.isf_rate(response + 1e12, 1e-23, 2e-23) == \
+        pytest.approx(1e24 * 1e-23 + 0.5e24 * 2e-23)
