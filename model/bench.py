@@ -418,9 +418,9 @@ def bench(directory, header, netlist, temp, wiring, core_schematic, skip_top):
     stage_cal, rests = stage_tables(directory, header, netlist, core_schematic, [current], fixed,
                                     "calibrated")
     ring, cycle = ring_cycles(stage_cal, wiring, temp)[0]
-    if calibrated in CODES:
-        curve = model.code_curve(dac, currents, [model_hz[code] for code in CODES])
-    else:
+    # A DAC whose bits are not binary can give the calibrated code the current of one of
+    # the five codes, and the curve takes each current once.
+    if min(abs(current / listed - 1) for listed in currents) > 1e-9:
         curve = model.code_curve(dac, currents + [current],
                                  [model_hz[code] for code in CODES] + [cycle.frequency])
     figure("calibrated_code", calibrated)

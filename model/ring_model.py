@@ -642,6 +642,8 @@ def code_curve(dac, currents, frequencies):
     frequencies = np.asarray(frequencies)[order]
     if len(currents) < 4:
         raise ModelError("need at least four bias currents for the code curve")
+    if np.any(np.diff(currents) <= 0):
+        raise ModelError("two bias currents of the code curve are equal")
     spline = CubicSpline(np.log(currents), np.log(frequencies))
     code_currents = dac.current(np.arange(256))
     if code_currents.min() < currents[0] * 0.999 or code_currents.max() > currents[-1] * 1.001:

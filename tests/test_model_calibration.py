@@ -105,3 +105,9 @@ def test_code_curve_refuses_codes_outside_the_currents():
     currents = np.array([70, 128, 192, 256, 319]) * LSB
     with pytest.raises(ModelError):
         model.code_curve(dac(), currents, currents * 1e12)
+
+
+def test_code_curve_refuses_a_current_given_twice():
+    currents = np.array([64, 128, 128, 192, 256, 319]) * LSB
+    with pytest.raises(ModelError, match="equal"):
+        model.code_curve(dac(), currents, currents * 1e12)
