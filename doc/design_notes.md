@@ -435,66 +435,66 @@ as before (freq_error_pct 0.748, single `signoff sim` run, extracted core).
 
 ## The phase-noise estimate treated the bias as independent noise on every node
 
-The first estimate took one noise current per output and per tail from .noise of one stage fed
-by bp_bias, and applied each of the nine independently through the model's phase response. The
-DAC was not in that deck, the bias lines' noise reached all six sources and three tails as if
-from nine unrelated sources, and each pair device's collector noise was counted once at its
-output and again at the tail.
+The first estimate took one noise current per output and per tail from .noise of one stage fed by
+bp_bias, and applied each of the nine independently through the model's phase response. The DAC was
+not in that deck, the bias lines' noise reached all six sources and three tails as if from nine
+unrelated sources, and each pair device's collector noise was counted once at its output and again
+at the tail.
 
-Fix: one deck holds the DAC at the calibrated code with the benches' reference, bp_bias and
-bp_ref, loading three stages whose ports are all held at the rest point by quiet sources. ngspice
-lists each device's share of a .noise run, so each noise source is counted once, where it acts:
+Fix: one deck holds the DAC at the calibrated code with the benches' reference, bp_bias and bp_ref,
+loading three stages whose ports are all held at the rest point by quiet sources. ngspice lists
+each device's share of a .noise run, so each noise source is counted once, where it acts:
 
 - the load diode and source of each output, at that output;
 - each pair device's collector noise, between its output and its tail (the difference of the two
   phase responses);
 - each tail's own devices (the tail and its cascode), at the tail;
 - the bias chain and the DAC as one frequency modulation. A behavioural probe sums every held
-  current with the mean phase response of its node, so the same gate noise on nbias, icas and
-  pbias reaches all nine nodes coherently.
+  current with the mean phase response of its node, so the same gate noise on nbias, icas and pbias
+  reaches all nine nodes coherently.
 
-The summed phase response of a common change of the sources and tails varies by only 1.6% rms
-over the cycle (its first component sits at six times the ring frequency), so the bias chain's noise near the
-carrier is left out. The base current's shot noise, about a hundredth of the collector's, is left
-out too.
+The summed phase response of a common change of the sources and tails varies by only 1.6% rms over
+the cycle (its first component sits at six times the ring frequency), so the bias chain's noise
+near the carrier is left out. The base current's shot noise, about a hundredth of the collector's,
+is left out too.
 
-The model bench (schematic, one run at each corner) now gives -85.5 dBc/Hz at 1 MHz at tt, -85.1
-at slow and -86.1 at fast. At tt that is -89.2 from the bias chain and DAC, -90.7 from the pairs,
--92.3 from the loads and sources and -97.3 from the tails, and the other corners divide it alike. The
-device list of the same deck, run at tt with the bench's weights as a design run, puts most of
+The model bench (schematic, one run at each corner) now gives -85.5 dBc/Hz at 1 MHz at tt, -85.1 at
+slow and -86.1 at fast. At tt that is -89.2 from the bias chain and DAC, -90.7 from the pairs,
+-92.3 from the loads and sources and -97.3 from the tails, and the other corners divide it alike.
+The device list of the same deck, run at tt with the bench's weights as a design run, puts most of
 the bias chain's share in the load-source copy of bp_ref (xm_copy -92.2 and xm_source_ref -93.8
-dBc/Hz alone), ahead of the DAC's reference diode (-99.1) and the tail reference (-103.9). The load current is the difference of the pair's 1.5 I_L and the source's
-0.9 I_L, so a fractional change of the sources alone moves the frequency 3.9 times as much as the
-same change of I_L. Filtering pbias well below 1 MHz, or taking the sources and tails from one
-leg, would remove most of it.
+dBc/Hz alone), ahead of the DAC's reference diode (-99.1) and the tail reference (-103.9). The load
+current is the difference of the pair's 1.5 I_L and the source's 0.9 I_L, so a fractional change of
+the sources alone moves the frequency 3.9 times as much as the same change of I_L. Filtering pbias
+well below 1 MHz, or taking the sources and tails from one leg, would remove most of it.
 
 The densities at 1 MHz hold flicker noise, and it is upconverted through the mean of the phase
-response. At tt it is 26% of the tails' density at 1 MHz, 17% of the bias chain's at the probe,
-1% of the loads' and nothing of the pairs'.
+response. At tt it is 26% of the tails' density at 1 MHz, 17% of the bias chain's at the probe, 1%
+of the loads' and nothing of the pairs'.
 
 The row phase_noise (at most -100 dBc/Hz) stays out of reach. At a fixed frequency the ring's
 capacitance scales with I_L, and the swing is pinned by the tail surplus and V_T, so the noise
-falls only as 1/(I_L A^2) with the same A. The 14.9 dB missing at slow need about 31 times the
+falls only as 1/(I_L A^2) with the same A. The 14.9 dB missing at slow call for about 31 times the
 core current, far beyond the 20 mW of the power row.
 
 ## Poly resistors in .noise
 
-A deck of one rppd (w = 1 um, l = 2 um) and one rhigh of the same size, each fed by a test
-current, gave 3.111 nV/rtHz and 7.187 nV/rtHz at 1 MHz, exactly sqrt(4kTR) for their 583.8 and
-3116.5 ohm at 27 C. With 100 uA through the rppd it gave 3.140 nV/rtHz, the excess being the
-model's flicker noise. The kit's resistors therefore make noise in .noise, and xr_nbias is in the
-estimate.
+A deck of one rppd (w = 1 um, l = 2 um) and one rhigh of the same size, each fed by a test current,
+gave 3.111 nV/rtHz and 7.187 nV/rtHz at 1 MHz, exactly sqrt(4kTR) for their 583.8 and 3116.5 ohm at
+27 C. With 100 uA through the rppd it gave 3.140 nV/rtHz, the excess being the model's flicker
+noise. The kit's resistors therefore make noise in .noise, and xr_nbias is in the estimate.
 
 ## The model bench stopped on a DAC whose bits were not binary
 
-With the unit counts of bits 5 and 6 exchanged, the model bench at slow stopped with "x must be
-strictly increasing sequence" (patched copy, `signoff sim ... model --corner slow --schematic`).
+With bit 5 of the DAC given 64 unit sources (the first planted fault below), the model bench at
+slow stopped with "x must be strictly increasing sequence" (patched copy, `signoff sim ... model
+--corner slow --schematic`).
 
-Cause: the calibrated code gave the same current as one of the five codes, and the code curve
-was given that current twice.
+Cause: bit 5 then steered as much as bit 6, so the calibrated code could have the current of one of
+the five codes, and the code curve was given that current twice.
 
-Fix: the calibrated code's point joins the curve only with a current of its own, and the code
-curve refuses two equal currents with a message.
+Fix: the calibrated code's point joins the curve only with a current of its own, and the code curve
+refuses two equal currents with a message.
 
 ## The first planted DAC fault upset the five-code run
 
@@ -502,13 +502,13 @@ The first planted fault gave bit 5 of the DAC 64 unit sources instead of 32. In 
 whole-circuit run at tt stopped at code 0 (halves of the window at 122.07 and 121.64 MHz, 0.36%
 against the 0.3% settling check), and at fast the 16-cycle error was only 2.12%.
 
-Cause: 32 more unit cascodes on pcas slowed the DAC's power-up, and at fast the gap the fault
-opens stops 2.1% below 250 MHz.
+Cause: the 32 extra unit sources change the DAC's start from power-up, which the code-0 window sees
+(not traced further), and at fast the gap that the fault opens ends 2.1% below 250 MHz.
 
-Fix: the planted fault exchanges the unit counts of bits 5 and 6, which keeps every unit source
-in place. With it the model bench prints a 16-cycle error of 7.51% at tt, 0.53% at slow and 0.76%
-at fast, and model_agreement stays met (0.57% at tt), since the DAC deck and the whole circuit
-see the same DAC.
+Fix: the planted fault exchanges the unit counts of bits 5 and 6, which keeps every unit source in
+place. With it the model bench prints a 16-cycle error of 7.51% at tt, 0.53% at slow and 0.76% at
+fast, and model_agreement stays met (0.57% at tt), since the DAC deck and the whole circuit see the
+same DAC.
 
 ## The planted bp_top fault stopped applying
 
