@@ -267,7 +267,7 @@ vtail{k} xstage{k}.tail 0 {tail:.9g}
 """
 
 # ring node of each held port: stage k drives outputs 2k and 2k + 1 and owns tail 6 + k
-NOISE_PROBES = tuple((f"vout_p{k}", 2 * k) for k in range(3)) \
+HELD_PORTS = tuple((f"vout_p{k}", 2 * k) for k in range(3)) \
     + tuple((f"vout_n{k}", 2 * k + 1) for k in range(3)) \
     + tuple((f"vtail{k}", 6 + k) for k in range(3))
 
@@ -289,7 +289,7 @@ def noise_deck(header, netlist, code, rest, tail, weights, frequencies):
     if len(weights) != 9:
         raise ValueError("one weight per ring node")
     stages = "".join(NOISE_STAGE.format(k=k, rest=rest, tail=tail) for k in range(3))
-    total = " + ".join(f"({weights[node]:.9g})*i({probe})" for probe, node in NOISE_PROBES)
+    total = " + ".join(f"({weights[node]:.9g})*i({probe})" for probe, node in HELD_PORTS)
     body = f"""
 * SUPPLIES
 vvdda vdda vss {{vdd}}

@@ -314,6 +314,23 @@ def test_phase_a_devices_renamed_for_a_slice():
     ]
 
 
+def test_noise_deck_weighs_each_held_port_with_its_node():
+    weights = [10.0 * (node + 1) for node in range(9)]
+    deck = decks.noise_deck("header.spice", "cells.spice", 74, 2.5, 1.8, weights, (1e6, 250e6))
+    ring = re.search(r"^bprobe_ring probe_ring 0 v=(.*)$", deck, re.MULTILINE).group(1)
+    terms = dict((probe, float(weight)) for weight, probe in
+                 re.findall(r"\(([-0-9.e+]+)\)\*i\((\w+)\)", ring))
+    assert terms == {"vout_p0": 10, "vout_n0": 20, "vout_p1": 30, "vout_n1": 40, "vout_p2": 50,
+                     "vout_n2": 60, "vtail0": 70, "vtail1": 80, "vtail2": 90}
+    # code 74 on the DAC's pins, bits 6, 3 and 1
+    levels = {int(bit): level for bit, level in re.findall(r"^vc(\d) code\d vss (\S+)$", deck,
+                                                            re.MULTILINE)}
+    assert [bit for bit, level in levels.items() if level == "{vddd}"] == [6, 3, 1]
+    assert "vtail2 xstage2.tail 0 1.8" in deck
+    with pytest.raises(ValueError):
+        decks.noise_deck("header.spice", "cells.spice", 74, 2.5, 1.8, weights[:6], (1e6, 250e6))
+
+
 def test_code_bits_follow_the_schedule():
     deck = decks.top_deck("header.spice", "cells.spice", "bp_top.spice")
     for code, _, start, _ in decks.SCHEDULE:
