@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(1, os.path.join(ROOT, "scripts"))
 
 import ring_model as model  # noqa: E402
 from ring_model import ModelError  # noqa: E402
@@ -103,4 +104,10 @@ def test_code_curve_through_a_power_law():
 def test_code_curve_refuses_codes_outside_the_currents():
     currents = np.array([70, 128, 192, 256, 319]) * LSB
     with pytest.raises(ModelError):
+        model.code_curve(dac(), currents, currents * 1e12)
+
+
+def test_code_curve_refuses_a_current_given_twice():
+    currents = np.array([64, 128, 128, 192, 256, 319]) * LSB
+    with pytest.raises(ModelError, match="equal"):
         model.code_curve(dac(), currents, currents * 1e12)
