@@ -64,9 +64,13 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(BUILD)/layout/bp_core.gds
 
-$(BUILD)/layout/bp_core.gds: layout/bp_core.tcl
+# Magic leaves the rppd's EXTBlock out of its GDS, so it is added afterwards.
+$(BUILD)/layout/bp_core.gds: layout/bp_core.tcl scripts/gds_extblock.py
+	@mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bp_core.tcl > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; false)
 	@test -s $@
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: no Python with klayout" >&2; rm -f $@; false; }
+	$(PYTHON_EXE) scripts/gds_extblock.py $@ --expect 1 || { rm -f $@; false; }
 
 # The whole-circuit benches simulate Magic's extraction with each device's fingers merged.
 extracted: $(BUILD)/layout/bp_core.merged.spice

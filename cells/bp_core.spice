@@ -10,6 +10,15 @@ xstage_a vdda vss nbias icas pbias c_p c_n a_p a_n bp_stage
 xstage_b vdda vss nbias icas pbias a_p a_n b_p b_n bp_stage
 xstage_c vdda vss nbias icas pbias b_p b_n c_p c_n bp_stage
 
+* END DUMMIES
+* One at each end of each stage's bipolar row, every terminal on vdda.
+xq_dummy_a_left vdda vdda vdda vss npn13G2 Nx=1 selft=0
+xq_dummy_a_right vdda vdda vdda vss npn13G2 Nx=1 selft=0
+xq_dummy_b_left vdda vdda vdda vss npn13G2 Nx=1 selft=0
+xq_dummy_b_right vdda vdda vdda vss npn13G2 Nx=1 selft=0
+xq_dummy_c_left vdda vdda vdda vss npn13G2 Nx=1 selft=0
+xq_dummy_c_right vdda vdda vdda vss npn13G2 Nx=1 selft=0
+
 * STAGE CAPACITORS
 xc_a_p a_p vdda cap_cmim w=39.9u l=39.9u    ; 2.4 pF, centres the range between the crossings
 xc_a_n a_n vdda cap_cmim w=39.9u l=39.9u

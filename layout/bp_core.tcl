@@ -1,4 +1,4 @@
-# bp_core: three ring stages, six stage capacitors, hold switch and kick sink
+# bp_core: three ring stages with their references, six stage capacitors, hold switch and kick sink
 # Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/bp_core.tcl
 
 gds readonly true
@@ -17,6 +17,13 @@ proc stack {x y lo hi} {
     for {set level $lo} {$level < $hi} {incr level} {
         set half [expr {$level == 5 ? 0.65 : 0.2}]
         rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# Via arrays from metal lo up to metal hi over a whole box (Magic cuts each area into an array)
+proc vias {x1 y1 x2 y2 lo hi} {
+    for {set level $lo} {$level < $hi} {incr level} {
+        rect via$level $x1 $y1 $x2 $y2
     }
 }
 
@@ -43,26 +50,34 @@ proc shift {name dx dy} {
     select clear
 }
 
+proc centre {name x y} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    shift $name [expr {$x - ($x1 + $x2) / 2.0}] [expr {$y - ($y1 + $y2) / 2.0}]
+}
+
 # MOS FROM THE KIT GENERATOR
 # The device is centred on x y. Even diffusion stripes are strapped on metal3 near the top or the
 # bottom edge as asked, odd stripes on the other edge. Returns the two strap centre lines.
 proc mos {name type w l nf x y evens} {
     box values 0 0 0 0
     magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 0 viagate 0 conn_gates 1
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    shift $name [expr {$x - ($x1 + $x2) / 2.0}] [expr {$y - ($y1 + $y2) / 2.0}]
+    centre $name $x $y
 
+    # a 2 um device gets narrow straps
+    set strap [expr {$w < 4 ? 0.4 : 0.6}]
+    set inset [expr {$w < 4 ? 0.65 : 0.8}]
     set pitch [expr {$l + 0.38}]
-    set top [expr {$y + $w / 2.0 - 0.8}]
-    set bottom [expr {$y - $w / 2.0 + 0.8}]
+    set top [expr {$y + $w / 2.0 - $inset}]
+    set bottom [expr {$y - $w / 2.0 + $inset}]
     set left [expr {$x - $nf * $pitch / 2.0}]
-    hline metal3 $top [expr {$left - 0.1}] [expr {$left + $nf * $pitch + 0.1}]
-    hline metal3 $bottom [expr {$left - 0.1}] [expr {$left + $nf * $pitch + 0.1}]
+    hline metal3 $top [expr {$left - 0.1}] [expr {$left + $nf * $pitch + 0.1}] $strap
+    hline metal3 $bottom [expr {$left - 0.1}] [expr {$left + $nf * $pitch + 0.1}] $strap
+    set half [expr {$strap / 2.0 - 0.1}]
     for {set i 0} {$i <= $nf} {incr i} {
-        set strap [expr {($i % 2 == 0) == ($evens eq "top") ? $top : $bottom}]
+        set y_strap [expr {($i % 2 == 0) == ($evens eq "top") ? $top : $bottom}]
         set sx [expr {$left + $i * $pitch}]
-        rect via2 [expr {$sx - 0.1}] [expr {$strap - 0.2}] [expr {$sx + 0.1}] [expr {$strap + 0.2}]
+        rect via2 [expr {$sx - 0.1}] [expr {$y_strap - $half}] [expr {$sx + 0.1}] [expr {$y_strap + $half}]
     }
     return [list $top $bottom]
 }
@@ -70,6 +85,19 @@ proc mos {name type w l nf x y evens} {
 # Gate strap of a generated MOS on the top or bottom edge, in metal1
 proc gate_y {w y side} {
     expr {$side eq "top" ? $y + $w / 2.0 + 0.22 : $y - $w / 2.0 - 0.22}
+}
+
+# Half the drawn width of an nf-finger device of length l
+proc half_width {l nf} {
+    expr {$nf * ($l + 0.38) / 2.0}
+}
+
+# Supply strap of a MOS: a via3 row along its metal3 strap into a metal4 plate over the device,
+# and a via4 array up to the block's metal5 plate. y1 y2 bound the metal4 plate.
+proc supply_strap {x half strap y1 y2} {
+    rect via3 [expr {$x - $half + 0.2}] [expr {$strap - 0.2}] [expr {$x + $half - 0.2}] [expr {$strap + 0.2}]
+    rect metal4 [expr {$x - $half - 0.1}] $y1 [expr {$x + $half + 0.1}] $y2
+    vias [expr {$x - $half + 0.3}] [expr {$y1 + 0.3}] [expr {$x + $half - 0.3}] [expr {$y2 - 0.3}] 4 5
 }
 
 proc npn {name x y} {
@@ -80,9 +108,10 @@ proc npn {name x y} {
 }
 
 # FLOORPLAN
-# Ring nets share one track index in the three ring channels.
-set ring {a_p a_n b_p b_n c_p c_n}
-set stage_width 112.0
+# Every ring net runs the whole core in the channels it uses, so the six nets carry the same
+# wiring. Neighbouring tracks are 60 degrees apart in phase, never the two sides of one stage.
+set ring {a_p b_n c_p a_n b_p c_n}
+set stage_width 140.0
 set core_width [expr {3 * $stage_width}]
 proc track {channel index} {
     switch $channel {
@@ -92,11 +121,17 @@ proc track {channel index} {
     }
 }
 
-# Tracks are drawn last, each only as long as its taps need, to keep the ring nets' coupling low.
+# Each stage uses the same two tracks of its own channel above.
+proc above {side} {
+    expr {$side eq "p" ? 0 : 2}
+}
+
+# Taps on the channel above are kept per stage.
 set taps [dict create]
+set group ""
 proc tap {channel index x from} {
-    global taps
-    dict lappend taps $channel,$index $x
+    global taps group
+    dict lappend taps $channel,$index,[expr {$channel eq "above" ? $group : ""}] $x
     if {$from < 3} {
         stack $x [track $channel $index] $from 3
     } else {
@@ -106,75 +141,101 @@ proc tap {channel index x from} {
 set y_npn 19.5
 set y_pmos 38.5
 set y_tail_bus 6.6
-set y_vdda_npn 33.2
+set y_vdda_npn 30.2
 set y_vdda_top 45.2
 set y_pbias 46.2
 set y_vss -6.4
 set y_nbias -7.4
-set y_ncas -8.4
+set y_icas -8.4
 
-hline metal3 $y_vdda_npn 0 $core_width
-hline metal3 $y_vdda_top 0 $core_width
 hline metal3 $y_pbias 0 $core_width
-hline metal3 $y_vss 0 $core_width
 hline metal3 $y_nbias 0 $core_width
-hline metal3 $y_ncas 0 $core_width
+hline metal3 $y_icas 0 $core_width
+
+# SUPPLY PLATES
+# Each stage has one metal5 plate for vss over its tail row and one for vdda over its source row.
+# The star straps on TopMetal1 and TopMetal2 meet at the ports in the middle of the core: stages
+# a and c reach them on their own halves, and stage b's plate joins them only under the ports.
+set vss_plate {-7.0 5.6}
+set vdda_plate {29.0 47.0}
+set vss_band {-7.0 16.0}
+set vdda_band {22.0 47.0}
+set port_x1 [expr {$core_width / 2.0 - 10.0}]
+set port_x2 [expr {$core_width / 2.0 + 10.0}]
 
 # STAGE
-# Loads at both ends and the pair interdigitated ABBA about the row's centre.
+# Loads at both ends and the pair interdigitated ABBA about the row's centre, an end dummy on
+# either side. Slots right of the tail and source rows hold bp_ref's devices.
 proc stage {index in_p in_n out_p out_n} {
-    global ring stage_width y_npn y_pmos y_tail_bus y_vdda_npn y_vdda_top y_pbias y_vss y_nbias y_ncas
+    global ring stage_width y_npn y_pmos y_tail_bus y_vdda_npn y_vdda_top y_pbias y_vss y_nbias y_icas
+    global vss_plate vdda_plate
     set x0 [expr {$index * $stage_width}]
     set tin_p [lsearch $ring $in_p]
     set tin_n [lsearch $ring $in_n]
     set tout_p [lsearch $ring $out_p]
     set tout_n [lsearch $ring $out_n]
     set s [string index "abc" $index]
+    set ::group $s
 
     # bipolar row
-    set roles {lp ln p n n p p n n p p n n p ln lp}
-    for {set i 0} {$i < 16} {incr i} {
+    set roles {d lp ln p n n p p n n p p n n p ln lp d}
+    for {set i 0} {$i < 18} {incr i} {
         set x [expr {$x0 + 4.0 + 6.6 * $i}]
         set role [lindex $roles $i]
         npn q_${s}_$i $x $y_npn
-        set t_out [expr {[string index $role end] eq "p" ? $tout_p : $tout_n}]
+        set side [string index $role end]
         set t_in [expr {$role eq "p" ? $tin_p : $tin_n}]
-        if {[string index $role 0] eq "l"} {
+        if {$role eq "d"} {
+            # dummy: collector, base and emitter on vdda
+            rect metal1 [expr {$x - 0.975}] [expr {$y_npn - 1.26}] [expr {$x - 0.725}] [expr {$y_npn + 1.25}]
+            vline metal1 [expr {$x - 0.725}] [expr {$y_npn + 1.1}] [expr {$y_vdda_npn + 0.2}]
+            stack [expr {$x - 0.725}] $y_vdda_npn 1 3
+            vline metal2 $x [expr {$y_npn + 0.5}] [expr {$y_vdda_npn + 0.2}]
+            stack $x $y_vdda_npn 2 3
+        } elseif {[string index $role 0] eq "l"} {
             # diode load: base strapped to collector, emitter to the output
             rect metal1 [expr {$x - 0.975}] [expr {$y_npn - 1.26}] [expr {$x - 0.725}] [expr {$y_npn + 1.25}]
             vline metal1 [expr {$x - 0.725}] [expr {$y_npn + 1.1}] [expr {$y_vdda_npn + 0.2}]
             stack [expr {$x - 0.725}] $y_vdda_npn 1 3
-            vline metal2 $x [expr {$y_npn + 0.5}] [expr {[track above $t_out] + 0.2}]
-            tap above $t_out $x 2
+            vline metal2 $x [expr {$y_npn + 0.5}] [expr {[track above [above $side]] + 0.2}]
+            tap above [above $side] $x 2
+            # supply vias beside each load
+            vias [expr {$x + 1.0}] [expr {$y_vdda_npn - 0.3}] [expr {$x + 3.0}] [expr {$y_vdda_npn + 0.3}] 3 5
         } else {
-            vline metal1 [expr {$x - 0.725}] [expr {$y_npn + 1.1}] [expr {[track above $t_out] + 0.2}]
-            tap above $t_out [expr {$x - 0.725}] 1
+            vline metal1 [expr {$x - 0.725}] [expr {$y_npn + 1.1}] [expr {[track above [above $side]] + 0.2}]
+            tap above [above $side] [expr {$x - 0.725}] 1
             vline metal1 [expr {$x + 0.725}] [expr {$y_npn - 1.1}] [expr {[track below $t_in] - 0.2}]
             tap below $t_in [expr {$x + 0.725}] 1
             vline metal2 $x [expr {$y_npn - 0.5}] [expr {$y_tail_bus - 0.2}]
             stack $x $y_tail_bus 2 3
         }
     }
-    hline metal3 $y_tail_bus [expr {$x0 + 2.0}] [expr {$x0 + 106.0}]
+    hline metal3 $y_tail_bus [expr {$x0 + 20.0}] [expr {$x0 + 100.0}]
+    hline metal3 $y_vdda_npn [expr {$x0 + 2.0}] [expr {$x0 + 120.0}] 1.0
 
-    # load sources, sources on even stripes
-    rect nwell [expr {$x0 + 11.5}] [expr {$y_pmos - 5.8}] [expr {$x0 + 79.0}] [expr {$y_pmos + 5.8}]
-    foreach x [list [expr {$x0 + 13.0}] [expr {$x0 + 45.0}] [expr {$x0 + 77.5}]] {
+    # load sources, sources on even stripes; the well also holds the slot's PMOS
+    rect nwell [expr {$x0 + 11.5}] [expr {$y_pmos - 5.8}] [expr {$x0 + 119.5}] [expr {$y_pmos + 5.8}]
+    foreach x [list [expr {$x0 + 13.0}] [expr {$x0 + 45.0}] [expr {$x0 + 77.5}] [expr {$x0 + 84.0}] \
+            [expr {$x0 + 117.0}]] {
         rect hvntap [expr {$x - 0.6}] [expr {$y_pmos - 4.0}] [expr {$x + 0.6}] [expr {$y_pmos + 4.0}]
         rect hvntapc [expr {$x - 0.3}] [expr {$y_pmos - 3.7}] [expr {$x + 0.3}] [expr {$y_pmos + 3.7}]
         vline metal1 $x [expr {$y_pmos - 3.7}] [expr {$y_vdda_top + 0.2}] 0.6
         stack $x $y_vdda_top 1 3
     }
-    foreach side {p n} x [list [expr {$x0 + 30.0}] [expr {$x0 + 60.0}]] t [list $tout_p $tout_n] {
+    hline metal3 $y_vdda_top [expr {$x0 + 12.0}] [expr {$x0 + 118.0}]
+    foreach side {p n} x [list [expr {$x0 + 30.0}] [expr {$x0 + 60.0}]] {
         lassign [mos m_source_${s}_$side sg13_hv_pmos 10 1 18 $x $y_pmos top] top bottom
         vline metal3 $x $top $y_vdda_top 0.6
-        vline metal4 $x $bottom [track above $t]
+        supply_strap $x [half_width 1 18] $top [expr {$y_pmos - 2.2}] [expr {$top + 0.5}]
+        vline metal4 $x $bottom [track above [above $side]]
         stack $x $bottom 3 4
-        tap above $t $x 4
+        tap above [above $side] $x 4
         set gy [gate_y 10 $y_pmos top]
         vline metal1 [expr {$x + 0.5}] $gy [expr {$y_pbias + 0.2}]
         stack [expr {$x + 0.5}] $y_pbias 1 3
     }
+    vias [expr {$x0 + 12.0}] [expr {$y_vdda_top - 0.3}] [expr {$x0 + 14.0}] [expr {$y_vdda_top + 0.3}] 3 5
+    rect metal5 [expr {$x0 + 2.0}] [lindex $vdda_plate 0] [expr {$x0 + 134.0}] [lindex $vdda_plate 1]
 
     # tail: cascode sources and tail drains share the top strap (foot)
     set xc [expr {$x0 + 20.0}]
@@ -188,28 +249,36 @@ proc stage {index in_p in_n out_p out_n} {
     foreach x [list $xt [expr {$xt - 15.0}] [expr {$xt + 15.0}]] {
         vline metal3 $x $source $y_vss 0.6
     }
-    foreach x [list $xc $xt] bus [list $y_ncas $y_nbias] {
+    supply_strap $xt [half_width 1 30] $source [expr {$y_vss - 0.3}] 5.0
+    rect via3 [expr {$xt - 20.0}] [expr {$y_vss - 0.2}] [expr {$xt + 20.0}] [expr {$y_vss + 0.2}]
+    foreach x [list $xc $xt] bus [list $y_icas $y_nbias] {
         vline metal1 $x [gate_y 10 0 bottom] [expr {$bus - 0.2}]
         stack $x $bus 1 3
     }
+    rect metal5 [expr {$x0 + 2.0}] [lindex $vss_plate 0] [expr {$x0 + 134.0}] [lindex $vss_plate 1]
 
-    # substrate ties under the vss bus, broken where the gate leads pass
-    foreach {x1 x2} [list 2.0 [expr {$xc - $x0 - 1.5}] [expr {$xc - $x0 + 1.5}] [expr {$xt - $x0 - 1.5}] \
-            [expr {$xt - $x0 + 1.5}] 84.0] {
-        rect ptap [expr {$x0 + $x1}] [expr {$y_vss - 0.6}] [expr {$x0 + $x2}] [expr {$y_vss + 0.6}]
-        rect ptapc [expr {$x0 + $x1 + 0.3}] [expr {$y_vss - 0.3}] [expr {$x0 + $x2 - 0.3}] [expr {$y_vss + 0.3}]
-        stack [expr {$x0 + ($x1 + $x2) / 2.0}] $y_vss 1 3
-    }
-
-    # supply joins between the top and bipolar vdda buses
-    vline metal4 [expr {$x0 + 0.5}] $y_vdda_npn $y_vdda_top
-    stack [expr {$x0 + 0.5}] $y_vdda_npn 3 4
-    stack [expr {$x0 + 0.5}] $y_vdda_top 3 4
+    hline metal3 $y_vss [expr {$x0 + 2.0}] [expr {$x0 + 134.0}]
 
     # outputs down to the channel below and the ring channel
-    foreach t [list $tout_p $tout_n] x [list [expr {$x0 + 108.0}] [expr {$x0 + 109.0}]] {
-        vline metal4 $x [track above $t] [track ring $t]
-        foreach channel {above below ring} { tap $channel $t $x 4 }
+    foreach t [list $tout_p $tout_n] side {p n} x [list [expr {$x0 + 136.0}] [expr {$x0 + 137.0}]] {
+        vline metal4 $x [track above [above $side]] [track ring $t]
+        tap above [above $side] $x 4
+        tap below $t $x 4
+        tap ring $t $x 4
+    }
+}
+
+# Substrate ties under a stage's vss bus, broken where gate leads pass
+proc ties {x0 gaps} {
+    global y_vss
+    set edges [list [expr {$x0 + 2.0}]]
+    foreach x [lsort -real $gaps] { lappend edges [expr {$x - 1.5}] [expr {$x + 1.5}] }
+    lappend edges [expr {$x0 + 134.0}]
+    foreach {x1 x2} $edges {
+        if {$x2 - $x1 < 2.0} continue
+        rect ptap $x1 [expr {$y_vss - 0.6}] $x2 [expr {$y_vss + 0.6}]
+        rect ptapc [expr {$x1 + 0.3}] [expr {$y_vss - 0.3}] [expr {$x2 - 0.3}] [expr {$y_vss + 0.3}]
+        stack [expr {($x1 + $x2) / 2.0}] $y_vss 1 3
     }
 }
 
@@ -217,23 +286,154 @@ stage 0 c_p c_n a_p a_n
 stage 1 a_p a_n b_p b_n
 stage 2 b_p b_n c_p c_n
 
-# HOLD SWITCH, KICK SINK AND DUMMIES
+# TAIL REFERENCE AND COPY
+# The reference sits in stage b's tail slot and the copy stack in stage c's, each a third of a
+# tail stack drawn the same way, on the stage's own vss plate. The lead leaves at x0 + 124.
+proc reference {x0 name_unit name_cascode lead} {
+    global y_nbias y_icas y_vss
+    set xu [expr {$x0 + 95.0}]
+    set xq [expr {$x0 + 111.0}]
+    lassign [mos $name_unit sg13_hv_nmos 10 1 10 $xu 0 bottom] foot source
+    lassign [mos $name_cascode sg13_hv_nmos 10 0.5 10 $xq 0 top] foot drain
+    hline metal3 $foot $xu $xq
+    hline metal3 $drain $xq [expr {$x0 + 124.3}]
+    supply_strap $xu [half_width 1 10] $source [expr {$y_vss - 0.3}] 5.0
+    vline metal3 $xu $source $y_vss 0.6
+    rect via3 [expr {$xu - 6.5}] [expr {$y_vss - 0.2}] [expr {$xu + 6.5}] [expr {$y_vss + 0.2}]
+    foreach x [list $xu $xq] bus [list $y_nbias $y_icas] {
+        vline metal1 $x [gate_y 10 0 bottom] [expr {$bus - 0.2}]
+        stack $x $bus 1 3
+    }
+    return $drain
+}
+
+set x0 $stage_width
+set y_idac [reference $x0 xm_ref xm_ref_cascode idac]
+
+# nbias resistor from idac, above the lead
+box values 0 0 0 0
+magic::gencell sg13g2::rppd xr_nbias w 1 l 2 guard 0 bar 0
+centre xr_nbias [expr {$x0 + 120.0}] 0.5
+stack [expr {$x0 + 120.0}] 1.74 2 3
+vline metal3 [expr {$x0 + 120.0}] 1.74 $y_idac 0.4
+hline metal3 $y_idac [expr {$x0 + 119.6}] [expr {$x0 + 120.4}]
+vline metal2 [expr {$x0 + 121.0}] -0.74 [expr {$y_nbias + 0.2}]
+rect metal2 [expr {$x0 + 119.6}] -0.94 [expr {$x0 + 121.2}] -0.54
+stack [expr {$x0 + 121.0}] $y_nbias 2 3
+
+# cascode diode on icas, beside the tail reference
+lassign [mos xm_cascode_diode sg13_hv_nmos 2 4 1 [expr {$x0 + 129.0}] 0 top] source drain
+vline metal4 [expr {$x0 + 129.0}] $drain $y_icas
+stack [expr {$x0 + 129.0}] $drain 3 4
+stack [expr {$x0 + 129.0}] $y_icas 3 4
+vline metal1 [expr {$x0 + 127.0}] [gate_y 2 0 bottom] [expr {$y_icas - 0.2}]
+stack [expr {$x0 + 127.0}] $y_icas 1 3
+supply_strap [expr {$x0 + 129.0}] [half_width 4 1] $source 0.1 3.0
+ties $x0 [list [expr {$x0 + 20.0}] [expr {$x0 + 60.0}] [expr {$x0 + 95.0}] [expr {$x0 + 111.0}] \
+    [expr {$x0 + 121.0}] [expr {$x0 + 127.0}]]
+pin idac metal3 [expr {$x0 + 123.3}] [expr {$y_idac - 0.3}] [expr {$x0 + 124.3}] [expr {$y_idac + 0.3}]
+
+# copy stack on pbias, lead up to the pbias bus
+set x0 [expr {2 * $stage_width}]
+set y_copy [reference $x0 xm_copy xm_copy_cascode pbias]
+vline metal4 [expr {$x0 + 124.0}] $y_copy $y_pbias
+stack [expr {$x0 + 124.0}] $y_copy 3 4
+stack [expr {$x0 + 124.0}] $y_pbias 3 4
+ties $x0 [list [expr {$x0 + 20.0}] [expr {$x0 + 60.0}] [expr {$x0 + 95.0}] [expr {$x0 + 111.0}]]
+
+# LOAD SOURCE REFERENCE
+# The diode sits in stage b's source slot, on the same vdda plate as the sources it feeds.
+set x0 $stage_width
+set xs [expr {$x0 + 100.5}]
+lassign [mos xm_source_ref sg13_hv_pmos 10 1 20 $xs $y_pmos top] top bottom
+vline metal3 $xs $top $y_vdda_top 0.6
+supply_strap $xs [half_width 1 20] $top [expr {$y_pmos - 2.2}] [expr {$top + 0.5}]
+set gy [gate_y 10 $y_pmos top]
+vline metal1 [expr {$xs + 0.5}] $gy [expr {$y_pbias + 0.2}]
+stack [expr {$xs + 0.5}] $y_pbias 1 3
+hline metal3 $bottom [expr {$xs - 13.9}] [expr {$x0 + 124.3}]
+vline metal4 [expr {$x0 + 124.0}] $bottom $y_pbias
+stack [expr {$x0 + 124.0}] $bottom 3 4
+stack [expr {$x0 + 124.0}] $y_pbias 3 4
+
+# KICK BIAS
+# The kick source sits in stage a's source slot and its diode in stage a's tail slot. kbias runs
+# down at x = 128 to the kick mirrors.
 set y_top -19.0
 set y_sw_vss [expr {$y_top - 11.7}]
 set y_kbias [expr {$y_top - 12.7}]
 set y_kick [expr {$y_top - 13.7}]
 set y_en [expr {$y_top - 14.7}]
 set y_sw_vdda [expr {$y_top - 15.7}]
-hline metal3 $y_sw_vss 0 $core_width
-foreach y [list $y_kbias $y_kick $y_en] { hline metal3 $y 0 95 }
-hline metal3 $y_sw_vdda 0 $core_width
+set x_kbias 128.0
 
-# switch supplies joined to the stage buses
+set xk 100.5
+lassign [mos xm_kick_source sg13_hv_pmos 9 1 5 $xk $y_pmos top] top bottom
+vline metal3 $xk $top $y_vdda_top 0.6
+supply_strap $xk [half_width 1 5] $top [expr {$y_pmos - 2.2}] [expr {$top + 0.5}]
+set gy [gate_y 9 $y_pmos top]
+vline metal1 [expr {$xk + 0.5}] $gy [expr {$y_pbias + 0.2}]
+stack [expr {$xk + 0.5}] $y_pbias 1 3
+hline metal3 $bottom [expr {$xk - 3.5}] [expr {$x_kbias + 0.3}]
+stack $x_kbias $bottom 3 4
+
+set xd 123.0
+lassign [mos xm_kick_diode sg13_hv_nmos 10 1 2 $xd 0 bottom] top source
+hline metal3 $top [expr {$xd - 1.5}] [expr {$x_kbias + 0.3}]
+stack $x_kbias $top 3 4
+supply_strap $xd [half_width 1 2] $source [expr {$y_vss - 0.3}] 3.0
+rect via3 [expr {$xd - 1.2}] [expr {$y_vss - 0.2}] [expr {$xd + 1.2}] [expr {$y_vss + 0.2}]
+vline metal1 $xd [gate_y 10 0 top] 5.9
+hline metal1 5.9 [expr {$xd - 0.2}] [expr {$x_kbias + 0.2}] 0.3
+stack $x_kbias 5.9 1 4
+vline metal4 $x_kbias $bottom $y_kbias
+stack $x_kbias $y_kbias 3 4
+ties 0 [list 20.0 60.0]
+
+# SUPPLY STARS
+# Each stage's metal5 plates reach the straps through via5 arrays, stages a and c over their own
+# width and stage b only under the ports. vdda's TopMetal2 drops to each capacitor column through
+# gaps in vss's TopMetal2.
+set finger 54.0
+proc star {plate band gaps} {
+    global stage_width core_width port_x1 port_x2
+    lassign $plate p1 p2
+    lassign $band b1 b2
+    rect metal6 2.0 $b1 [expr {$core_width - 6.0}] $b2
+    foreach x1 [list 4.0 [expr {2 * $stage_width + 4.0}]] {
+        vias $x1 [expr {$p1 + 1.0}] [expr {$x1 + 126.0}] [expr {$p2 - 1.0}] 5 6
+    }
+    vias $port_x1 [expr {$p1 + 1.0}] $port_x2 [expr {$p2 - 1.0}] 5 6
+    set edges [list 2.0]
+    foreach x $gaps { lappend edges [expr {$x - 6.0}] [expr {$x + 6.0}] }
+    lappend edges [expr {$core_width - 6.0}]
+    foreach {x1 x2} $edges {
+        rect metal7 $x1 $b1 $x2 $b2
+        for {set x [expr {$x1 + 2.0}]} {$x < $x2 - 6.0} {set x [expr {$x + 16.0}]} {
+            vias $x [expr {$b1 + 1.0}] [expr {min($x + 12.0, $x2 - 2.0)}] [expr {$b2 - 1.0}] 6 7
+        }
+    }
+}
+set fingers {}
+foreach index {0 1 2} { lappend fingers [expr {$index * $stage_width + $finger}] }
+star $vss_plate $vss_band $fingers
+star $vdda_plate $vdda_band {}
+
+# HOLD SWITCH, KICK SINK AND DUMMIES
+hline metal3 $y_sw_vss 0 130
+hline metal3 $y_kbias 0 [expr {$x_kbias + 0.3}]
+foreach y [list $y_kick $y_en] { hline metal3 $y 0 95 }
+hline metal3 $y_sw_vdda 0 130
+
+# switch supplies joined to stage a's buses, which carry no switch current at rest
 vline metal4 0.5 $y_sw_vdda [expr {$y_vdda_npn}]
 stack 0.5 $y_sw_vdda 3 4
+stack 0.5 $y_vdda_npn 3 4
+hline metal3 $y_vdda_npn 0.3 2.5 1.0
 vline metal4 1.5 $y_sw_vss $y_vss
 stack 1.5 $y_sw_vss 3 4
 stack 1.5 $y_vss 3 4
+hline metal3 $y_vss 1.3 2.5
 
 # hold switch on stage A, drains on the _p side (even stripes)
 set y_hold [expr {$y_top - 2.9}]
@@ -257,15 +457,16 @@ foreach name {a b c} x {9.0 15.5 22.0} gate [list $y_en $y_sw_vdda $y_sw_vdda] {
 }
 
 # kick sink on a_p and its five dummies: switch and mirror share the top strap
-foreach net $ring k {0 1 2 3 4 5} {
+foreach net {a_p a_n b_p b_n c_p c_n} k {0 1 2 3 4 5} {
     set x [expr {30.0 + 10.0 * $k}]
     set xm [expr {$x + 4.0}]
+    set t [lsearch $ring $net]
     lassign [mos m_kick_switch_$net sg13_hv_nmos 5 0.45 1 $x [expr {$y_top - 2.9}] bottom] internal drain
     lassign [mos m_kick_mirror_$net sg13_hv_nmos 10 1 2 $xm [expr {$y_top - 5.4}] bottom] internal source
     hline metal3 $internal $x $xm
-    vline metal4 $x $drain [track ring $k]
+    vline metal4 $x $drain [track ring $t]
     stack $x $drain 3 4
-    tap ring $k $x 4
+    tap ring $t $x 4
     vline metal3 $xm $source $y_sw_vss 0.6
     set gate [expr {$net eq "a_p" ? $y_kick : $y_sw_vss}]
     vline metal1 [expr {$x + 0.3}] [gate_y 5 [expr {$y_top - 2.9}] bottom] [expr {$gate - 0.2}]
@@ -283,14 +484,14 @@ rect metal1 90.8 [expr {$y_sw_vss - 0.3}] 93.7 [expr {$y_sw_vss + 0.3}]
 stack 91.0 $y_sw_vss 1 3
 
 # STAGE CAPACITORS
-# Columns a, b, c and rows _p over _n, each top plate led out north on a tab and down to metal4.
+# One column under each stage, _p over _n, each top plate led out north on a tab and down to
+# metal4. The bottom plates join vdda through the switch row's vdda bus.
 set cap_pitch 46.0
 set cap_size 41.1
-set cap_x0 100.0
 set cap_top [expr {$y_top - 20.5}]
 foreach column {a b c} ci {0 1 2} {
+    set cx [expr {$ci * $stage_width + $stage_width / 2.0 - $cap_size / 2.0}]
     foreach row {p n} ri {0 1} offset {-3.0 3.0} {
-        set cx [expr {$cap_x0 + $ci * $cap_pitch}]
         set cy [expr {$cap_top - $cap_size - $ri * $cap_pitch}]
         box values ${cx}um ${cy}um ${cx}um ${cy}um
         magic::gencell sg13g2::cap_cmim c_${column}_$row w 39.9 l 39.9 wmax 40 lmax 40
@@ -301,34 +502,37 @@ foreach column {a b c} ci {0 1 2} {
         set t [lsearch $ring ${column}_$row]
         vline metal4 $tx $ty [track ring $t]
         tap ring $t $tx 4
-        # bottom plates joined to vdda along the column and along the rows
         rect metal5 [expr {$cx + 3.0}] $cy [expr {$cx + 6.0}] [expr {$cy + $cap_size + 5.5}]
-        if {$ci < 2} {
-            rect metal5 [expr {$cx + $cap_size}] [expr {$cy + 10.0}] [expr {$cx + $cap_pitch}] [expr {$cy + 13.0}]
-        }
     }
+
+    # bottom plates up to vdda's TopMetal2
+    set xf [expr {$ci * $stage_width + $finger}]
+    rect metal5 [expr {$xf - 3.0}] [expr {$cap_top + 2.5}] [expr {$xf + 3.0}] [expr {$cap_top + 6.5}]
+    rect metal6 [expr {$xf - 3.0}] [expr {$cap_top + 2.5}] [expr {$xf + 3.0}] [expr {$cap_top + 6.5}]
+    vias [expr {$xf - 2.5}] [expr {$cap_top + 3.0}] [expr {$xf + 2.5}] [expr {$cap_top + 6.0}] 5 7
+    rect metal7 [expr {$xf - 3.0}] [expr {$cap_top + 2.5}] [expr {$xf + 3.0}] [expr {[lindex $vdda_band 0] + 1.0}]
 }
-stack [expr {$cap_x0 + 4.5}] $y_sw_vdda 3 5
 
 # RING TRACKS
+# Every track of the channels below and ring spans the whole core.
 foreach key [dict keys $taps] {
-    lassign [split $key ,] channel index
+    lassign [split $key ,] channel index stage
     set xs [lsort -real [dict get $taps $key]]
-    hline metal3 [track $channel $index] [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}]
+    if {$channel eq "above"} {
+        hline metal3 [track $channel $index] [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}]
+    } else {
+        hline metal3 [track $channel $index] 3.0 [expr {$core_width - 2.5}]
+    }
 }
 
 # PORTS
 foreach net $ring index {0 1 2 3 4 5} {
     set y [track ring $index]
-    set x [expr {[lindex [lsort -real [dict get $taps ring,$index]] 0] - 0.5}]
-    pin $net metal3 $x [expr {$y - 0.3}] [expr {$x + 1.0}] [expr {$y + 0.3}]
+    pin $net metal3 3.0 [expr {$y - 0.3}] 4.0 [expr {$y + 0.3}]
 }
-pin vdda metal3 0 [expr {$y_vdda_top - 0.3}] 1.0 [expr {$y_vdda_top + 0.3}]
-pin pbias metal3 0 [expr {$y_pbias - 0.3}] 1.0 [expr {$y_pbias + 0.3}]
-pin vss metal3 0 [expr {$y_vss - 0.3}] 1.0 [expr {$y_vss + 0.3}]
-pin nbias metal3 0 [expr {$y_nbias - 0.3}] 1.0 [expr {$y_nbias + 0.3}]
-pin ncas metal3 0 [expr {$y_ncas - 0.3}] 1.0 [expr {$y_ncas + 0.3}]
-pin kbias metal3 0 [expr {$y_kbias - 0.3}] 1.0 [expr {$y_kbias + 0.3}]
+pin vdda metal6 $port_x1 [lindex $vdda_band 0] $port_x2 [lindex $vdda_band 1]
+pin vss metal6 $port_x1 [lindex $vss_band 0] $port_x2 [lindex $vss_band 1]
+pin icas metal3 0 [expr {$y_icas - 0.3}] 1.0 [expr {$y_icas + 0.3}]
 pin kick_hv metal3 0 [expr {$y_kick - 0.3}] 1.0 [expr {$y_kick + 0.3}]
 pin en_hv metal3 0 [expr {$y_en - 0.3}] 1.0 [expr {$y_en + 0.3}]
 
