@@ -72,12 +72,18 @@ $(BUILD)/layout/bp_core.gds: layout/bp_core.tcl scripts/gds_extblock.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: no Python with klayout" >&2; rm -f $@; false; }
 	$(PYTHON_EXE) scripts/gds_extblock.py $@ --expect 1 || { rm -f $@; false; }
 
-# The whole-circuit benches simulate Magic's extraction with each device's fingers merged.
-extracted: $(BUILD)/layout/bp_core.merged.spice
+# Every bench simulates Magic's extraction with each device's fingers merged: capacitance only
+# for the ring, with wire resistance for the supply check. Each configuration names its merged
+# netlist through [vars] merged, which is emptied here so that signoff writes Magic's own.
+extracted: $(BUILD)/layout/bp_core.merged.spice $(BUILD)/layout/bp_core.rc.merged.spice
 
 $(BUILD)/layout/bp_core.merged.spice: $(BUILD)/layout/bp_core.gds scripts/merge_fingers.py
-	signoff extract signoff/core.toml bp_core
+	signoff extract signoff/core.toml bp_core -D merged= --to $(BUILD)/extracted
 	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/bp_core.spice $@
+
+$(BUILD)/layout/bp_core.rc.merged.spice: $(BUILD)/layout/bp_core.gds scripts/merge_fingers.py
+	signoff extract signoff/core_supply.toml bp_core -D merged= --to $(BUILD)/extracted_rc
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted_rc/bp_core.spice $@
 
 # CHECKS
 unit: $(VENV)/ready

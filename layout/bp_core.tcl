@@ -333,12 +333,16 @@ ties $x0 [list [expr {$x0 + 20.0}] [expr {$x0 + 60.0}] [expr {$x0 + 95.0}] [expr
     [expr {$x0 + 121.0}] [expr {$x0 + 127.0}]]
 pin idac metal3 [expr {$x0 + 123.3}] [expr {$y_idac - 0.3}] [expr {$x0 + 124.3}] [expr {$y_idac + 0.3}]
 
-# copy stack on pbias, lead up to the pbias bus
+# copy stack on pbias
+# Its current returns on a metal5 line of its own to the source reference's drain, so the pbias
+# bus carries no current and every source gate sees the diode's own voltage.
+set y_return 18.0
 set x0 [expr {2 * $stage_width}]
 set y_copy [reference $x0 xm_copy xm_copy_cascode pbias]
-vline metal4 [expr {$x0 + 124.0}] $y_copy $y_pbias
+vline metal4 [expr {$x0 + 124.0}] $y_copy $y_return
 stack [expr {$x0 + 124.0}] $y_copy 3 4
-stack [expr {$x0 + 124.0}] $y_pbias 3 4
+stack [expr {$x0 + 124.0}] $y_return 4 5
+hline metal5 $y_return [expr {$stage_width + 123.5}] [expr {$x0 + 124.5}] 1.0
 ties $x0 [list [expr {$x0 + 20.0}] [expr {$x0 + 60.0}] [expr {$x0 + 95.0}] [expr {$x0 + 111.0}]]
 
 # LOAD SOURCE REFERENCE
@@ -352,8 +356,9 @@ set gy [gate_y 10 $y_pmos top]
 vline metal1 [expr {$xs + 0.5}] $gy [expr {$y_pbias + 0.2}]
 stack [expr {$xs + 0.5}] $y_pbias 1 3
 hline metal3 $bottom [expr {$xs - 13.9}] [expr {$x0 + 124.3}]
-vline metal4 [expr {$x0 + 124.0}] $bottom $y_pbias
+vline metal4 [expr {$x0 + 124.0}] $y_return $y_pbias
 stack [expr {$x0 + 124.0}] $bottom 3 4
+stack [expr {$x0 + 124.0}] $y_return 4 5
 stack [expr {$x0 + 124.0}] $y_pbias 3 4
 
 # KICK BIAS
@@ -532,7 +537,8 @@ foreach net $ring index {0 1 2 3 4 5} {
 }
 pin vdda metal6 $port_x1 [lindex $vdda_band 0] $port_x2 [lindex $vdda_band 1]
 pin vss metal6 $port_x1 [lindex $vss_band 0] $port_x2 [lindex $vss_band 1]
-pin icas metal3 0 [expr {$y_icas - 0.3}] 1.0 [expr {$y_icas + 0.3}]
+# icas enters at its diode, so the cascode gate line carries no current
+pin icas metal3 [expr {$stage_width + 125.0}] [expr {$y_icas - 0.3}] [expr {$stage_width + 126.0}] [expr {$y_icas + 0.3}]
 pin kick_hv metal3 0 [expr {$y_kick - 0.3}] 1.0 [expr {$y_kick + 0.3}]
 pin en_hv metal3 0 [expr {$y_en - 0.3}] 1.0 [expr {$y_en + 0.3}]
 

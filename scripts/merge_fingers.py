@@ -4,7 +4,8 @@
 Magic lists every finger of a drawn MOS as its own device. Fingers that share gate, bulk,
 length and the pair of diffusion nets are one device of the schematic, and simulating them
 as one (w summed, ng counted, junctions summed) gives the same currents and charges at a
-third of the cost. Every npn13G2 also gets selft=0, as in the schematic.
+third of the cost. Every npn13G2 also gets selft=0, as in the schematic. Capacitors and
+resistors pass unchanged, and the capacitance and junction totals must come out as they went in.
 """
 
 import argparse
@@ -36,11 +37,32 @@ def parameters(fields, line_number):
     return result
 
 
+def totals(lines):
+    """Capacitance (F), resistor count and MOS junction area (m2) of netlist lines."""
+    capacitance, resistors, junctions = 0.0, 0, 0.0
+    for line_number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*") or fields[0].startswith("."):
+            continue
+        kind = fields[0][0].lower()
+        if kind == "c":
+            if len(fields) < 4:
+                raise NetlistError(f"line {line_number}: capacitor {fields[0]} has no value")
+            capacitance += value(fields[3])
+        elif kind == "r":
+            resistors += 1
+        elif kind == "x" and len(fields) > 5 and fields[5].lower() in MOS_MODELS:
+            sizes = parameters(fields[6:], line_number)
+            junctions += value(sizes.get("ad", "0")) + value(sizes.get("as", "0"))
+    return capacitance, resistors, junctions
+
+
 def merge(lines):
     """Lines of the merged netlist, and the number of MOS devices before and after."""
     output, groups, order = [], {}, []
     in_subckt = False
     mos_count = 0
+    merged_count = 0
     for line_number, line in enumerate(lines, start=1):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
@@ -48,15 +70,21 @@ def merge(lines):
             continue
         keyword = fields[0].lower()
         if keyword == ".subckt":
+            if in_subckt:
+                raise NetlistError(f"line {line_number}: .subckt inside a .subckt")
             in_subckt = True
+            groups, order = {}, []
         elif keyword == ".ends":
             if not in_subckt:
                 raise NetlistError(f"line {line_number}: .ends without .subckt")
             output.extend(device_line(groups[key]) for key in order)
+            merged_count += len(order)
             in_subckt = False
         elif keyword.startswith("+"):
             raise NetlistError(f"line {line_number}: continuation lines are not handled")
         elif keyword.startswith("x") and len(fields) > 5 and fields[5].lower() in MOS_MODELS:
+            if not in_subckt:
+                raise NetlistError(f"line {line_number}: {fields[0]} outside a .subckt")
             mos_count += 1
             drain, gate, source, bulk, model = fields[1:6]
             sizes = parameters(fields[6:], line_number)
@@ -87,7 +115,19 @@ def merge(lines):
         raise NetlistError("no .ends")
     if mos_count == 0:
         raise NetlistError("no MOS devices found")
-    return output, mos_count, len(order)
+    check_totals(lines, output)
+    return output, mos_count, merged_count
+
+
+def check_totals(lines, output):
+    before = totals(lines)
+    after = totals(output)
+    names = ("capacitance", "resistor count", "junction area")
+    for name, old, new in zip(names, before, after):
+        if abs(new - old) > 1e-9 * max(abs(old), abs(new)):
+            raise NetlistError(f"{name} changed from {old:.6g} to {new:.6g}")
+    if before[0] <= 0:
+        raise NetlistError("no capacitance found")
 
 
 def device_line(group):

@@ -76,3 +76,56 @@ def test_missing_file_fails(tmp_path):
                              str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert result.returncode != 0
     assert not (tmp_path / "out.spice").exists()
+
+
+TWO_CELLS = """.subckt first out g vss
+X0 out g vss vss sg13_hv_nmos ad=1p pd=2u as=1p ps=2u w=5u l=1u
+Cw0 out vss 2e-15
+.ends first
+.subckt second out g vss
+X0 out g vss vss sg13_hv_nmos ad=1p pd=2u as=1p ps=2u w=5u l=1u
+X1 out g vss vss sg13_hv_nmos ad=1p pd=2u as=1p ps=2u w=5u l=1u
+Rw0 out out__1 3.5
+Cw1 g vss 3e-15
+.ends second
+"""
+
+
+def test_each_subcircuit_keeps_its_own_devices():
+    lines, before, after = merge(TWO_CELLS.splitlines(True))
+    assert (before, after) == (3, 2)
+    first = lines[:lines.index(".ends first") + 1]
+    second = lines[lines.index(".ends first") + 1:]
+    assert device(first, "X0")[1]["w"] == "5u"
+    assert device(second, "X0")[1]["w"] == "10u" and device(second, "X0")[1]["ng"] == "2"
+    assert "Rw0 out out__1 3.5" in second
+
+
+def test_totals_count_capacitance_resistors_and_junctions():
+    capacitance, resistors, junctions = merge_fingers.totals(TWO_CELLS.splitlines(True))
+    assert capacitance == pytest.approx(5e-15, rel=1e-12)
+    assert resistors == 1
+    assert junctions == pytest.approx(6e-12, rel=1e-12)
+
+
+def test_lost_capacitance_fails():
+    lines = TWO_CELLS.splitlines(True)
+    merged, _, _ = merge(lines)
+    with pytest.raises(NetlistError):
+        merge_fingers.check_totals(lines, [line for line in merged if not line.startswith("Cw1")])
+    with pytest.raises(NetlistError):
+        merge_fingers.check_totals(lines, [line.replace("3e-15", "1.5e-15") for line in merged])
+
+
+def test_garbled_capacitor_or_nested_subcircuit_fails():
+    with pytest.raises(NetlistError):
+        merge(TWO_CELLS.replace("Cw1 g vss 3e-15", "Cw1 g vss 3x").splitlines(True))
+    with pytest.raises(NetlistError):
+        merge(TWO_CELLS.replace("Cw1 g vss 3e-15", "Cw1 g vss").splitlines(True))
+    with pytest.raises(NetlistError):
+        merge(TWO_CELLS.replace(".ends first\n", "").splitlines(True))
+
+
+def test_no_capacitance_fails():
+    with pytest.raises(NetlistError):
+        merge([line for line in TWO_CELLS.splitlines(True) if not line.startswith("Cw")])
