@@ -115,11 +115,15 @@ set stage_width 140.0
 set core_width [expr {3 * $stage_width}]
 proc track {channel index} {
     switch $channel {
-        below { expr {7.9 + 1.5 * $index} }
-        above { expr {24.2 + 1.5 * $index} }
-        ring  { expr {-9.7 - 1.5 * $index} }
+        below { expr {9.9 + 2.0 * $index} }
+        above { expr {30.2 + 1.5 * $index} }
+        ring  { expr {-11.9 - 2.0 * $index} }
     }
 }
+
+# Leads into the ring channel cross all of it, whichever track they tap.
+set y_ring_top -10.9
+set y_ring_bottom -22.9
 
 # Each stage uses the same two tracks of its own channel above.
 proc above {side} {
@@ -138,12 +142,13 @@ proc tap {channel index x from} {
         stack $x [track $channel $index] 3 4
     }
 }
-set y_npn 19.5
-set y_pmos 38.5
+set y_npn 25.5
+set y_pmos 44.5
 set y_tail_bus 6.6
-set y_vdda_npn 30.2
-set y_vdda_top 45.2
-set y_pbias 46.2
+set y_vdda_npn 36.2
+set y_vdda_shield 27.2    ;# under the outputs above, as the vdda bus is over them
+set y_vdda_top 51.2
+set y_pbias 52.2
 set y_vss -6.4
 set y_nbias -7.4
 set y_icas -8.4
@@ -157,9 +162,9 @@ hline metal3 $y_icas 0 $core_width
 # The star straps on TopMetal1 and TopMetal2 meet at the ports in the middle of the core: stages
 # a and c reach them on their own halves, and stage b's plate joins them only under the ports.
 set vss_plate {-7.0 5.6}
-set vdda_plate {29.0 47.0}
-set vss_band {-7.0 16.0}
-set vdda_band {22.0 47.0}
+set vdda_plate {35.0 53.0}
+set vss_band {-7.0 23.0}
+set vdda_band {28.0 53.0}
 set port_x1 [expr {$core_width / 2.0 - 10.0}]
 set port_x2 [expr {$core_width / 2.0 + 10.0}]
 
@@ -168,6 +173,7 @@ set port_x2 [expr {$core_width / 2.0 + 10.0}]
 # either side. Slots right of the tail and source rows hold bp_ref's devices.
 proc stage {index in_p in_n out_p out_n} {
     global ring stage_width y_npn y_pmos y_tail_bus y_vdda_npn y_vdda_top y_pbias y_vss y_nbias y_icas
+    global y_vdda_shield
     global vss_plate vdda_plate
     set x0 [expr {$index * $stage_width}]
     set tin_p [lsearch $ring $in_p]
@@ -199,6 +205,7 @@ proc stage {index in_p in_n out_p out_n} {
             stack [expr {$x - 0.725}] $y_vdda_npn 1 3
             vline metal2 $x [expr {$y_npn + 0.5}] [expr {[track above [above $side]] + 0.2}]
             tap above [above $side] $x 2
+            stack [expr {$x - 0.725}] $y_vdda_shield 1 3
             # supply vias beside each load
             vias [expr {$x + 1.0}] [expr {$y_vdda_npn - 0.3}] [expr {$x + 3.0}] [expr {$y_vdda_npn + 0.3}] 3 5
         } else {
@@ -211,6 +218,7 @@ proc stage {index in_p in_n out_p out_n} {
         }
     }
     hline metal3 $y_tail_bus [expr {$x0 + 20.0}] [expr {$x0 + 100.0}]
+    hline metal3 $y_vdda_shield [expr {$x0 + 3.0}] [expr {$x0 + 138.0}]
     hline metal3 $y_vdda_npn [expr {$x0 + 2.0}] [expr {$x0 + 120.0}] 1.0
 
     # load sources, sources on even stripes; the well also holds the slot's PMOS
@@ -260,8 +268,8 @@ proc stage {index in_p in_n out_p out_n} {
     hline metal3 $y_vss [expr {$x0 + 2.0}] [expr {$x0 + 134.0}]
 
     # outputs down to the channel below and the ring channel
-    foreach t [list $tout_p $tout_n] side {p n} x [list [expr {$x0 + 136.0}] [expr {$x0 + 137.0}]] {
-        vline metal4 $x [track above [above $side]] [track ring $t]
+    foreach t [list $tout_p $tout_n] side {p n} x [list [expr {$x0 + 133.5}] [expr {$x0 + 137.5}]] {
+        vline metal4 $x [track above [above $side]] $::y_ring_bottom
         tap above [above $side] $x 4
         tap below $t $x 4
         tap ring $t $x 4
@@ -336,7 +344,7 @@ pin idac metal3 [expr {$x0 + 123.3}] [expr {$y_idac - 0.3}] [expr {$x0 + 124.3}]
 # copy stack on pbias
 # Its current returns on a metal5 line of its own to the source reference's drain, so the pbias
 # bus carries no current and every source gate sees the diode's own voltage.
-set y_return 18.0
+set y_return 24.0
 set x0 [expr {2 * $stage_width}]
 set y_copy [reference $x0 xm_copy xm_copy_cascode pbias]
 vline metal4 [expr {$x0 + 124.0}] $y_copy $y_return
@@ -364,7 +372,7 @@ stack [expr {$x0 + 124.0}] $y_pbias 3 4
 # KICK BIAS
 # The kick source sits in stage a's source slot and its diode in stage a's tail slot. kbias runs
 # down at x = 128 to the kick mirrors.
-set y_top -19.0
+set y_top -25.9
 set y_sw_vss [expr {$y_top - 11.7}]
 set y_kbias [expr {$y_top - 12.7}]
 set y_kick [expr {$y_top - 13.7}]
@@ -399,7 +407,7 @@ ties 0 [list 20.0 60.0]
 # Each stage's metal5 plates reach the straps through via5 arrays, stages a and c over their own
 # width and stage b only under the ports. vdda's TopMetal2 drops to each capacitor column through
 # gaps in vss's TopMetal2.
-set finger 54.0
+set finger 70.0
 proc star {plate band gaps} {
     global stage_width core_width port_x1 port_x2
     lassign $plate p1 p2
@@ -451,10 +459,10 @@ foreach name {a b c} x {9.0 15.5 22.0} gate [list $y_en $y_sw_vdda $y_sw_vdda] {
     lassign [mos m_hold_$name sg13_hv_pmos 5 0.45 4 $x $y_hold top] top bottom
     set tp [lsearch $ring ${name}_p]
     set tn [lsearch $ring ${name}_n]
-    vline metal4 [expr {$x - 1.0}] $top [track ring $tp]
+    vline metal4 [expr {$x - 1.0}] $top $y_ring_top
     stack [expr {$x - 1.0}] $top 3 4
     tap ring $tp [expr {$x - 1.0}] 4
-    vline metal4 [expr {$x + 1.0}] $bottom [track ring $tn]
+    vline metal4 [expr {$x + 1.0}] $bottom $y_ring_top
     stack [expr {$x + 1.0}] $bottom 3 4
     tap ring $tn [expr {$x + 1.0}] 4
     vline metal1 $x [gate_y 5 $y_hold bottom] [expr {$gate - 0.2}]
@@ -469,7 +477,7 @@ foreach net {a_p a_n b_p b_n c_p c_n} k {0 1 2 3 4 5} {
     lassign [mos m_kick_switch_$net sg13_hv_nmos 5 0.45 1 $x [expr {$y_top - 2.9}] bottom] internal drain
     lassign [mos m_kick_mirror_$net sg13_hv_nmos 10 1 2 $xm [expr {$y_top - 5.4}] bottom] internal source
     hline metal3 $internal $x $xm
-    vline metal4 $x $drain [track ring $t]
+    vline metal4 $x $drain $y_ring_top
     stack $x $drain 3 4
     tap ring $t $x 4
     vline metal3 $xm $source $y_sw_vss 0.6
@@ -489,29 +497,32 @@ rect metal1 90.8 [expr {$y_sw_vss - 0.3}] 93.7 [expr {$y_sw_vss + 0.3}]
 stack 91.0 $y_sw_vss 1 3
 
 # STAGE CAPACITORS
-# One column under each stage, _p over _n, each top plate led out north on a tab and down to
-# metal4. The bottom plates join vdda through the switch row's vdda bus.
+# Under each stage, _p left of _n, each top plate led out north on a tab and up on metal4. The
+# bottom plates join over the capacitors and reach vdda's TopMetal2 in the middle.
 set cap_pitch 46.0
 set cap_size 41.1
 set cap_top [expr {$y_top - 20.5}]
+set cy [expr {$cap_top - $cap_size}]
 foreach column {a b c} ci {0 1 2} {
-    set cx [expr {$ci * $stage_width + $stage_width / 2.0 - $cap_size / 2.0}]
-    foreach row {p n} ri {0 1} offset {-3.0 3.0} {
-        set cy [expr {$cap_top - $cap_size - $ri * $cap_pitch}]
+    set x0 [expr {$ci * $stage_width}]
+    foreach row {p n} ri {0 1} {
+        set cx [expr {$x0 + $stage_width / 2.0 - $cap_pitch / 2.0 - $cap_size / 2.0 + $ri * $cap_pitch}]
         box values ${cx}um ${cy}um ${cx}um ${cy}um
         magic::gencell sg13g2::cap_cmim c_${column}_$row w 39.9 l 39.9 wmax 40 lmax 40
-        set tx [expr {$cx + $cap_size / 2.0 + $offset}]
-        set ty [expr {$cy + $cap_size + 1.6}]
-        rect metal6 [expr {$tx - 1.0}] [expr {$cy + $cap_size - 4.0}] [expr {$tx + 1.0}] [expr {$ty + 0.8}]
+        set tx [expr {$cx + $cap_size / 2.0}]
+        set ty [expr {$cap_top + 1.6}]
+        rect metal6 [expr {$tx - 1.0}] [expr {$cap_top - 4.0}] [expr {$tx + 1.0}] [expr {$ty + 0.8}]
         stack $tx $ty 4 6
         set t [lsearch $ring ${column}_$row]
-        vline metal4 $tx $ty [track ring $t]
+        vline metal4 $tx $ty $y_ring_top
         tap ring $t $tx 4
-        rect metal5 [expr {$cx + 3.0}] $cy [expr {$cx + 6.0}] [expr {$cy + $cap_size + 5.5}]
+        rect metal5 [expr {$cx + 3.0}] $cy [expr {$cx + 6.0}] [expr {$cap_top + 6.5}]
     }
 
     # bottom plates up to vdda's TopMetal2
-    set xf [expr {$ci * $stage_width + $finger}]
+    set xf [expr {$x0 + $finger}]
+    set first [expr {$x0 + $stage_width / 2.0 - $cap_pitch / 2.0 - $cap_size / 2.0 + 3.0}]
+    rect metal5 $first [expr {$cap_top + 4.5}] [expr {$first + $cap_pitch + 3.0}] [expr {$cap_top + 6.5}]
     rect metal5 [expr {$xf - 3.0}] [expr {$cap_top + 2.5}] [expr {$xf + 3.0}] [expr {$cap_top + 6.5}]
     rect metal6 [expr {$xf - 3.0}] [expr {$cap_top + 2.5}] [expr {$xf + 3.0}] [expr {$cap_top + 6.5}]
     vias [expr {$xf - 2.5}] [expr {$cap_top + 3.0}] [expr {$xf + 2.5}] [expr {$cap_top + 6.0}] 5 7
@@ -529,6 +540,20 @@ foreach key [dict keys $taps] {
         hline metal3 [track $channel $index] 3.0 [expr {$core_width - 2.5}]
     }
 }
+
+# SHIELDS
+# A vss track at each end of the channels below and ring gives the end tracks the same
+# neighbours as the others. Each pair joins vss at one point.
+foreach y {7.9 21.9} {
+    hline metal3 $y 3.0 [expr {$core_width - 2.5}]
+    stack 210.0 $y 3 6
+}
+foreach y {-9.9 -23.9} {
+    hline metal3 $y 3.0 [expr {$core_width - 2.5}]
+    stack 230.0 $y 3 4
+}
+vline metal4 230.0 -23.9 $y_vss
+stack 230.0 $y_vss 3 4
 
 # PORTS
 foreach net $ring index {0 1 2 3 4 5} {
