@@ -20,7 +20,7 @@ CELL_MODELS := $(BUILD)/logic/kit_cells.v
 # ring is made by `make build/logic/linear_curves.txt`.
 LOGIC_CURVES ?= tests/cases/model_curves.txt
 
-.PHONY: all rtl layout extracted logic-bench unit test signoff demo plots forced-ratio logic-flow crossings-long model-sweeps clean
+.PHONY: all rtl layout extracted core-rc logic-bench unit test signoff demo plots forced-ratio logic-flow crossings-long model-sweeps clean
 
 DEMO_RUN := $(BUILD)/signoff/braidphase.sim.calibrate/spec/calibrate/tt
 
@@ -103,6 +103,17 @@ test: unit signoff
 # Start-up under mismatch at the crossings, run outside CI.
 crossings-long: rtl extracted $(VENV)/ready
 	signoff sim signoff/outside_ci/crossings_long.toml startup
+
+# CORE WITH WIRE RESISTANCE
+# Run outside CI. The core bench on the rc extraction at tt, slow and fast, codes 0, 128 and 255;
+# the record is doc/core_rc.txt.
+CORE_RC := $(BUILD)/core_rc
+CORE_RC_JOBS ?= 2
+
+core-rc: extracted
+	rm -rf $(CORE_RC)
+	signoff sim signoff/outside_ci/core_rc.toml core --corner tt,slow,fast --at code_high=128,255 \
+	    -j $(CORE_RC_JOBS) --out $(CORE_RC) > $(CORE_RC).log 2>&1; status=$$?; cat $(CORE_RC).log; exit $$status
 
 # MODEL SWEEPS
 # Run outside CI. Every code at the three corners and the DAC under 20 mismatch samples,
