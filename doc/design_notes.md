@@ -432,3 +432,95 @@ sweep and AC run.
 Fix: the rest points come from a deck of their own, and the table deck holds every port of the
 stage under test from fixed voltages about them. The model bench gave the same figures at fast
 as before (freq_error_pct 0.748, single `signoff sim` run, extracted core).
+
+## The core's supply buses starved stages b and c
+
+The first drawn core fed vss and vdda on 0.6 um metal3 buses from one end. At tt and code 255, a
+DC solve of that core extracted with wire resistance put the tail sources 13 to 17, 33 to 36 and
+43 to 44 mV above the vss port for stages a, b and c, and stage b's and c's outputs 9.4 and
+15.0 mV above stage a's, so their load diodes carried about 30% and 44% less current. A transient
+of the core bench on that extraction oscillated at code 0 only (design review, R22). Every
+simulation extracts capacitance only, so nothing in CI saw it.
+
+Cause: the ring lives on the tails' 11% surplus over three load sources. Each load carries half
+its tail (1.5 I_L) less its source (0.9 I_L), so 1 mV under a tail (0.75% of its current) moves
+the load current by about 2%, and a bus that drops tens of millivolts along the core stops it.
+
+Fix: layout/bp_core.tcl draws each stage's supply as metal5 plates over its tail row and its
+source row. Every tail, reference and source strap reaches its plate through a via3 row along the
+strap and a via4 array, so a finger of a reference sees the same strap as a finger of its copies.
+The plates meet the vss and vdda ports in the middle of the core through TopMetal1 and TopMetal2
+straps, stages a and c on their own halves and stage b only under the ports, and each branch is
+sized for well under 1 mV at 2.9 mA and 125 C. bp_ref's devices sit in slots beside each stage's
+tail and source rows: the tail reference and the cascode diode beside stage b's tail, the copy
+stack beside stage c's, the load-source reference beside stage b's sources and the kick bias
+beside stage a's. signoff/core_supply.toml simulates the core extracted with resistance, fed at
+code 255 by bp_dac and bp_bias, and holds the spread of the three stages' output common mode to
+0.35 mV (core_cm_spread). The stage decks put 1% of a load's current at about 0.26 mV.
+
+| Run (core_dc, extracted with resistance, commit f742d1c) | tt | slow | fast |
+|---|---|---|---|
+| common-mode spread | 0.048 mV | 0.042 mV | 0.056 mV |
+| spread with 2% of stage b's load current drawn off (load_error = 0.02) | 0.558 mV | | 0.720 mV |
+| idac at code 255 | 326.3 uA | 325.1 uA | 327.6 uA |
+
+The row therefore fails a stage whose load current is 2% off, with six times the nominal spread
+in hand.
+
+## The copy stack's current ran along the pbias bus
+
+The first supply check of the redrawn core gave a common-mode spread of 0.82 mV at tt, with stage c's
+outputs 0.8 mV above the others, although the tail and source straps of the three stages sat
+within 0.1 mV of each other (core_dc at tt, extracted with resistance, design run).
+
+Cause: the copy stack beside stage c's tail drew its I_L (about 320 uA) from the load-source
+reference beside stage b's sources through the pbias bus, 140 um of 0.6 um metal3 or about 20 ohm.
+The gates of stage c's sources sat 2 to 3.5 mV below the reference's own gate, so those sources
+carried about 2% more than 0.9 I_L and stage c's loads about 3% less. A capacitance-only
+extraction gave no spread at all.
+
+Fix: the copy's drain returns on a metal5 line of its own to the reference's drain, and the pbias
+bus joins the reference only there, so no current flows on it. The icas port sits at the cascode
+diode for the same reason. The spread fell to 0.058 mV (same run after the change).
+
+## Traps met redrawing the core
+
+- The load-source reference sat over the load diodes' supply vias, and the generator draws the
+  gate strap on both edges of a device. The bottom gate strap (pbias) touched the vias of the
+  diodes' collectors (vdda), so LVS found pbias joined to vdda. The npn supply bus moved 3 um
+  down, clear of every source row.
+- Magic leaves EXTBlock (111/0) out of its rppd, and the kit's LVS then sees no resistor.
+  scripts/gds_extblock.py adds the layer over each rppd's pSD after Magic writes the GDS, and
+  `make layout` fails unless exactly one rppd was found.
+- TopVia1 needs 0.42 um of TopMetal1 around it (TV1.d). Via arrays are drawn inside explicit
+  TopMetal1 pads, not only the via area.
+- A direct operating point of the core with bp_dac at fast stops with the rppd beyond its voltage
+  range ("timestep too small"). The supply check ramps the supplies and reads the outputs after
+  1.5 us instead, and prints how far stage c's common mode moved in the last 0.3 us (0 uV at every
+  corner).
+- signoff's rc extraction gives the npn13G2 wires no resistance, so the load diodes, the pair's
+  emitters and the diodes' collectors hang on the port nets and the tail nets directly. The supply
+  check therefore sees the tail and source straps but not the drop to the load diodes, which are
+  drawn the same way in every stage.
+
+## The ring nets' wiring followed the stage order
+
+In the first drawn core the ring nets carried 101 fF (a_p) to 141 fF (c_n) of wiring, because
+stage c's outputs run back across the whole core to stage a, and the bipolar rows had no end
+dummies (design review, R29).
+
+Fix: every track in the channels below the bipolar rows and in the ring channel spans the whole
+core, at 2 um pitch, with a vss shield at each end of each channel, so every track has two
+neighbours of the same length. Neighbouring tracks are 60 degrees apart in phase (a_p, b_n, c_p,
+a_n, b_p, c_n), never the two sides of one stage. Each stage's two output tracks above its
+bipolar row sit between a vdda shield and the vdda bus at equal spacing, every lead into the ring
+channel crosses all of it, and each stage's two capacitors sit side by side under it. An end dummy
+npn13G2 at each end of each bipolar row has all three terminals on vdda, in the layout and in
+cells/bp_core.spice.
+
+| Ring net | a_p | a_n | b_p | b_n | c_p | c_n |
+|---|---|---|---|---|---|---|
+| wiring (fF, capacitance extraction, commit f742d1c) | 166.0 | 161.0 | 158.1 | 165.3 | 160.5 | 156.4 |
+
+The spread is now 9.6 fF (about 6%) against 40 fF, at about 40 fF more on each net. The core
+covers 59,010 um2.
