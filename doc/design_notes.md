@@ -455,8 +455,9 @@ sized for well under 1 mV at 2.9 mA and 125 C. bp_ref's devices sit in slots bes
 tail and source rows: the tail reference and the cascode diode beside stage b's tail, the copy
 stack beside stage c's, the load-source reference beside stage b's sources and the kick bias
 beside stage a's. signoff/core_supply.toml simulates the core extracted with resistance, fed at
-code 255 by bp_dac and bp_bias, and holds the spread of the three stages' output common mode to
-0.35 mV (core_cm_spread). The stage decks put 1% of a load's current at about 0.26 mV.
+code 255 through the same cascoded PMOS units as the DAC's and the bias block's mirrors, and holds
+the spread of the three stages' output common mode to 0.35 mV (core_cm_spread). The stage decks
+put 1% of a load's current at about 0.26 mV.
 
 | Run (core_dc, extracted with resistance, commit f742d1c) | tt | slow | fast |
 |---|---|---|---|
@@ -465,7 +466,13 @@ code 255 by bp_dac and bp_bias, and holds the spread of the three stages' output
 | idac at code 255 | 326.3 uA | 325.1 uA | 327.6 uA |
 
 The row therefore fails a stage whose load current is 2% off, with six times the nominal spread
-in hand.
+in hand. In the same solve at fast the tail straps sit 1.16 to 1.25 mV above the vss port (mean
+over the fingers, largest finger 1.41 mV) and the tail reference's 0.94 mV, so about 0.94 mV is
+the drop inside a device's own straps, which every reference shares with its copies, and the
+branches to stages a and c add about 0.3 mV. The source straps sit 0.55 to 0.63 mV below the
+vdda port and the source reference's 0.60 mV. The extraction holds the metal's room-temperature
+resistance, so at 125 C each figure is about 1.4 times larger. The tails then sit about 0.2 to
+0.3 mV above their reference, which lowers every load current by about 0.5% alike.
 
 ## The copy stack's current ran along the pbias bus
 
@@ -524,3 +531,32 @@ cells/bp_core.spice.
 
 The spread is now 9.6 fF (about 6%) against 40 fF, at about 40 fF more on each net. The core
 covers 59,010 um2.
+
+## One merged netlist for every core bench
+
+signoff/core.toml judged Magic's own netlist, with every MOS finger a device and every npn13G2
+self-heating, while the whole-circuit benches simulated the merged netlist with self-heating off.
+scripts/merge_fingers.py also kept its finger groups across `.subckt` lines, so a second
+subcircuit would have merged into the first and been written twice.
+
+Fix: the merge starts afresh at every `.subckt`, refuses a MOS outside one or a nested one, and
+compares the capacitance, the resistor count and the MOS junction area of its output with its
+input, so a dropped or garbled capacitor stops `make extracted`. core.toml and core_supply.toml
+name their merged netlists through [vars] merged, which `make extracted` empties while it runs
+`signoff extract`, and signoff checks each merged netlist against the schematic and Magic's
+capacitance. On the rc netlist the merge changes nothing but self-heating, because every finger
+has its own strap pieces.
+
+## The core bench helped the core
+
+benches/core.sp fed the core from ideal idac and ifix currents and 50 ps en and kick steps, with
+no load on the ring nets (design review, R27). The bench now takes a copy of what the DAC, the
+bias block and the buffer present to the core (benches/core_feed.inc): idac from cascoded 1u/2u
+PMOS units with the DAC's own cascode bias, icas through the bias block's fixed-current mirrors
+from a cascoded ifix, en_hv and kick_hv from two hv inverters sized as the DAC's level-shifter
+outputs, driven by 1 ns edges, and on each ring net one of the buffer's followers with its sink and
+the shared collector diode. A bench that instantiated bp_dac, bp_bias and bp_buffer themselves
+failed both core rows, because signoff holds a row to the schematic while any block of its bench
+has no layout, so the copies keep the core's configuration on the drawn core alone. At tt the
+core ran 116.16 MHz at code 0 and 513.26 MHz at code 255 with 183 and 215 mV of differential swing
+on stage a (core bench at tt, capacitance extraction, commit 24bccf7).
