@@ -116,7 +116,7 @@ set core_width [expr {3 * $stage_width}]
 proc track {channel index} {
     switch $channel {
         below { expr {9.9 + 2.0 * $index} }
-        above { expr {30.2 + 1.5 * $index} }
+        above { expr {$index == 0 ? 29.6 : 33.4} }
         ring  { expr {-11.9 - 2.0 * $index} }
     }
 }
@@ -124,6 +124,9 @@ proc track {channel index} {
 # Leads into the ring channel cross all of it, whichever track they tap.
 set y_ring_top -10.9
 set y_ring_bottom -22.9
+set y_top -25.9
+set cap_top [expr {$y_top - 20.5}]
+set y_cap_tab [expr {$cap_top + 1.6}]
 
 # Each stage uses the same two tracks of its own channel above.
 proc above {side} {
@@ -146,7 +149,7 @@ set y_npn 25.5
 set y_pmos 44.5
 set y_tail_bus 6.6
 set y_vdda_npn 36.2
-set y_vdda_shield 27.2    ;# under the outputs above, as the vdda bus is over them
+set y_vdda_shield 27.0    ;# under the outputs above, as the vdda bus is over them
 set y_vdda_top 51.2
 set y_pbias 52.2
 set y_vss -6.4
@@ -267,12 +270,19 @@ proc stage {index in_p in_n out_p out_n} {
 
     hline metal3 $y_vss [expr {$x0 + 2.0}] [expr {$x0 + 134.0}]
 
-    # outputs down to the channel below and the ring channel
-    foreach t [list $tout_p $tout_n] side {p n} x [list [expr {$x0 + 133.5}] [expr {$x0 + 137.5}]] {
-        vline metal4 $x [track above [above $side]] $::y_ring_bottom
-        tap above [above $side] $x 4
-        tap below $t $x 4
-        tap ring $t $x 4
+    # outputs straight down to their capacitors, _p at the stage's left edge and _n at its right
+    global taps y_cap_tab
+    foreach t [list $tout_p $tout_n] side {p n} x [list [expr {$x0 + 3.0}] [expr {$x0 + 137.5}]] \
+            net [list $out_p $out_n] {
+        set ya [track above [above $side]]
+        vline metal4 $x $ya $y_cap_tab 3.0
+        vias [expr {$x - 1.3}] [expr {$ya - 0.8}] [expr {$x + 1.3}] [expr {$ya + 0.8}] 3 4
+        dict lappend taps above,[above $side],$s $x
+        foreach channel {below ring} {
+            set y [track $channel $t]
+            vias [expr {$x - 1.3}] [expr {$y - 0.2}] [expr {$x + 1.3}] [expr {$y + 0.2}] 3 4
+        }
+        pin $net metal3 [expr {$x - 0.5}] [expr {$ya - 0.3}] [expr {$x + 0.5}] [expr {$ya + 0.3}]
     }
 }
 
@@ -372,7 +382,6 @@ stack [expr {$x0 + 124.0}] $y_pbias 3 4
 # KICK BIAS
 # The kick source sits in stage a's source slot and its diode in stage a's tail slot. kbias runs
 # down at x = 128 to the kick mirrors.
-set y_top -25.9
 set y_sw_vss [expr {$y_top - 11.7}]
 set y_kbias [expr {$y_top - 12.7}]
 set y_kick [expr {$y_top - 13.7}]
@@ -439,14 +448,12 @@ foreach y [list $y_kick $y_en] { hline metal3 $y 0 95 }
 hline metal3 $y_sw_vdda 0 130
 
 # switch supplies joined to stage a's buses, which carry no switch current at rest
-vline metal4 0.5 $y_sw_vdda [expr {$y_vdda_npn}]
-stack 0.5 $y_sw_vdda 3 4
-stack 0.5 $y_vdda_npn 3 4
-hline metal3 $y_vdda_npn 0.3 2.5 1.0
-vline metal4 1.5 $y_sw_vss $y_vss
-stack 1.5 $y_sw_vss 3 4
-stack 1.5 $y_vss 3 4
-hline metal3 $y_vss 1.3 2.5
+vline metal4 26.0 $y_sw_vdda [expr {$y_vdda_npn}]
+stack 26.0 $y_sw_vdda 3 4
+stack 26.0 $y_vdda_npn 3 4
+vline metal4 27.0 $y_sw_vss $y_vss
+stack 27.0 $y_sw_vss 3 4
+stack 27.0 $y_vss 3 4
 
 # hold switch on stage A, drains on the _p side (even stripes)
 set y_hold [expr {$y_top - 2.9}]
@@ -497,32 +504,25 @@ rect metal1 90.8 [expr {$y_sw_vss - 0.3}] 93.7 [expr {$y_sw_vss + 0.3}]
 stack 91.0 $y_sw_vss 1 3
 
 # STAGE CAPACITORS
-# Under each stage, _p left of _n, each top plate led out north on a tab and up on metal4. The
-# bottom plates join over the capacitors and reach vdda's TopMetal2 in the middle.
-set cap_pitch 46.0
+# Under each stage, _p at its left edge and _n at its right, each top plate led out north on a
+# tab under its output lead. The bottom plates join between them and reach vdda's TopMetal2.
 set cap_size 41.1
-set cap_top [expr {$y_top - 20.5}]
 set cy [expr {$cap_top - $cap_size}]
 foreach column {a b c} ci {0 1 2} {
     set x0 [expr {$ci * $stage_width}]
-    foreach row {p n} ri {0 1} {
-        set cx [expr {$x0 + $stage_width / 2.0 - $cap_pitch / 2.0 - $cap_size / 2.0 + $ri * $cap_pitch}]
+    foreach row {p n} cx [list [expr {$x0 + 1.0}] [expr {$x0 + 139.0 - $cap_size}]] \
+            tx [list [expr {$x0 + 3.0}] [expr {$x0 + 137.5}]] \
+            strap [list [expr {$x0 + 1.0 + $cap_size - 6.0}] [expr {$x0 + 139.0 - $cap_size + 3.0}]] {
         box values ${cx}um ${cy}um ${cx}um ${cy}um
         magic::gencell sg13g2::cap_cmim c_${column}_$row w 39.9 l 39.9 wmax 40 lmax 40
-        set tx [expr {$cx + $cap_size / 2.0}]
-        set ty [expr {$cap_top + 1.6}]
-        rect metal6 [expr {$tx - 1.0}] [expr {$cap_top - 4.0}] [expr {$tx + 1.0}] [expr {$ty + 0.8}]
-        stack $tx $ty 4 6
-        set t [lsearch $ring ${column}_$row]
-        vline metal4 $tx $ty $y_ring_top
-        tap ring $t $tx 4
-        rect metal5 [expr {$cx + 3.0}] $cy [expr {$cx + 6.0}] [expr {$cap_top + 6.5}]
+        rect metal6 [expr {$tx - 1.7}] [expr {$cap_top - 4.0}] [expr {$tx + 1.7}] [expr {$y_cap_tab + 1.2}]
+        vias [expr {$tx - 1.2}] [expr {$y_cap_tab - 0.7}] [expr {$tx + 1.2}] [expr {$y_cap_tab + 0.7}] 4 6
+        rect metal5 $strap $cy [expr {$strap + 3.0}] [expr {$cap_top + 6.5}]
     }
 
     # bottom plates up to vdda's TopMetal2
     set xf [expr {$x0 + $finger}]
-    set first [expr {$x0 + $stage_width / 2.0 - $cap_pitch / 2.0 - $cap_size / 2.0 + 3.0}]
-    rect metal5 $first [expr {$cap_top + 4.5}] [expr {$first + $cap_pitch + 3.0}] [expr {$cap_top + 6.5}]
+    rect metal5 [expr {$x0 + 36.1}] [expr {$cap_top + 4.5}] [expr {$x0 + 103.9}] [expr {$cap_top + 6.5}]
     rect metal5 [expr {$xf - 3.0}] [expr {$cap_top + 2.5}] [expr {$xf + 3.0}] [expr {$cap_top + 6.5}]
     rect metal6 [expr {$xf - 3.0}] [expr {$cap_top + 2.5}] [expr {$xf + 3.0}] [expr {$cap_top + 6.5}]
     vias [expr {$xf - 2.5}] [expr {$cap_top + 3.0}] [expr {$xf + 2.5}] [expr {$cap_top + 6.0}] 5 7
@@ -530,14 +530,18 @@ foreach column {a b c} ci {0 1 2} {
 }
 
 # RING TRACKS
-# Every track of the channels below and ring spans the whole core.
+# Every track of the channels below and ring spans the whole core. Each stage's own two tracks
+# above its bipolar row are 2 um wide, because they carry its capacitor current.
 foreach key [dict keys $taps] {
     lassign [split $key ,] channel index stage
     set xs [lsort -real [dict get $taps $key]]
     if {$channel eq "above"} {
-        hline metal3 [track $channel $index] [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}]
-    } else {
-        hline metal3 [track $channel $index] 3.0 [expr {$core_width - 2.5}]
+        hline metal3 [track $channel $index] [expr {[lindex $xs 0] - 1.5}] [expr {[lindex $xs end] + 1.5}] 2.0
+    }
+}
+foreach index {0 1 2 3 4 5} {
+    foreach channel {below ring} {
+        hline metal3 [track $channel $index] 1.0 [expr {$core_width - 0.5}]
     }
 }
 
@@ -556,10 +560,7 @@ vline metal4 230.0 -23.9 $y_vss
 stack 230.0 $y_vss 3 4
 
 # PORTS
-foreach net $ring index {0 1 2 3 4 5} {
-    set y [track ring $index]
-    pin $net metal3 3.0 [expr {$y - 0.3}] 4.0 [expr {$y + 0.3}]
-}
+# The ring nets are labelled where their stage's lead leaves the channel above (see the stage).
 pin vdda metal6 $port_x1 [lindex $vdda_band 0] $port_x2 [lindex $vdda_band 1]
 pin vss metal6 $port_x1 [lindex $vss_band 0] $port_x2 [lindex $vss_band 1]
 # icas enters at its diode, so the cascode gate line carries no current
