@@ -459,14 +459,14 @@ code 255 through the same cascoded PMOS units as the DAC's and the bias block's 
 the spread of the three stages' output common mode to 0.35 mV (core_cm_spread). The stage decks
 put 1% of a load's current at about 0.26 mV.
 
-| Run (core_dc, extracted with resistance, commit f742d1c) | tt | slow | fast |
+| Run (core_dc, extracted with resistance, commit fdadb2e) | tt | slow | fast |
 |---|---|---|---|
-| common-mode spread | 0.048 mV | 0.042 mV | 0.056 mV |
-| spread with 2% of stage b's load current drawn off (load_error = 0.02) | 0.558 mV | | 0.720 mV |
+| common-mode spread | 0.043 mV | 0.039 mV | 0.047 mV |
+| spread with 2% of stage b's load current drawn off (load_error = 0.02) | 0.554 mV | | 0.713 mV |
 | idac at code 255 | 326.3 uA | 325.1 uA | 327.6 uA |
 
-The row therefore fails a stage whose load current is 2% off, with six times the nominal spread
-in hand. In the same solve at fast the tail straps sit 1.16 to 1.25 mV above the vss port (mean
+The row therefore fails a stage whose load current is 2% off, while the nominal spread stays
+under a seventh of the limit. In the same solve at fast the tail straps sit 1.16 to 1.25 mV above the vss port (mean
 over the fingers, largest finger 1.41 mV) and the tail reference's 0.94 mV, so about 0.94 mV is
 the drop inside a device's own straps, which every reference shares with its copies, and the
 branches to stages a and c add about 0.3 mV. The source straps sit 0.55 to 0.63 mV below the
@@ -520,17 +520,39 @@ Fix: every track in the channels below the bipolar rows and in the ring channel 
 core, at 2 um pitch, with a vss shield at each end of each channel, so every track has two
 neighbours of the same length. Neighbouring tracks are 60 degrees apart in phase (a_p, b_n, c_p,
 a_n, b_p, c_n), never the two sides of one stage. Each stage's two output tracks above its
-bipolar row sit between a vdda shield and the vdda bus at equal spacing, every lead into the ring
-channel crosses all of it, and each stage's two capacitors sit side by side under it. An end dummy
-npn13G2 at each end of each bipolar row has all three terminals on vdda, in the layout and in
-cells/bp_core.spice.
+bipolar row sit between a vdda shield and the vdda bus at equal spacing, every lead crosses the
+whole ring channel, and each stage's two capacitors sit under it, _p at its left edge and _n at
+its right. An end dummy npn13G2 at each end of each bipolar row has all three terminals on vdda,
+in the layout and in cells/bp_core.spice.
 
 | Ring net | a_p | a_n | b_p | b_n | c_p | c_n |
 |---|---|---|---|---|---|---|
-| wiring (fF, capacitance extraction, commit f742d1c) | 166.0 | 161.0 | 158.1 | 165.3 | 160.5 | 156.4 |
+| wiring (fF, capacitance extraction, commit fdadb2e) | 181.5 | 179.5 | 174.3 | 184.6 | 178.0 | 172.9 |
 
-The spread is now 9.6 fF (about 6%) against 40 fF, at about 40 fF more on each net. The core
+The spread is now 11.7 fF (about 7%) against 40 fF, at about 55 fF more on each net. The core
 covers 59,010 um2.
+
+## The ring stopped on the wire resistance in front of its capacitors
+
+With the supplies mended, the core bench on the core extracted with resistance still settled to a
+static point at every code and corner (core-rc run at commit 0fa60db: swing under 0.4 mV between
+400 and 500 ns, tt, slow and fast, codes 0, 128 and 255), while the capacitance extraction ran at
+116 and 513 MHz at tt.
+
+Cause: each stage capacitor hung off its output through the ring channel: a 0.4 um metal4 lead,
+a 0.6 um metal3 track and single via cuts of about 9 ohm each, 34 to 80 ohm from the labelled
+output to the top plate. In series with 2.4 pF this adds a conductance of about w^2 R C^2 to each
+output, which at code 255 and 500 MHz is several times the load diode's own 7 mS, so the stage
+gain fell below the 2 that three stages need. A design run with the ring nets' wire resistance
+scaled by 0.1 oscillated again (123.2 and 686.4 MHz at tt).
+
+Fix: each output leaves its 2 um track above the bipolar row on a 3 um metal4 lead straight down
+to its own capacitor's tab, with via arrays at every level, and taps the channels below and ring
+on the way. The ring nets are labelled at the top of that lead, because signoff's rc netlist puts
+every npn13G2 terminal on the labelled node. From there to each top plate the extraction now has
+3.4 to 3.6 ohm. The devices along the 2 um track add roughly another 1 to 2.5 ohm that the
+netlist does not show.
+
 
 ## One merged netlist for every core bench
 
@@ -557,6 +579,21 @@ from a cascoded ifix, en_hv and kick_hv from two hv inverters sized as the DAC's
 outputs, driven by 1 ns edges, and on each ring net one of the buffer's followers with its sink and
 the shared collector diode. A bench that instantiated bp_dac, bp_bias and bp_buffer themselves
 failed both core rows, because signoff holds a row to the schematic while any block of its bench
-has no layout, so the copies keep the core's configuration on the drawn core alone. At tt the
-core ran 116.16 MHz at code 0 and 513.26 MHz at code 255 with 183 and 215 mV of differential swing
-on stage a (core bench at tt, capacitance extraction, commit 24bccf7).
+has no layout, so the copies keep the core's configuration on the drawn core alone.
+
+| core bench, capacitance extraction, commit fdadb2e | tt | slow | fast |
+|---|---|---|---|
+| code 0 (core_low, at most 200 MHz) | 115.46 MHz | 133.37 MHz | 98.01 MHz |
+| code 255 (core_high, at least 320 MHz) | 510.08 MHz | 559.38 MHz | 444.54 MHz |
+
+## The core with wire resistance runs faster at the top code
+
+`make core-rc` runs the core bench on the rc extraction (doc/core_rc.txt). At commit fdadb2e the
+ring oscillates at every corner and code, but at code 255 it runs 15 to 25% faster than on the
+capacitance extraction (612.3 against 510.1 MHz at tt, 699.9 against 559.4 at slow, 510.9
+against 444.5 at fast), and at code 0 about 4% faster. The swing at code 255 is 160 mV against
+215 mV. The 3.5 ohm left in front of each capacitor explains only a few percent, so the rest comes
+from resistance on other nets, most likely the tail nodes, whose capacitance trims the swing.
+Not mended in this revision. The whole-circuit benches simulate the capacitance extraction, which
+is the slower and so the safer side for range_high, while range_low loses about 4% of its margin.
+
