@@ -592,8 +592,11 @@ has no layout, so the copies keep the core's configuration on the drawn core alo
 ring oscillates at every corner and code, but at code 255 it runs 15 to 25% faster than on the
 capacitance extraction (612.3 against 510.1 MHz at tt, 699.9 against 559.4 at slow, 510.9
 against 444.5 at fast), and at code 0 about 4% faster. The swing at code 255 is 160 mV against
-215 mV. The 3.5 ohm left in front of each capacitor explains only a few percent, so the rest comes
-from resistance on other nets, most likely the tail nodes, whose capacitance trims the swing.
-Not mended in this revision. The whole-circuit benches simulate the capacitance extraction, which
-is the slower and so the safer side for range_high, while range_low loses about 4% of its margin.
+215 mV. Design runs at tt, code 255, with the extracted resistances of some nets scaled by 0.1
+show where it comes from: every net 520.8 MHz, the ring nets alone 538.0 MHz, vss and vdda alone
+584.9 MHz, the tail nets alone 614.1 MHz. So the few ohms left on the ring nets, between the
+labelled outputs, the sources, the switches and the capacitors, cost most of the swing, and the
+supply pieces the rest. Not mended in this revision. The whole-circuit benches simulate the
+capacitance extraction, which is the slower and so the safer side for range_high. At code 0 the
+ring runs about 4% faster than those benches show, which range_low (at most 200 MHz) must absorb.
 
