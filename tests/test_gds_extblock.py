@@ -5,6 +5,7 @@ SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "gds_extblock.
 
 # Written and read back by the Python that has the klayout module.
 MAKE = """
+import sys
 import klayout.db as db
 layout = db.Layout()
 layout.dbu = 0.001
@@ -19,6 +20,7 @@ layout.write(sys.argv[1])
 """
 
 READ = """
+import sys
 import klayout.db as db
 layout = db.Layout()
 layout.read(sys.argv[1])
