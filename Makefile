@@ -20,7 +20,7 @@ CELL_MODELS := $(BUILD)/logic/kit_cells.v
 # ring is made by `make build/logic/linear_curves.txt`.
 LOGIC_CURVES ?= tests/cases/model_curves.txt
 
-.PHONY: all rtl layout extracted logic-bench unit test signoff demo plots forced-ratio logic-flow crossings-long model-sweeps clean
+.PHONY: all rtl layout extracted core-rc logic-bench unit test signoff demo plots forced-ratio logic-flow crossings-long model-sweeps clean
 
 DEMO_RUN := $(BUILD)/signoff/braidphase.sim.calibrate/spec/calibrate/tt
 
@@ -64,16 +64,26 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(BUILD)/layout/bp_core.gds
 
-$(BUILD)/layout/bp_core.gds: layout/bp_core.tcl
+# Magic leaves the rppd's EXTBlock out of its GDS, so it is added afterwards.
+$(BUILD)/layout/bp_core.gds: layout/bp_core.tcl scripts/gds_extblock.py
+	@mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bp_core.tcl > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; false)
 	@test -s $@
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: no Python with klayout" >&2; rm -f $@; false; }
+	$(PYTHON_EXE) scripts/gds_extblock.py $@ --expect 1 || { rm -f $@; false; }
 
-# The whole-circuit benches simulate Magic's extraction with each device's fingers merged.
-extracted: $(BUILD)/layout/bp_core.merged.spice
+# Every bench simulates Magic's extraction with each device's fingers merged: capacitance only
+# for the ring, with wire resistance for the supply check. Each configuration names its merged
+# netlist through [vars] merged, which is emptied here so that signoff writes Magic's own.
+extracted: $(BUILD)/layout/bp_core.merged.spice $(BUILD)/layout/bp_core.rc.merged.spice
 
 $(BUILD)/layout/bp_core.merged.spice: $(BUILD)/layout/bp_core.gds scripts/merge_fingers.py
-	signoff extract signoff/core.toml bp_core
+	signoff extract signoff/core.toml bp_core -D merged= --to $(BUILD)/extracted
 	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/bp_core.spice $@
+
+$(BUILD)/layout/bp_core.rc.merged.spice: $(BUILD)/layout/bp_core.gds scripts/merge_fingers.py
+	signoff extract signoff/core_supply.toml bp_core -D merged= --to $(BUILD)/extracted_rc
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted_rc/bp_core.spice $@
 
 # CHECKS
 unit: $(VENV)/ready
@@ -93,6 +103,17 @@ test: unit signoff
 # Start-up under mismatch at the crossings, run outside CI.
 crossings-long: rtl extracted $(VENV)/ready
 	signoff sim signoff/outside_ci/crossings_long.toml startup
+
+# CORE WITH WIRE RESISTANCE
+# Run outside CI. The core bench on the rc extraction at tt, slow and fast, codes 0, 128 and 255;
+# the record is doc/core_rc.txt.
+CORE_RC := $(BUILD)/core_rc
+CORE_RC_JOBS ?= 2
+
+core-rc: extracted
+	rm -rf $(CORE_RC)
+	signoff sim signoff/outside_ci/core_rc.toml core --corner tt,slow,fast --at code_high=128,255 \
+	    -j $(CORE_RC_JOBS) --out $(CORE_RC) > $(CORE_RC).log 2>&1; status=$$?; cat $(CORE_RC).log; exit $$status
 
 # MODEL SWEEPS
 # Run outside CI. Every code at the three corners and the DAC under 20 mismatch samples,

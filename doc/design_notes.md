@@ -515,3 +515,171 @@ same DAC.
 The patch that swaps code5 and code6 at bp_top's DAC carried the old bias and core lines as
 context, so it no longer applied once the core's references moved into bp_ref. It now carries one
 line of context on each side.
+
+## The core's supply buses starved stages b and c
+
+The first drawn core fed vss and vdda on 0.6 um metal3 buses from one end. At tt and code 255, a
+DC solve of that core extracted with wire resistance put the tail sources 13 to 17, 33 to 36 and
+43 to 44 mV above the vss port for stages a, b and c, and stage b's and c's outputs 9.4 and
+15.0 mV above stage a's, so their load diodes carried about 30% and 44% less current. A transient
+of the core bench on that extraction oscillated at code 0 only (design review, R22). Every
+simulation extracts capacitance only, so nothing in CI saw it.
+
+Cause: the ring lives on the tails' 11% surplus over three load sources. Each load carries half
+its tail (1.5 I_L) less its source (0.9 I_L), so 1 mV under a tail (0.75% of its current) moves
+the load current by about 2%, and a bus that drops tens of millivolts along the core stops it.
+
+Fix: layout/bp_core.tcl draws each stage's supply as metal5 plates over its tail row and its
+source row. Every tail, reference and source strap reaches its plate through a via3 row along the
+strap and a via4 array, so a finger of a reference sees the same strap as a finger of its copies.
+The plates meet the vss and vdda ports in the middle of the core through TopMetal1 and TopMetal2
+straps, stages a and c on their own halves and stage b only under the ports, and each branch is
+sized for well under 1 mV at 2.9 mA and 125 C. bp_ref's devices sit in slots beside each stage's
+tail and source rows: the tail reference and the cascode diode beside stage b's tail, the copy
+stack beside stage c's, the load-source reference beside stage b's sources and the kick bias
+beside stage a's. signoff/core_supply.toml simulates the core extracted with resistance, fed at
+code 255 through the same cascoded PMOS units as the DAC's and the bias block's mirrors, and holds
+the spread of the three stages' output common mode to 0.35 mV (core_cm_spread). The stage decks
+put 1% of a load's current at about 0.26 mV.
+
+| Run (core_dc, extracted with resistance, commit fdadb2e) | tt | slow | fast |
+|---|---|---|---|
+| common-mode spread | 0.043 mV | 0.039 mV | 0.047 mV |
+| spread with 2% of stage b's load current drawn off (load_error = 0.02) | 0.554 mV | | 0.713 mV |
+| idac at code 255 | 326.3 uA | 325.1 uA | 327.6 uA |
+
+The row therefore fails a stage whose load current is 2% off, while the nominal spread stays
+under a seventh of the limit. In the same solve at fast the tail straps sit 1.16 to 1.25 mV above the vss port (mean
+over the fingers, largest finger 1.41 mV) and the tail reference's 0.94 mV, so about 0.94 mV is
+the drop inside a device's own straps, which every reference shares with its copies, and the
+branches to stages a and c add about 0.3 mV. The source straps sit 0.55 to 0.63 mV below the
+vdda port and the source reference's 0.60 mV. The extraction holds the metal's room-temperature
+resistance, so at 125 C each figure is about 1.4 times larger. The tails then sit about 0.2 to
+0.3 mV above their reference, which lowers every load current by about 0.5% alike.
+
+## The copy stack's current ran along the pbias bus
+
+The first supply check of the redrawn core gave a common-mode spread of 0.82 mV at tt, with stage c's
+outputs 0.8 mV above the others, although the tail and source straps of the three stages sat
+within 0.1 mV of each other (core_dc at tt, extracted with resistance, design run).
+
+Cause: the copy stack beside stage c's tail drew its I_L (about 320 uA) from the load-source
+reference beside stage b's sources through the pbias bus, 140 um of 0.6 um metal3 or about 20 ohm.
+The gates of stage c's sources sat 2 to 3.5 mV below the reference's own gate, so those sources
+carried about 2% more than 0.9 I_L and stage c's loads about 3% less. A capacitance-only
+extraction gave no spread at all.
+
+Fix: the copy's drain returns on a metal5 line of its own to the reference's drain, and the pbias
+bus joins the reference only there, so no current flows on it. The icas port sits at the cascode
+diode for the same reason. The spread fell to 0.058 mV (same run after the change).
+
+## Traps met redrawing the core
+
+- The load-source reference sat over the load diodes' supply vias, and the generator draws the
+  gate strap on both edges of a device. The bottom gate strap (pbias) touched the vias of the
+  diodes' collectors (vdda), so LVS found pbias joined to vdda. The npn supply bus moved 3 um
+  down, clear of every source row.
+- Magic leaves EXTBlock (111/0) out of its rppd, and the kit's LVS then sees no resistor.
+  scripts/gds_extblock.py adds the layer over each rppd's pSD after Magic writes the GDS, and
+  `make layout` fails unless exactly one rppd was found.
+- TopVia1 needs 0.42 um of TopMetal1 around it (TV1.d). Via arrays are drawn inside explicit
+  TopMetal1 pads, not only the via area.
+- A direct operating point of the core with bp_dac at fast stops with the rppd beyond its voltage
+  range ("timestep too small"). The supply check ramps the supplies and reads the outputs after
+  1.5 us instead, and prints how far stage c's common mode moved in the last 0.3 us (0 uV at every
+  corner).
+- signoff's rc extraction gives the npn13G2 wires no resistance, so the load diodes, the pair's
+  emitters and the diodes' collectors hang on the port nets and the tail nets directly. The supply
+  check therefore sees the tail and source straps but not the drop to the load diodes, which are
+  drawn the same way in every stage.
+
+## The ring nets' wiring followed the stage order
+
+In the first drawn core the ring nets carried 101 fF (a_p) to 141 fF (c_n) of wiring, because
+stage c's outputs run back across the whole core to stage a, and the bipolar rows had no end
+dummies (design review, R29).
+
+Fix: every track in the channels below the bipolar rows and in the ring channel spans the whole
+core, at 2 um pitch, with a vss shield at each end of each channel, so every track has two
+neighbours of the same length. Neighbouring tracks are 60 degrees apart in phase (a_p, b_n, c_p,
+a_n, b_p, c_n), never the two sides of one stage. Each stage's two output tracks above its
+bipolar row sit between a vdda shield and the vdda bus at equal spacing, every lead crosses the
+whole ring channel, and each stage's two capacitors sit under it, _p at its left edge and _n at
+its right. An end dummy npn13G2 at each end of each bipolar row has all three terminals on vdda,
+in the layout and in cells/bp_core.spice.
+
+| Ring net | a_p | a_n | b_p | b_n | c_p | c_n |
+|---|---|---|---|---|---|---|
+| wiring (fF, capacitance extraction, commit fdadb2e) | 181.5 | 179.5 | 174.3 | 184.6 | 178.0 | 172.9 |
+
+The spread is now 11.7 fF (about 7%) against 40 fF, at about 55 fF more on each net. The core
+covers 59,010 um2.
+
+## The ring stopped on the wire resistance in front of its capacitors
+
+With the supplies mended, the core bench on the core extracted with resistance still settled to a
+static point at every code and corner (core-rc run at commit 0fa60db: swing under 0.4 mV between
+400 and 500 ns, tt, slow and fast, codes 0, 128 and 255), while the capacitance extraction ran at
+116 and 513 MHz at tt.
+
+Cause: each stage capacitor hung off its output through the ring channel: a 0.4 um metal4 lead,
+a 0.6 um metal3 track and single via cuts of about 9 ohm each, 34 to 80 ohm from the labelled
+output to the top plate. In series with 2.4 pF this adds a conductance of about w^2 R C^2 to each
+output, which at code 255 and 500 MHz is several times the load diode's own 7 mS, so the stage
+gain fell below the 2 that three stages need. A design run with the ring nets' wire resistance
+scaled by 0.1 oscillated again (123.2 and 686.4 MHz at tt).
+
+Fix: each output leaves its 2 um track above the bipolar row on a 3 um metal4 lead straight down
+to its own capacitor's tab, with via arrays at every level, and taps the channels below and ring
+on the way. The ring nets are labelled at the top of that lead, because signoff's rc netlist puts
+every npn13G2 terminal on the labelled node. From there to each top plate the extraction now has
+3.4 to 3.6 ohm. The devices along the 2 um track add roughly another 1 to 2.5 ohm that the
+netlist does not show.
+
+
+## One merged netlist for every core bench
+
+signoff/core.toml judged Magic's own netlist, with every MOS finger a device and every npn13G2
+self-heating, while the whole-circuit benches simulated the merged netlist with self-heating off.
+scripts/merge_fingers.py also kept its finger groups across `.subckt` lines, so a second
+subcircuit would have merged into the first and been written twice.
+
+Fix: the merge starts afresh at every `.subckt`, refuses a MOS outside one or a nested one, and
+compares the capacitance, the resistor count and the MOS junction area of its output with its
+input, so a dropped or garbled capacitor stops `make extracted`. core.toml and core_supply.toml
+name their merged netlists through [vars] merged, which `make extracted` empties while it runs
+`signoff extract`, and signoff checks each merged netlist against the schematic and Magic's
+capacitance. On the rc netlist the merge changes nothing but self-heating, because every finger
+has its own strap pieces.
+
+## The core bench helped the core
+
+benches/core.sp fed the core from ideal idac and ifix currents and 50 ps en and kick steps, with
+no load on the ring nets (design review, R27). The bench now takes a copy of what the DAC, the
+bias block and the buffer present to the core (benches/core_feed.inc): idac from cascoded 1u/2u
+PMOS units with the DAC's own cascode bias, icas through the bias block's fixed-current mirrors
+from a cascoded ifix, en_hv and kick_hv from two hv inverters sized as the DAC's level-shifter
+outputs, driven by 1 ns edges, and on each ring net one of the buffer's followers with its sink and
+the shared collector diode. A bench that instantiated bp_dac, bp_bias and bp_buffer themselves
+failed both core rows, because signoff holds a row to the schematic while any block of its bench
+has no layout, so the copies keep the core's configuration on the drawn core alone.
+
+| core bench, capacitance extraction, commit fdadb2e | tt | slow | fast |
+|---|---|---|---|
+| code 0 (core_low, at most 200 MHz) | 115.46 MHz | 133.37 MHz | 98.01 MHz |
+| code 255 (core_high, at least 320 MHz) | 510.08 MHz | 559.38 MHz | 444.54 MHz |
+
+## The core with wire resistance runs faster at the top code
+
+`make core-rc` runs the core bench on the rc extraction (doc/core_rc.txt). At commit fdadb2e the
+ring oscillates at every corner and code, but at code 255 it runs 15 to 25% faster than on the
+capacitance extraction (612.3 against 510.1 MHz at tt, 699.9 against 559.4 at slow, 510.9
+against 444.5 at fast), and at code 0 about 4% faster. The swing at code 255 is 160 mV against
+215 mV. Design runs at tt, code 255, with the extracted resistances of some nets scaled by 0.1
+show where it comes from: every net 520.8 MHz, the ring nets alone 538.0 MHz, vss and vdda alone
+584.9 MHz, the tail nets alone 614.1 MHz. So the few ohms left on the ring nets, between the
+labelled outputs, the sources, the switches and the capacitors, cost most of the swing, and the
+supply pieces the rest. Not mended in this revision. The whole-circuit benches simulate the
+capacitance extraction, which is the slower and so the safer side for range_high. At code 0 the
+ring runs about 4% faster than those benches show, which range_low (at most 200 MHz) must absorb.
+
