@@ -35,10 +35,11 @@ rc1 code1_src code1 500
 rc0 code0_src code0 500
 
 * ENABLE AND KICK
-* Enable waits 300 ns after power-up, until the bias block's cascode line has charged.
-* The kick is held for two 20 ns reference cycles after enable, as the calibration logic does.
-ven en_src 0 pwl(0 0 300n 0 300.05n {vddd})
-vkick kick_src 0 pwl(0 0 300n 0 300.05n {vddd} 340n {vddd} 340.05n 0)
+* As the calibration logic drives them with start high from reset: reset is released at 50 ns,
+* and en rises on the reference edge at 325 ns, once the bias has settled. The kick is held for
+* the two 20 ns reference cycles after it.
+ven en_src 0 pwl(0 0 325n 0 325.05n {vddd})
+vkick kick_src 0 pwl(0 0 325n 0 325.05n {vddd} 365n {vddd} 365.05n 0)
 ren en_src en 500
 rkick kick_src kick 500
 
@@ -53,7 +54,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(osc_clk) v(oa_p) v(oa_n)
-tran 50p 700n uic
+tran 50p 725n uic
 
 * CLOCK AND THE PHASE THAT FEEDS IT
 let clk = v(osc_clk)

@@ -21,8 +21,8 @@ rsink iref_src 0 5meg
 viref iref iref_src 0
 
 * ENABLE AND KICK
-ven en_src 0 pwl(0 0 300n 0 300.05n {vddd})
-vkick kick_src 0 pwl(0 0 300n 0 300.05n {vddd} 340n {vddd} 340.05n 0)
+ven en_src 0 pwl(0 0 325n 0 325.05n {vddd})
+vkick kick_src 0 pwl(0 0 325n 0 325.05n {vddd} 365n {vddd} 365.05n 0)
 ren en_src en 500
 rkick kick_src kick 500
 

@@ -25,10 +25,11 @@ rc1 code_src code1 500
 rc0 code_src code0 500
 
 * ENABLE AND KICK
-* Enable waits 300 ns after power-up, until the bias block's cascode line has charged.
-* The kick is held for two 20 ns reference cycles after enable, as the calibration logic does.
-ven en_src 0 pwl(0 0 300n 0 300.05n {vddd})
-vkick kick_src 0 pwl(0 0 300n 0 300.05n {vddd} 340n {vddd} 340.05n 0)
+* As the calibration logic drives them with start high from reset: reset is released at 50 ns,
+* and en rises on the reference edge at 325 ns, once the bias has settled. The kick is held for
+* the two 20 ns reference cycles after it.
+ven en_src 0 pwl(0 0 325n 0 325.05n {vddd})
+vkick kick_src 0 pwl(0 0 325n 0 325.05n {vddd} 365n {vddd} 365.05n 0)
 ren en_src en 500
 rkick kick_src kick 500
 
@@ -49,7 +50,7 @@ setplot const
 unlet c
 
 save v(xtop.a_p) v(xtop.a_n) v(xtop.b_p) v(xtop.b_n) v(xtop.c_p) v(xtop.c_n)
-tran 100p 1.05u uic
+tran 100p 1.075u uic
 
 * CORE PHASES
 let a = v(xtop.a_p) - v(xtop.a_n)
