@@ -1,4 +1,4 @@
-braidphase npn13G2 collector-emitter voltage in bp_buffer at the core's rest level
+braidphase npn13G2 collector-emitter voltage and copy tails in bp_buffer at the core's rest level
 
 * LOAD DIODE CURRENT
 * 0.6 I_L flows in each of the core's load diodes at rest, so the inputs sit one VBE below vdda.
@@ -25,13 +25,24 @@ iload_b_n b_n vss {iload}
 iload_c_p c_p vss {iload}
 iload_c_n c_n vss {iload}
 
-* BIAS
-* bp_bias delivers 25 uA from a PMOS source into the buffer's mirror.
-ibias vdda bbias 25u
+* BIAS CHAIN
+* The buffer's currents come from bp_bias, fed by bp_dac at code 0 from the reference current of
+* the whole-circuit benches, and the cascode current ends in the core's reference as in bp_top.
+isink iref_src vss 20u
+rsink iref_src vss 5meg    ; bench source output resistance
+viref iref iref_src 0
+xdac vdda vddd vss iref vss vss vss vss vss vss vss vss vss vss idac ifix en_hv kick_hv bp_dac
+xbias vdda vss ifix icas bbias tbias bp_bias
+xref vdda vss idac icas nbias pbias kbias bp_ref
+xw_idac idac vss cparasitic c=20f
+xw_ifix ifix vss cparasitic c=20f
+xw_icas icas vss cparasitic c=20f
+xw_bbias bbias vss cparasitic c=20f
+xw_tbias tbias vss cparasitic c=20f
 
 * BUFFER AND ITS LOADS
 * The clock generator on oa_p and the mixer routes are those of bp_top and the whole-circuit benches.
-xdut vdda vss bbias a_p a_n b_p b_n c_p c_n oa_p oa_n ob_p ob_n oc_p oc_n bp_buffer
+xdut vdda vss bbias tbias a_p a_n b_p b_n c_p c_n oa_p oa_n ob_p ob_n oc_p oc_n bp_buffer
 xclock vddd vss oa_p clk_raw bp_clkgen
 xw_clk_raw clk_raw vss cparasitic c=3f
 xw_oa_p oa_p vss cparasitic c=20f
@@ -65,6 +76,7 @@ let device_count = $#devices
 echo "npn_count = $&device_count"
 
 let vce_max = -1
+let tail_error = -1
 let worst_load = 0
 set worst_device = none
 
@@ -95,11 +107,25 @@ foreach load 38u 191u
     end
     let k = k + 1
   end
+
+  * MIXER-INPUT COPY TAILS
+  * Each tail against twelve times the current in its reference diode.
+  let reference = @n.xdut.xmtref.nsg13_hv_nmos[ids]
+  foreach phase a b c
+    let error = 100*(@n.xdut.xmt{$phase}.nsg13_hv_nmos[ids]/(12*reference) - 1)
+    let tail_ua = 1e6*@n.xdut.xmt{$phase}.nsg13_hv_nmos[ids]
+    let node_v = v(xdut.t{$phase})
+    echo "copy tail $phase at $load: $&tail_ua uA against 12 x $&reference A, tail node $&node_v V"
+    if abs(error) > tail_error
+      let tail_error = abs(error)
+    end
+  end
 end
 rusage time
 
 let worst_ua = worst_load*1e6
 echo "vce_max_v = $&vce_max"
+echo "copy_tail_error_pct = $&tail_error"
 echo "worst npn13G2: $worst_device with $&worst_ua uA in each load diode"
 .endc
 .end

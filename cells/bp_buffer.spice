@@ -1,7 +1,7 @@
-.subckt bp_buffer vdda vss bbias a_p a_n b_p b_n c_p c_n oa_p oa_n ob_p ob_n oc_p oc_n
+.subckt bp_buffer vdda vss bbias tbias a_p a_n b_p b_n c_p c_n oa_p oa_n ob_p ob_n oc_p oc_n
 
 * BIAS REFERENCE
-* Unit finger is 6u/1u on every sink so that the mirror ratios are finger counts.
+* Unit finger is 6u/1u on every follower sink so that the mirror ratios are finger counts.
 xmref bbias bbias vss vss sg13_hv_nmos w=12u l=1u ng=2 as=2.2p ad=2.3p ps=14u pd=13u  ; 25 uA at 2 uA/um keeps Vdsat low
 
 * EMITTER FOLLOWERS
@@ -46,10 +46,14 @@ xqdc_n1 vdda vdda mdc_n vss npn13G2 Nx=2 selft=0
 xqdc_n2 mdc_n mdc_n mcc_n vss npn13G2 Nx=2 selft=0
 
 * Tails
-* The tail node sits near 0.3 V at slow, so the tails run at the reference's low current density.
-xmta ta bbias vss vss sg13_hv_nmos w=144u l=1u ng=24 as=28p ad=28p ps=200u pd=192u  ; 12x reference, 0.3 mA
-xmtb tb bbias vss vss sg13_hv_nmos w=144u l=1u ng=24 as=28p ad=28p ps=200u pd=192u
-xmtc tc bbias vss vss sg13_hv_nmos w=144u l=1u ng=24 as=28p ad=28p ps=200u pd=192u
+* The tail node sits at vdda - 3 VBE, 0.38 V at slow and 1.5 V at fast, against about 0.8 V on the
+* reference diode. The tails and their own reference are 3 um long so that this difference moves
+* the copies by under 3%. They have a line of their own because the follower sinks on the same
+* gates would take over 1 us to charge from 25 uA.
+xmtref tbias tbias vss vss sg13_hv_nmos w=36u l=3u ng=2 as=12.24p ad=6.84p ps=73.36u pd=36.76u  ; 25 uA
+xmta ta tbias vss vss sg13_hv_nmos w=432u l=3u ng=24 as=87.48p ad=82.08p ps=477.72u pd=441.12u  ; 12x reference, 0.3 mA
+xmtb tb tbias vss vss sg13_hv_nmos w=432u l=3u ng=24 as=87.48p ad=82.08p ps=477.72u pd=441.12u
+xmtc tc tbias vss vss sg13_hv_nmos w=432u l=3u ng=24 as=87.48p ad=82.08p ps=477.72u pd=441.12u
 
 * CLOCK TAP DUMMIES
 * Each copies the clock tap's route, coupling capacitor and the input load behind it.
@@ -70,7 +74,8 @@ xrloc_p dnc_p vss vss rhigh w=0.5u l=8u
 xrloc_n dnc_n vss vss rhigh w=0.5u l=8u
 
 * WIRE LOADS
-xwbbias bbias vss cparasitic c=20f  ; gate line along all nine sinks
+xwbbias bbias vss cparasitic c=20f  ; gate line along the six follower sinks
+xwtbias tbias vss cparasitic c=10f
 xwfcol fcol vdda cparasitic c=15f  ; spans the six followers
 xwa_p a_p vss cparasitic c=3f
 xwa_n a_n vss cparasitic c=3f

@@ -14,9 +14,9 @@ xbuf_kick kick_b kick vddd vss sg13g2_buf_1
 
 * BLOCKS
 xdac vdda vddd vss iref en_b kick_b code7_b code6_b code5_b code4_b code3_b code2_b code1_b code0_b idac ifix en_hv kick_hv bp_dac
-xbias vdda vss ifix icas bbias bp_bias
+xbias vdda vss ifix icas bbias tbias bp_bias
 xcore vdda vss idac icas en_hv kick_hv a_p a_n b_p b_n c_p c_n bp_core
-xbuffer vdda vss bbias a_p a_n b_p b_n c_p c_n oa_p oa_n ob_p ob_n oc_p oc_n bp_buffer
+xbuffer vdda vss bbias tbias a_p a_n b_p b_n c_p c_n oa_p oa_n ob_p ob_n oc_p oc_n bp_buffer
 xclock vddd vss oa_p clk_raw bp_clkgen
 
 * CLOCK OUTPUT BUFFER
@@ -27,6 +27,7 @@ xw_idac idac vss cparasitic c=20f
 xw_ifix ifix vss cparasitic c=20f
 xw_icas icas vss cparasitic c=20f
 xw_bbias bbias vss cparasitic c=20f
+xw_tbias tbias vss cparasitic c=20f
 xw_clk_raw clk_raw vss cparasitic c=3f
 xw_code7 code7_b vss cparasitic c=10f    ; logic-to-analog route
 xw_code6 code6_b vss cparasitic c=10f
