@@ -11,16 +11,23 @@ viref iref nref 0
 rref nref nsink 1k
 isink nsink vss 20u
 
-* BIAS BLOCK INPUT LOADS
-* Stand-ins for the bias block's input diodes and the mirror gates hanging on them.
-vidac idac nidac 0
-xnidac nidac nidac vss vss sg13_hv_nmos w=40u l=0.5u ng=8 as=13.6p ad=13.6p ps=88u pd=88u
-cidac nidac vss 300f
-vifix ifix nifix 0
-xnifix nifix nifix vss vss sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
-cifix nifix vss 100f
+* NEXT STAGES
+* idac feeds the core's reference and ifix the bias block, as in bp_top, through zero-volt meters.
+* They have a supply of their own, so that vvdda carries the DAC's current alone. The core is held
+* at rest (hold switch on, no kick), so its bias nets carry their full load and the ring stays still.
+vvdda_load vdda_load vss {vdd}
+vidac idac idac_load 0
+vifix ifix ifix_load 0
+xbias vdda_load vss ifix_load icas bbias tbias bp_bias
+xcore vdda_load vss idac_load icas vss vss a_p a_n b_p b_n c_p c_n bp_core
+xbuffer_reference bbias bbias vss vss sg13_hv_nmos w=12u l=1u ng=2 as=2.2p ad=2.3p ps=14u pd=13u    ; bp_buffer's follower reference
+xtails_reference tbias tbias vss vss sg13_hv_nmos w=36u l=3u ng=2 as=12.24p ad=6.84p ps=73.36u pd=36.76u    ; bp_buffer's copy-tail reference
+cw_idac idac_load vss 20f    ; bp_top's routes
+cw_ifix ifix_load vss 20f
+cw_icas icas vss 20f
 
 * RING CORE SWITCH GATES
+* The hold and kick switches' gates, as the level shifters see them.
 cenhv en_hv vss 30f
 ckickhv kick_hv vss 30f
 
