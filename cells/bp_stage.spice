@@ -2,7 +2,8 @@
 
 * INPUT PAIR
 * Self-heating is off in every npn13G2: the kit's thermal node stops the operating point above
-* about 100 C, and the hottest device, the buffer's shared diode, rises under 2 K.
+* about 100 C. The buffer's shared collector diode dissipates most (1.4 mW at slow), but each
+* single-unit emitter follower runs hottest, about 2.6 K above ambient at slow.
 xq_pair_p out_p in_p tail vss npn13G2 Nx=6 selft=0    ; three load areas
 xq_pair_n out_n in_n tail vss npn13G2 Nx=6 selft=0
 
