@@ -432,3 +432,94 @@ sweep and AC run.
 Fix: the rest points come from a deck of their own, and the table deck holds every port of the
 stage under test from fixed voltages about them. The model bench gave the same figures at fast
 as before (freq_error_pct 0.748, single `signoff sim` run, extracted core).
+
+## The bias settles in voltage before en, but the stage currents settle later
+
+The startup, clock and settle benches raised en 300 ns after the supplies, a time the calibration
+engine never produced. They now raise en on the reference edge at 325 ns and hold the kick to
+365 ns, which is what the engine does with start high from reset once it waits for the bias. To
+see what that wait buys, a design run of bp_top (schematic core, en held low, code 0, supplies
+ramped over 20 ns and iref from 20 to 30 ns as in the benches) timed each bias net against its
+value at 1.1 to 1.2 us.
+
+| Corner | icas, nbias and vdda - pbias within 1% | stage A's tail and source currents within 1% | currents at 325 ns |
+|---|---|---|---|
+| tt | 260 ns after iref | 360 ns after iref | +2.7% and +3.0% |
+| slow | 278 ns | 375 ns | +3.0% and +3.4% |
+| fast | 268 ns | 349 ns | +2.5% and +2.9% |
+
+So the gate voltages are within 1% about 17 ns before en at slow, but each current is still
+2.5 to 3.4% high when en rises, and the load current (the difference) about 2.4% high at slow.
+The icas line is the last to settle, because it charges the cascode gates of three tails from
+20 uA. Start-up does not mind. With en at 325 ns the startup bench (5 mismatch samples,
+schematic core) settled 85.2 to 97.1 ns after en at tt, 81.0 to 88.3 ns at slow and 92.2 to
+105.2 ns at fast, and 72.9 to 83.4 ns at the cold crossing and 101.7 to 115.8 ns at the hot one.
+A wait to 1% of the stage currents would put en near 420 ns.
+
+## The mixer-input copy tails ran 6% off at slow and fast
+
+At slow the copy tails carried 281 uA against 300 uA for twelve times the buffer's reference, and
+at fast 6% more than that.
+
+Cause: the tail node sits at vdda - 3 VBE, 0.38 to 0.42 V at slow and 1.5 V at fast, while the
+reference diode sits at its own Vgs of 0.71 to 0.89 V. With 1 um devices that drain-voltage
+difference alone moved the tails by -6.4% at slow and +6.2% at fast (operating points of the
+buffer bench with the tails and reference lengthened and widened together). More width only lowers
+Vdsat, which was already 0.17 V. Longer devices cut the error to +-3.5% at 2 um, -2.5 to +2.1% at
+3 um and -1.9 to +1.6% at 4 um. Lengthening all nine sinks on the one gate line would have put
+about 10,000 um2 of gate (about 30 pF) on 25 uA, more than 1 us to charge after power-up, and the
+follower sinks feed the clock tap.
+
+Fix: the tails and a reference diode of their own (36/3 um) have a line of their own, tbias, fed
+with 25 uA by a new source in bp_bias (xm_copy_tails), and each tail is 432/3 um. The follower
+sinks keep the 1 um line. The buffer bench now feeds the buffer from bp_dac, bp_bias and bp_ref
+and prints copy_tail_error_pct, held to 3% by the copy_tail_error row: 0.40% at tt, 2.48% at slow
+(312.5 uA against 320.5 uA), 2.03% at fast, 0.53% at the cold crossing and 0.61% at the hot one
+(buffer bench, schematic). The tail nodes stay at 0.38 to 0.41 V at slow, so the copies keep the
+mixer's operating point, and buffer_vce is unchanged (0.913 V at slow). The reference from
+bp_bias is itself 26.7 to 27.5 uA rather than 25 uA, because its PMOS copies sit at lower drain
+voltages than their diode, so the tails run at 312 to 337 uA.
+
+## The stage bench with a driver and a next stage lost its operating point
+
+The stage bench now drives each DUT from a bp_stage and loads it with a third bp_stage's pair and a
+cap_cmim stage capacitor on every output, three stages on one bp_ref as in bp_core. Its first
+form took the bias ratios from an operating point at the balance point and the gain from .ac
+there. That operating point failed in 11 of 20 mismatch samples at the hot crossing, and the
+first sweep point in a few samples at fast.
+
+Cause: with two inverting stages and the next pair in cascade, the balance point is a high-gain
+point that gmin and source stepping do not reach from scratch, while the saturated end of the
+sweep solves.
+
+Fix: the bias ratios and the gain come from a second sweep that runs in 0.5 mV steps from the
+saturated end to 1 mV past the balance point, and the gain is the DUT's own output difference over
+its input difference across the last 2 mV. gmin is 1e-11 and rshunt 1e12. A sweep point other
+than zero at the balance index leaves the figures unprinted. Every sample solved at tt and slow
+(20 each) and at both crossings (20 each), and the figures were 2.512 to 2.574 for the gain and
+10.92% to 11.00% for the surplus without mismatch (schematic). At fast, 1 of 20 mismatch samples
+still lost a sweep point. No row runs samples at fast, but that corner is open.
+
+## The self-heating note named the wrong device
+
+The note in bp_stage named the buffer's shared collector diode as the hottest device. A transient
+of bp_top to 1 us with en held low (schematic, codes 0 and 255, dissipation Vce x Ic of every
+npn13G2 at the end) shows that diode dissipating most, 1.40 mW at slow and 1.24 mW at fast, and
+each single-unit emitter follower dissipating 0.23 mW at slow and 0.20 mW at fast. With the
+kit's thermal resistance of 3260 (4/Nx)^0.9 K/W, the followers rise about 2.6 K at slow and
+2.3 K at fast, and the diode about 2.0 and 1.8 K. The note now names both. A pair device at code
+255 dissipates 0.41 mW and rises about 0.9 K.
+
+## Open: the ring stopped after the 128 to 255 step at slow
+
+In the stress bench at slow (schematic core) the ring ran at 373.9 MHz with 161 mV of swing at
+code 128, and within 50 ns of the step to code 255 at 800 ns its swing fell below 0.1 mV and
+stayed there. en_hv stayed high, idac and nbias moved from 0.890 to 0.947 V, and icas dipped by
+55 mV for about 20 ns. The same bench gave the same result with the circuit before the core's
+references moved into bp_core (1.26e-7 V of swing at code 255). At fast the ring ran on at code
+255 (463.6 MHz, 255 mV), and the range bench at slow, which steps from code 0 to 255 at 650 ns, ran
+at 577.3 MHz. No row reads the stress bench's swing figures, so nothing caught it.
+
+The stress bench's device list names the extracted core's flattened nets (xstage_a_tail), so with
+the schematic core it stops on the first missing vector. The runs above used a copy of the bench
+with the schematic's hierarchical names.
