@@ -497,8 +497,8 @@ saturated end to 1 mV past the balance point, and the gain is the DUT's own outp
 its input difference across the last 2 mV. gmin is 1e-11 and rshunt 1e12. A sweep point other
 than zero at the balance index leaves the figures unprinted. Every sample solved at tt and slow
 (20 each) and at both crossings (20 each). Without mismatch the gain was 2.486 (hot) to 2.574
-(slow) and the surplus 10.92% to 11.00% over tt, slow, fast and both crossings, against 2.52 to
-2.58 for the gain with the old bench. Under mismatch the least surplus was 7.15% at tt and 7.61%
+(slow) and the surplus 10.92% to 11.00% over tt, slow, fast and both crossings, against 2.51 to
+2.58 for the gain with the old bench in CI. Under mismatch the least surplus was 7.15% at tt and 7.61%
 at the hot crossing, and the gain stayed between 2.42 and 2.72 (schematic). The samples are not
 the old bench's samples, because the added devices take their own mismatch draws. At fast, 1 of
 20 mismatch samples still lost a sweep point. No row runs samples at fast, but that corner is
