@@ -159,7 +159,8 @@ plots: $(VENV)/ready
 
 # FORCED TAIL SURPLUS
 # Run outside CI, about 110 CPU minutes. The patch goes into a copy of the project, never into
-# this tree. Every run is made even after a failure, and the target fails at the end.
+# this tree. Every run is made even after a failure, and the target fails at the end. The patch
+# edits bp_ref, which lies inside the drawn core, so these runs take the schematics.
 FORCED := $(BUILD)/forced_ratio
 FORCED_JOBS ?= 2
 
@@ -171,9 +172,9 @@ forced-ratio: $(VENV)/ready
 	$(MAKE) -C $(FORCED)/project rtl extracted
 	cd $(FORCED)/project && \
 	  { signoff sim signoff/braidphase.toml stage --corner tt,slow,fast -j $(FORCED_JOBS) \
-	      --out build/signoff/stage || echo "FAILED: stage"; \
+	      --schematic --out build/signoff/stage || echo "FAILED: stage"; \
 	    signoff sim signoff/braidphase.toml settle startup calibrate --corner tt,slow,fast \
-	      -j $(FORCED_JOBS) --out build/signoff/runs || echo "FAILED: settle, startup or calibrate"; \
+	      -j $(FORCED_JOBS) --schematic --out build/signoff/runs || echo "FAILED: settle, startup or calibrate"; \
 	  } 2>&1 | grep -v '^Warning' > ../log.txt
 	{ cat $(FORCED)/log.txt; echo; cat $(FORCED)/project/build/signoff/stage/spec/table.md \
 	    $(FORCED)/project/build/signoff/runs/spec/table.md; } > $(FORCED)/results.txt

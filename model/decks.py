@@ -104,9 +104,10 @@ rsink iref_src vss 5meg
 viref iref iref_src 0
 vidac idac nidac 0
 vifix ifix nifix 0
-xbias vdda vss nifix icas bbias bp_bias
+xbias vdda vss nifix icas bbias tbias bp_bias
 xref vdda vss nidac icas nbias pbias kbias bp_ref
 xbuffer_reference bbias bbias vss vss sg13_hv_nmos w=12u l=1u ng=2 as=2.2p ad=2.3p ps=14u pd=13u    ; bp_buffer's reference diode
+xtails_reference tbias tbias vss vss sg13_hv_nmos w=36u l=3u ng=2 as=12.24p ad=6.84p ps=73.36u pd=36.76u    ; bp_buffer's copy-tail reference
 
 * LOGIC LEVELS
 ven en vss {vddd}
@@ -148,9 +149,10 @@ REST_SLICE = """
 * SLICE {k}: I_L = {current:.6g} A
 idac{k} vdda idac{k} {current:.9g}
 ifix{k} vdda ifix{k} {fixed:.9g}
-xbias{k} vdda vss ifix{k} icas{k} bbias{k} bp_bias
+xbias{k} vdda vss ifix{k} icas{k} bbias{k} tbias{k} bp_bias
 xref{k} vdda vss idac{k} icas{k} nbias{k} pbias{k} kbias{k} bp_ref
 xbuffer_reference{k} bbias{k} bbias{k} vss vss sg13_hv_nmos w=12u l=1u ng=2 as=2.2p ad=2.3p ps=14u pd=13u
+xtails_reference{k} tbias{k} tbias{k} vss vss sg13_hv_nmos w=36u l=3u ng=2 as=12.24p ad=6.84p ps=73.36u pd=36.76u
 xrest{k} vdda vss nbias{k} icas{k} pbias{k} rcm{k} rcm{k} rest_p{k} rest_n{k} bp_stage
 brcm{k} rcm{k} 0 v=0.5*(v(rest_p{k}) + v(rest_n{k}))
 """
@@ -159,7 +161,7 @@ STAGE_SLICE = """
 * SLICE {k}: I_L = {current:.6g} A, rest point {rest:.6f} V, tail {tail:.6f} V
 idac{k} vdda idac{k} {current:.9g}
 ifix{k} vdda ifix{k} {fixed:.9g}
-xbias{k} vdda vss ifix{k} icas{k} bbias{k} bp_bias
+xbias{k} vdda vss ifix{k} icas{k} bbias{k} tbias{k} bp_bias
 xref{k} vdda vss idac{k} icas{k} nbias{k} pbias{k} kbias{k} bp_ref
 
 * stage under test, every port held by a source that also carries the AC drive
@@ -178,7 +180,7 @@ vtail{k} tail_src{k} xdut{k}.tail dc 0 ac 0
 
 * loads of phase a in bp_top: the core's devices, the followers and the clock tap
 {phase_devices}
-xbuffer{k} vdda vss bbias{k} out_p{k} out_n{k} rcm{k} rcm{k} rcm{k} rcm{k} oa_p{k} oa_n{k} ob_p{k} ob_n{k} oc_p{k} oc_n{k} bp_buffer
+xbuffer{k} vdda vss bbias{k} tbias{k} out_p{k} out_n{k} rcm{k} rcm{k} rcm{k} rcm{k} oa_p{k} oa_n{k} ob_p{k} ob_n{k} oc_p{k} oc_n{k} bp_buffer
 xclock{k} vddd vss oa_p{k} clk_raw{k} bp_clkgen
 
 * The three stages of the ring load the bias lines in balance, so the lines carry no signal
@@ -301,9 +303,10 @@ isink iref_src vss 20u
 rsink iref_src vss 5meg
 viref iref iref_src 0
 xdac vdda vddd vss iref en kick code7 code6 code5 code4 code3 code2 code1 code0 idac ifix en_hv kick_hv bp_dac
-xbias vdda vss ifix icas bbias bp_bias
+xbias vdda vss ifix icas bbias tbias bp_bias
 xref vdda vss idac icas nbias pbias kbias bp_ref
 xbuffer_reference bbias bbias vss vss sg13_hv_nmos w=12u l=1u ng=2 as=2.2p ad=2.3p ps=14u pd=13u
+xtails_reference tbias tbias vss vss sg13_hv_nmos w=36u l=3u ng=2 as=12.24p ad=6.84p ps=73.36u pd=36.76u
 ven en vss {{vddd}}
 vkick kick vss 0
 {code_levels(code)}
