@@ -216,3 +216,174 @@ and their flow figures from one `signoff sim` run of the flow bench.
        of bp_top is read only for the comparison.
      - row model_agreement; planted fault tests/faults/dac_bits_swapped.patch, which only the
        five-code run can see
+
+Review of the drawn core, the model and the flow
+------------------------------------------------
+
+The signed-off design was read again as netlists, layout, model and logic, and run outside CI
+where a finding needed a figure. The failing cases below are the review's. The fixes were made in
+one piece of work, and each figure in the fix column names the run that made it; the CI run of the
+whole suite repeats the rows named in the last column (README, Results).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R22
+     - The core's vss and vdda buses were 0.6 um of metal3 fed from one end. At tt and code 255 a
+       DC solve of the core extracted with wire resistance put the tail sources 13 to 17, 33 to
+       36 and 43 to 44 mV above the vss port for stages a, b and c, and stages b and c's outputs
+       9.4 and 15.0 mV above stage a's, so their loads carried about 30% and 44% less current. A
+       transient of that extraction oscillated at code 0 only and settled to a static point from
+       code 36 up.
+     - serious
+     - The references of the tails and of the load sources moved into the core (bp_ref), so that
+       bp_bias sends idac and icas as currents. Each stage has a metal5 plate over its tails and
+       one over its sources, reached through via arrays and joined to the ports in the middle of
+       the core by TopMetal1 and TopMetal2 straps, stage b joined only under the ports. The
+       tail reference, the source reference and the copy stack each sit on the plate of the
+       devices they mirror, and the copy stack's current returns on a line of its own. At code
+       255 and fast the tail straps sit 1.16 to 1.25 mV above the port and the tail reference
+       0.94 mV, so the branches differ by about 0.3 mV (DC solve of the core extracted with wire
+       resistance, room-temperature resistance).
+     - row core_cm_spread of the core supply configuration, the spread of the three stages'
+       output common mode at code 255, at most 0.35 mV at tt, slow and fast (2% of one load's
+       current moves it 0.55 to 0.71 mV); ``make core-rc``, the core bench on the extraction
+       with wire resistance at codes 0, 128 and 255 at every corner (doc/core_rc.txt)
+   * - R21
+     - bp_cal raised en on the first reference edges after start, while the startup and clock
+       benches raised it 300 ns after the supplies. With en at 60 ns the ring at fast settled at
+       252.1 ns, and five samples with en at 100 ns took 214 to 258 ns.
+     - serious
+     - bp_cal synchronises rst_n into each clock domain and holds the first en for BIAS_CYCLES
+       (11) reference cycles after the synchronised release, so en rises on the 14th reference
+       edge after rst_n. With rst_n released at 50 ns that edge is at 325 ns, and the startup,
+       clock and settle benches raise en and kick then. By 325 ns icas, nbias and pbias are
+       within 1% of final at every corner (278 ns after iref at slow, the latest), while the
+       stage currents are still 2.5 to 3.4% high (design run of bp_top, schematic core).
+     - row startup (5 samples at each corner) with en at 325 ns; logic bench case that counts
+       the reference edges from reset to en with start high; ``make crossings-long``
+   * - R25
+     - FINAL_LOW = 77 raised no cal_error for a ring at 237.5 MHz (76 periods in the window), 5%
+       slow. The logic bench never held the model's curves to 4%.
+     - serious
+     - The final-count window is derived from the target as ceil(0.96 t) + 1 to
+       floor(1.04 t) - 1, 78 to 82 at 80. The bench now requires every curve of the model's
+       file to end within 4% with no cal_error, and runs rings 5% slow and 5% fast at every
+       code, which must end in cal_error.
+     - row logic_bench
+   * - R23
+     - The planted logic fault (the upper count wraps) was caught only by a synthetic 1.7 GHz
+       ring, and every corner and model-curve case passed with it applied.
+     - serious
+     - A second planted fault, tests/faults/bit_decision_inclusive.patch, clears a bit when the
+       trial count equals the target. The bench's own search on the model's curves finds the
+       code one step low on every curve (16 failures in a patched copy). The 1.7 GHz case stays
+       as an ordinary case, and upper_count_wraps stays planted.
+     - row logic_bench, through the fault's entry
+   * - R24
+     - The planted model fault swapped two DAC bits inside bp_top, which the model's decks never
+       see, so only the transistor side of model_agreement moved.
+     - serious
+     - The swap stays as the proof that nothing is fitted to bp_top. A second fault,
+       tests/faults/dac_bit_weights.patch, exchanges the unit counts of bits 5 and 6 inside
+       bp_dac, so the currents after bit 6 jump from 63 to 96 units. The model reads the DAC from
+       its own deck, and its 16-cycle calibrated error rose to 11.6% at tt in a patched copy
+       (extracted core), against at most 0.76% without the patch.
+     - new row short_window_error (model, at most 4%), through the fault's entry
+   * - R26
+     - The mixer-copy tails carried 281 uA against 311 uA at slow, with their node at 0.38 to
+       0.42 V against about 0.8 V on the reference diode.
+     - moderate
+     - The error is channel-length modulation (-6.4% at slow, +6.2% at fast with 1 um devices),
+       not width. The copy tails have a line of their own (tbias) with a 36/3 um reference fed
+       with 25 uA from bp_bias, and each tail is 432/3 um. The follower sinks keep their 1 um
+       line, which would otherwise take over a microsecond to charge.
+     - new row copy_tail_error (at most 3%), buffer bench at every corner and crossing
+   * - R27
+     - The core bench fed ideal idac and ifix, ideal 50 ps en and kick steps and no buffer load;
+       the DAC fixture loaded idac with a small diode and 300 fF; the stage bench drove from
+       ideal sources with no next-pair base current.
+     - moderate
+     - The core bench takes idac from cascoded 1/2 um PMOS units with the DAC's cascode bias,
+       icas through copies of the bias block's mirrors, en_hv and kick_hv through hv inverters
+       like the DAC's level-shifter outputs, and loads every ring net with a buffer follower
+       (benches/core_feed.inc). These are copies of the blocks' devices and not the blocks
+       themselves, because a configuration of kind analog judges its rows on drawn blocks only.
+       The DAC fixture loads idac with the core at rest and ifix with bp_bias. The stage bench
+       drives each stage from a stage, loads it with the next pair and the stage capacitors, and
+       the buffer bench takes its bias from bp_dac, bp_bias and bp_ref. idac and ifix in the
+       stage bench stay ideal with 500 kohm, because the bench needs I_L exactly.
+     - core, dac, dac_settle, stage and buffer benches
+   * - R28
+     - The core configuration simulated Magic's raw netlist with self-heating on, and the
+       whole-circuit benches the merged one with it off. merge_fingers.py never reset at
+       ``.subckt`` and would have accepted half of Magic's capacitance.
+     - moderate
+     - Every configuration simulates a merged netlist, capacitance only for the ring and with
+       wire resistance for the supply check. merge_fingers.py starts afresh at each ``.subckt``,
+       refuses devices outside one, and requires the capacitance, the resistor count and the
+       junction areas to come out as they went in.
+     - tests/test_merge_fingers.py; core and supply rows
+   * - R29
+     - Wiring on the ring nets ran from 101 fF (a_p) to 141 fF (c_n), and the bipolar rows had no
+       end dummies.
+     - moderate
+     - Each stage's capacitors sit under it on straight 3 um leads, and the ring tracks run the
+       whole core at 2 um pitch between vss shields, with neighbouring tracks 60 degrees apart.
+       Wiring is now 172.9 to 184.6 fF per ring net (about 55 fF more on each). An end dummy
+       npn13G2 sits at each end of each bipolar row, in the schematic too.
+     - extraction of the core configuration (wiring per ring net); LVS; phase row
+   * - R30
+     - The phase-noise estimate left out the DAC and reference noise, applied the bias noise
+       shared by all sources and tails as independent noise, and counted the pair's shot noise
+       twice. The text said flicker noise was left out.
+     - moderate
+     - One noise deck holds the DAC at the calibrated code, bp_bias, bp_ref and three stages.
+       Each device is counted once: loads and sources at their outputs, pair collector noise
+       between output and tail, tail devices at the tail, and the whole bias chain and DAC as
+       one coherent modulation of the ring. The 1 MHz densities hold flicker noise. The rppd
+       and rhigh resistors make their 4kTR noise in .noise. The stretch row stays unmet: at a
+       fixed frequency the noise goes as 1/(I_L A^2) with the swing pinned, so the missing
+       15 dB need about 30 times the core current, far beyond the 20 mW row.
+     - model bench (phase_noise, printed, gating nothing); tests/test_model_bench.py
+   * - R31
+     - The flow counted routing DRC, antenna and unrouted nets only. rst_n was released into the
+       oscillator domain with no synchroniser. phase_response had no known-answer test.
+     - moderate
+     - The flow bench also counts slew, capacitance and fanout violations and unconstrained
+       endpoints, into the one violations figure. rst_n is synchronised into both domains by two
+       flops each. tests/test_model_phase_response.py injects charge on two nodes at three
+       points of a limit cycle and compares the phase shift with the response.
+     - row flow_violations; flow setup and hold slack; script tests
+   * - R32
+     - The power row covered bp_top and left out bp_cal.
+     - moderate
+     - The flow bench prints bp_cal's power at 250 MHz from report_power on the routed layout
+       with the typical library (power_250mhz_typical_mw, an estimate with the tool's default
+       activities). The datasheet gives it beside the power row, which stays on bp_top.
+     - flow bench
+   * - R33
+     - Comments disagreed with the devices: the kick source is 0.225 I_L, not I_L/4; the DC loop
+       gain is about -16, not -27; the cold crossing was called fast process; the self-heating
+       note named the wrong device. The README still said the model's curves were absent.
+     - moderate
+     - Corrected. The self-heating note names the buffer's shared collector diode (1.40 mW at
+       slow) and the single-unit followers (about 2.6 K rise at slow), from a transient of
+       bp_top with en low (schematic).
+     - reading
+
+Two smaller findings of the same review:
+
+- .ci/run checked PYTHON_EXE only where a plot or the layout needed it. It now checks it with the
+  other tools at its start, so that a machine without a Python that has the klayout module fails
+  with one line.
+- ``make crossings-long`` ran the start-up samples at the cold crossing only, because a sampled
+  row without ``corners`` runs at the first corner. The row now names both crossings. Run once
+  with en at 325 ns (schematic core, 5 samples each), start-up took 72.9 to 83.4 ns at cold and
+  101.7 to 115.8 ns at hot.
