@@ -222,8 +222,9 @@ Review of the drawn core, the model and the flow
 
 The signed-off design was read again as netlists, layout, model and logic, and run outside CI
 where a finding needed a figure. The failing cases below are the review's. The fixes were made in
-one piece of work, and each figure in the fix column names the run that made it; the CI run of the
-whole suite repeats the rows named in the last column (README, Results).
+one piece of work, and each figure in the fix column names the run that made it. The CI run of
+commit 384df65 met every row named in the last column and caught every planted fault named there
+(README, Results).
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +267,8 @@ whole suite repeats the rows named in the last column (README, Results).
        clock and settle benches raise en and kick then. By 325 ns icas, nbias and pbias are
        within 1% of final at every corner (278 ns after iref at slow, the latest), while the
        stage currents are still 2.5 to 3.4% high (design run of bp_top, schematic core).
-     - row startup (5 samples at each corner) with en at 325 ns; logic bench case that counts
+     - row startup (5 samples at each corner) with en at 325 ns, 77.5 to 103.5 ns in the CI run
+       of 384df65; logic bench case that counts
        the reference edges from reset to en with start high; ``make crossings-long``
    * - R25
      - FINAL_LOW = 77 raised no cal_error for a ring at 237.5 MHz (76 periods in the window), 5%
@@ -349,8 +351,9 @@ whole suite repeats the rows named in the last column (README, Results).
        between output and tail, tail devices at the tail, and the whole bias chain and DAC as
        one coherent modulation of the ring. The 1 MHz densities hold flicker noise. The rppd
        and rhigh resistors make their 4kTR noise in .noise. The stretch row stays unmet: at a
-       fixed frequency the noise goes as 1/(I_L A^2) with the swing pinned, so the missing
-       15 dB need about 30 times the core current, far beyond the 20 mW row.
+       fixed frequency the noise goes as 1/(I_L A^2) with the swing pinned, so the 14.5 dB
+       missing at slow (-85.5 dBc/Hz, CI run of 384df65) need about 28 times the core current,
+       far beyond the 20 mW row.
      - model bench (phase_noise, printed, gating nothing); tests/test_model_bench.py
    * - R31
      - The flow counted routing DRC, antenna and unrouted nets only. rst_n was released into the

@@ -10,23 +10,22 @@ input pair, and one phase is squared up on the logic supply as the counter's clo
 
 - 250 MHz within 4% after calibration, from -40 to 125 C, 3.0 to 3.6 V and 1.08 to 1.32 V
 - three differential phases 120 degrees apart (b leads a, c leads b)
-- third harmonic of oa - ob at or below -65 dBc at 250 MHz, because the thirds of the phases cancel
-- start-up within 103 ns of en at code 0, calibration done 5.24 us after start
-- 15.6 mW at tt, 3.3 V and 250 MHz
-- drawn core of 58,162 um2
+- third harmonic of oa - ob at or below -64 dBc at 250 MHz, because the thirds of the phases cancel
+- start-up within 104 ns of en at code 0, calibration done 5.51 us after rst_n is released
+- 15.7 mW at tt, 3.3 V and 250 MHz, and about 0.38 mW more in bp_cal
+- drawn core of 59,010 um2 with a star-fed supply and the references of its own mirrors
 
-Every transistor figure in this datasheet comes from the CI run of commit 0c4ce56 on a clean clone
-(`.ci/run`, which runs `signoff run` on signoff/braidphase.toml, signoff/core.toml and
-signoff/crossings.toml). Model figures are marked as such and come from the model bench of the
-CI run of commit 6c29b65 (README, Model).
+Every transistor, model and flow figure in this datasheet comes from the CI run of commit 384df65
+on a clean clone (`.ci/run`, which runs `signoff run` on every configuration in signoff/), unless
+its text names another run. Model figures are marked as such.
 
 ## Block diagram
 
 ```
-                  code[7:0]                       en, kick
- iref --> bp_dac --idac--> bp_bias --bias--> bp_core --a,b,c--> bp_buffer --oa,ob,oc--> mixer copies
-            ^ code           ifix --------------^ (3 stages, 6 x 2.4 pF)    | oa_p
-            |                                                              v cap_cmim
+                  code[7:0]                         en, kick
+ iref --> bp_dac --idac----------------------> bp_core --a,b,c--> bp_buffer --oa,ob,oc--> mixer copies
+            ^ code  --ifix--> bp_bias --icas------^ (3 stages,        ^   | oa_p
+            |                         --bbias, tbias-------------------+   v cap_cmim
          bp_cal (SystemVerilog, ref_clk 50 MHz) <-------- osc_clk <------ bp_clkgen (vddd)
 ```
 
@@ -34,7 +33,12 @@ Each stage is an inverting npn13G2 pair with a cascoded tail of 3 I_L, two diode
 and a 2.4 pF cap_cmim on each side, and a PMOS source of 0.9 I_L on each output. The tail is 11%
 over three sources, which bounds the swing and sets the stage gain near 2.5. The ring is closed
 straight, so it cannot latch. While en is low the ring stays biased and a switch shorts a_p to
-a_n. When en rises, kick draws I_L/4 from a_p for two reference cycles to start it.
+a_n. When en rises, kick draws 0.225 I_L from a_p for two reference cycles to start it.
+
+Currents pass between the blocks, not gate voltages. idac goes straight to the tail reference
+inside the core, which also holds the load-source reference, the cascode diode fed by icas and the
+kick bias (bp_ref), each beside the devices it feeds. bp_bias sends the fixed currents: icas to the
+core, bbias to the buffer's followers and tbias to its mixer-input copy tails.
 
 ## Pins
 
@@ -62,14 +66,14 @@ through sg13g2_buf_2.
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
 | ref_clk | input | ref_clk | 50 MHz reference |
-| rst_n | input | asynchronous | low resets, outputs low, code 0 |
+| rst_n | input | asynchronous | low resets, outputs low, code 0; released into each clock domain through two flops |
 | start | input | ref_clk (synchronised) | level: rise starts a calibration, fall stops the source |
 | osc_clk | input | osc_clk | from bp_top, counted in the window |
 | code[7:0] | output | ref_clk | to code7 to code0 |
 | en | output | ref_clk | to en |
 | kick | output | ref_clk | to kick |
 | ready | output | ref_clk | high when the search is done |
-| cal_error | output | ref_clk | high with ready when the final count is outside 77 to 81 or the ring is dead |
+| cal_error | output | ref_clk | high with ready when the final count is outside 78 to 82 or the ring is dead |
 
 ## Operating conditions
 
@@ -92,25 +96,31 @@ specification's, and the crossings are where the ring runs fastest (cold) and sl
 | cold | ss | 3.6 V | -40 C | bcs | 1.08 V | crossings |
 | hot | ff | 3.0 V | 125 C | wcs | 1.32 V | crossings |
 
-The supplies and iref must be up for 300 ns before en rises, because the bias block's cascode line
-charges from a 20 uA source. The startup and clock benches raise en 300 ns after the supplies. The
-calibrate bench raises start 120 ns after iref is up and en follows about 55 ns later, and the
-first window still opens 460 ns after en.
+rst_n must be released no earlier than when the supplies and iref are up. bp_cal then holds en
+low for BIAS_CYCLES, so en rises on the 14th reference edge after rst_n, 325 ns with rst_n
+released at 50 ns. By then icas, nbias and pbias are within 1% of their final values at every
+corner (278 ns after iref at slow, the latest), while the stage currents are still 2.5 to 3.4%
+high and settle to 1% 349 to 375 ns after iref (design run of bp_top with en held low, schematic
+core). The startup, clock and settle benches raise en at 325 ns and kick to 365 ns, as bp_cal
+does with start high from reset. The calibrate bench releases rst_n at 50 ns and raises start at
+150 ns, and en follows at 325 ns.
 
 ## Start-up and calibration
 
-bp_cal treats start as a level, synchronised by two flops. Its rise clears ready and cal_error,
-sets the code to 0 and raises en and kick. Holding start high keeps the ring running, and its
+bp_cal treats start as a level, synchronised by two flops. Once the bias wait after reset has
+passed, its rise clears ready and cal_error, sets the code to 0 and raises en and kick. Holding start high keeps the ring running, and its
 fall lowers en, kick, ready and cal_error at any point and keeps the code.
 
 The search sets one bit per trial from the MSB down. Each trial waits for the ring to settle,
 counts osc_clk for a window of 16 reference cycles (80 counts at 250 MHz), and clears the trial bit
 when the count exceeds 80. A ninth window counts at the held code, and cal_error is raised with
-ready if that count lies outside 77 to 81. A window whose handshake does not return within 15
+ready if that count lies outside ceil(0.96 t) + 1 to floor(1.04 t) - 1 for the target t, 78 to 82
+at 80, which keeps the ring within 4% whichever way the window's quantization fell. A window whose handshake does not return within 15
 cycles, as with a dead ring, ends the search with cal_error.
 
 | Step | Reference cycles | Time | Parameter of bp_cal |
 |---|---|---|---|
+| rst_n to the first en, on the 14th reference edge | 13 to 14 | 260 to 280 ns | BIAS_CYCLES, with the reset and start synchronisers |
 | kick high after en | 2 | 40 ns | KICK_CYCLES |
 | en to the first code step (code 128) | 16 | 320 ns | STARTUP_CYCLES |
 | code step to window open | 7 | 140 ns | SETTLE_CYCLES + 1 |
@@ -118,22 +128,22 @@ cycles, as with a dead ring, ends the search with cal_error.
 | one trial, with the handshake and read | 27 | 540 ns | |
 | dead-ring time-out after the window closes | 15 | 300 ns | TIMEOUT_CYCLES |
 
-In every calibrate run start rose at 150 ns and ready at 5386 ns, 5.24 us later. That is the
-synchroniser, the 320 ns wake-up and nine windows of 27 cycles each, from which the trial length
-above is taken.
+In every calibrate run rst_n rose at 50 ns, en at 325 ns and ready at 5506 ns. That is the bias
+wait, the 320 ns wake-up and nine windows of 27 cycles each, from which the trial length above is
+taken.
 
 | Calibrate run (whole circuit, bp_cal in d_cosim) | tt | slow | fast |
 |---|---|---|---|
-| final code | 83 | 64 | 109 |
-| first-trial count (code 128) | 103 | 115 | 88 |
-| final count | 80 | 81 | 80 |
+| final code | 82 | 63 | 109 |
+| first-trial count (code 128) | 103 | 115 | 87 |
+| final count | 80 | 80 | 79 |
 | cal_error | 0 | 0 | 0 |
-| ready after start | 5.24 us | 5.24 us | 5.24 us |
-| frequency after ready (40 periods of oa) | 250.93 MHz | 251.46 MHz | 250.54 MHz |
+| ready | 5506 ns | 5506 ns | 5506 ns |
+| frequency after ready (40 periods of oa) | 248.59 MHz | 249.13 MHz | 249.76 MHz |
 
 ## Electrical characteristics
 
-All figures are from the CI run of commit 0c4ce56. Typ is the tt figure. Min and max are taken
+All figures are from the CI run of commit 384df65. Typ is the tt figure. Min and max are taken
 over the corners and crossings listed in the last but one column. Where a row has mismatch samples,
 typ gives the range over the tt samples.
 
@@ -143,8 +153,9 @@ The netlist column says what was simulated:
   merged into multi-finger devices by scripts/merge_fingers.py) and every other block as its
   schematic with junction areas and estimated wire loads. Every run folder of these benches holds
   that core in its cells.spice.
-- Magic extraction: bp_core alone as Magic extracted it, fed from a mirror of the bias block's
-  devices in the deck (signoff/core.toml).
+- extracted core alone: bp_core as above, fed and loaded by copies of the DAC's, bias block's and
+  buffer's devices in the deck (signoff/core.toml), or extracted with wire resistance
+  (signoff/core_supply.toml).
 - schematic: the block alone as its schematic.
 
 signoff prints "met on the schematic" for every row of a models configuration, including the rows
@@ -154,69 +165,291 @@ whose benches simulate the extracted core.
 
 | Parameter | Min | Typ | Max | Limit | Unit | Over | Netlist, bench |
 |---|---|---|---|---|---|---|---|
-| calibrated frequency | 250.54 | 250.93 | 251.46 | 240 to 260 | MHz | tt, slow, fast | extracted core, calibrate |
-| frequency at code 0 | 84.98 (hot) | 115.73 | 162.68 (cold) | at most 200 | MHz | all five | extracted core, range |
-| frequency at code 255 | 358.18 (hot) | 505.13 | 718.76 (cold) | at least 320 | MHz | all five | extracted core, range |
-| start-up at code 0, 5 samples a corner | 81.07 (slow) | 85.81 to 94.06 | 102.81 (fast) | at most 300 | ns | tt, slow, fast | extracted core, startup |
-| core amplitude at code 0, least of a, b and c | 61.3 (slow) | 78.0 to 101.6 | 132.7 (fast) | | mV | tt, slow, fast | extracted core, startup |
-| clock start at code 0 | 9.66 (tt) | 9.66 | 19.74 (slow) | at most 300 | ns | tt, slow, fast | extracted core, clock |
-| clock start at code 128 | 9.06 (fast) | 44.09 | 55.99 (cold) | at most 300 | ns | tt, slow, fast, cold | extracted core, clock |
-| phase spacing error, 20 samples, code 105 | 0.03 | 0.03 to 0.53 | 0.53 | at most 3 | deg | tt | extracted core, phase |
-| third harmonic of oa - ob at 250 MHz | -70.50 (tt) | -70.50 | -65.65 (fast) | at most -40 | dBc | tt, slow, fast | extracted core, hd3 |
-| fifth harmonic of oa - ob | -45.55 (fast) | -44.97 | -44.97 (tt) | | dBc | tt, slow, fast | extracted core, hd3 |
-| total distortion of oa - ob, orders 2 to 9 | -45.44 (fast) | -44.90 | -44.90 (tt) | | dBc | tt, slow, fast | extracted core, hd3 |
-| buffered amplitude after calibration (oa, differential) | 78.4 (slow) | 97.9 | 127.4 (fast) | | mV | tt, slow, fast | extracted core, calibrate |
-| largest npn13G2 Vce | 0.89 (fast) | 0.96 | 0.99 (slow) | at most 1.5 | V | tt, slow, fast | extracted core, stress |
-| power at 250 MHz, 3.3 V | | 15.64 | | at most 20 | mW | tt | extracted core, power |
-| ring settling after a code step | 53.6 (slow) | 62.9 | 76.0 (fast) | at most 140 | ns | tt, slow, fast | extracted core, settle |
+| calibrated frequency | 248.59 (tt) | 248.59 | 249.76 (fast) | 240 to 260 | MHz | tt, slow, fast | extracted core, calibrate |
+| frequency at code 0 | 84.70 (hot) | 115.38 | 162.16 (cold) | at most 200 | MHz | all five | extracted core, range |
+| frequency at code 255 | 357.00 (hot) | 503.49 | 716.26 (cold) | at least 320 | MHz | all five | extracted core, range |
+| start-up at code 0, 5 samples a corner, en at 325 ns | 77.51 (slow) | 84.38 to 91.75 | 103.50 (fast) | at most 300 | ns | tt, slow, fast | extracted core, startup |
+| core amplitude at code 0, least of a, b and c | 73.3 (slow) | 92.4 to 100.2 | 131.5 (fast) | | mV | tt, slow, fast | extracted core, startup |
+| clock start at code 0 | 9.87 (tt) | 9.87 | 19.85 (slow) | at most 300 | ns | tt, slow, fast | extracted core, clock |
+| clock start at code 128 | 9.22 (fast) | 44.64 | 56.77 (slow) | at most 300 | ns | tt, slow, fast, cold | extracted core, clock |
+| phase spacing error, 20 samples, code 105 | 0.02 | 0.02 to 0.62 | 0.62 | at most 3 | deg | tt | extracted core, phase |
+| third harmonic of oa - ob at 250 MHz | -71.04 (slow) | -64.90 | -64.90 (tt) | at most -40 | dBc | tt, slow, fast | extracted core, hd3 |
+| fifth harmonic of oa - ob | -45.59 (fast) | -45.01 | -45.01 (tt) | | dBc | tt, slow, fast | extracted core, hd3 |
+| total distortion of oa - ob, orders 2 to 9 | -45.44 (fast) | -44.87 | -44.87 (tt) | | dBc | tt, slow, fast | extracted core, hd3 |
+| buffered amplitude after calibration (oa, differential) | 77.6 (slow) | 96.9 | 126.2 (fast) | | mV | tt, slow, fast | extracted core, calibrate |
+| largest npn13G2 Vce | 1.16 (fast) | 1.20 | 1.20 (tt) | at most 1.5 | V | tt, slow, fast | extracted core, stress |
+| power at 250 MHz, 3.3 V | | 15.72 | | at most 20 | mW | tt | extracted core, power |
+| ring settling after a code step | 56.1 (slow) | 63.8 | 74.7 (fast) | at most 140 | ns | tt, slow, fast | extracted core, settle |
+| bp_cal power at 250 MHz, typical library, estimate | | 0.377 | | | mW | typical library | routed layout, flow |
 
-The hd3 bench trims the code to 250 MHz in up to three runs: code 82 at 250.49 MHz (tt), 63 at
-250.91 MHz (slow) and 108 at 249.63 MHz (fast). Power at tt is 4.71 mA from vdda and 0.07 mA from
-vddd at 250.5 MHz. The buffered amplitudes are those that scripts/plot_phases.py prints for the
-last 20 ns of each calibrate run (half the peak-to-peak value), and the three phases of a run lie
-within 2 mV of each other. The phase bench runs untrimmed at code 105 (284 MHz at tt). The fifth
-harmonic, not the third, sets the distortion of oa - ob.
+The hd3 bench trims the code to 250 MHz in up to three runs: code 82 at 249.73 MHz (tt), 63 at
+250.18 MHz (slow) and 109 at 250.14 MHz (fast). Power at tt is 4.74 mA from vdda and 0.07 mA from
+vddd at 249.8 MHz. The power row covers bp_top. bp_cal adds about 0.38 mW at 250 MHz, estimated by
+report_power on the routed layout with the tool's default switching activities. The buffered
+amplitudes are those that scripts/plot_phases.py prints for the last 20 ns of each calibrate run
+(half the peak-to-peak value), and the three phases of a run lie within 0.4 mV of each other. The
+phase bench runs untrimmed at code 105 (268 to 303 MHz over the tt samples). The fifth harmonic,
+not the third, sets the distortion of oa - ob. The largest Vce is on a mixer-input copy in the
+stress run that brings vddd up first, about 50 to 150 ns after vdda has reached its value, while
+the copy-tail line is still charging.
 
 ### Blocks
 
 | Parameter | Min | Typ | Max | Limit | Unit | Over | Netlist, bench |
 |---|---|---|---|---|---|---|---|
-| stage gain at codes 0, 80 and 255 | 2.513 (fast) | 2.519 to 2.549 | 2.578 (slow) | 2.3 to 2.8 | | all five | schematic, stage |
+| stage gain at codes 0, 80 and 255 | 2.486 (hot) | 2.512 to 2.541 | 2.574 (slow) | 2.3 to 2.8 | | all five | schematic, stage |
 | tail surplus over three load sources | 10.92 (hot) | 10.97 | 11.00 (cold) | at least 5 | % | all five | schematic, stage |
-| tail surplus, 20 samples | 8.38 (tt) | 8.38 to 12.25 | 12.25 (tt) | at least 5 | % | tt, hot | schematic, stage |
+| tail surplus, 20 samples | 7.15 (tt) | 7.15 to 11.87 | 11.87 (tt) | at least 5 | % | tt, hot | schematic, stage |
 | DAC step error at codes 1, 64, 128 and 255 | 3e-7 (cold) | 5e-7 | 7e-5 (fast) | at most 2 | LSB | all five | schematic, dac |
 | DAC step error, 20 samples | 0.017 | 0.017 to 0.947 | 0.947 | at most 2 | LSB | tt | schematic, dac |
-| DAC settling after the 127 to 128 step | 2.31 (fast) | 2.37 | 3.34 (slow) | at most 40 | ns | tt, slow, fast | schematic, dac_settle |
+| DAC settling after the 127 to 128 step | 2.18 (fast) | 2.26 | 3.31 (slow) | at most 40 | ns | tt, slow, fast | schematic, dac_settle |
 | largest npn13G2 Vce in bp_buffer | 0.76 (fast) | 0.85 | 0.91 (slow) | at most 1.5 | V | all five | schematic, buffer |
+| mixer-input copy tail against 12 times its reference | 0.40 (tt) | 0.40 | 2.48 (slow) | at most 3 | % | all five | schematic, buffer |
 
-At the hot crossing the 20 tail surplus samples lie between 8.69% and 12.20%.
+The stage bench drives each stage from a stage and loads it with the next pair and the stage
+capacitors, and takes the gain from a DC sweep at the stage's own balance point. At the hot
+crossing the 20 tail surplus samples lie between 7.61% and 11.81%.
 
 ### Drawn core
 
 | Parameter | Min | Typ | Max | Limit | Unit | Over | Netlist, bench |
 |---|---|---|---|---|---|---|---|
-| ring frequency at the code-0 bias, I_L = 64 uA | 94.14 (fast) | 110.93 | 128.75 (slow) | at most 200 | MHz | tt, slow, fast | Magic extraction, core |
-| ring frequency at the code-255 bias, I_L = 319 uA | 429.93 (fast) | 493.25 | 540.90 (slow) | at least 320 | MHz | tt, slow, fast | Magic extraction, core |
-| area | | 58,162 | | | um2 | | layout |
+| ring frequency at the code-0 bias | 98.01 (fast) | 115.46 | 133.37 (slow) | at most 200 | MHz | tt, slow, fast | extracted core alone, core |
+| ring frequency at the code-255 bias | 444.54 (fast) | 510.08 | 559.38 (slow) | at least 320 | MHz | tt, slow, fast | extracted core alone, core |
+| spread of the three stages' output common mode at code 255 | 0.039 (slow) | 0.043 | 0.047 (fast) | at most 0.35 | mV | tt, slow, fast | extracted core alone with wire resistance, core_dc |
+| wiring capacitance | | 2,636 | | | fF | | extraction |
+| wiring on a ring net | 172.9 (c_n) | | 184.6 (b_n) | | fF | | extraction (commit fdadb2e) |
+| area | | 59,010 | | | um2 | | layout |
 
-In the same run signoff/core.toml found zero DRC errors in the kit's KLayout deck and a unique LVS
-match against cells/bp_core.spice, and ended in SIGNOFF PASS. signoff/crossings.toml ended in
-SIGNOFF PASS. The Icarus logic bench reported 0 failures and 0 unknown outputs after reset.
+In the same run signoff/core.toml and signoff/core_supply.toml found zero DRC errors in the kit's
+KLayout deck and a unique LVS match against cells/bp_core.spice, and ended in SIGNOFF PASS, with
+the planted layout fault (tests/faults/cascode_via_missing.patch) caught by LVS.
+signoff/crossings.toml and signoff/braidphase.toml ended in SIGNOFF PASS. The Icarus logic bench
+reported 0 failures and 0 unknown outputs after reset.
+
+## Drawn core
+
+bp_core is drawn by one Magic script, layout/bp_core.tcl, which `make layout` runs to write
+build/layout/bp_core.gds. It places kit devices only: the MOS, rppd and cap_cmim from the kit's
+Magic generators with no guard ring, and npn13G2 from the kit's cell in sg13g2_pr.gds. Magic
+leaves the rppd's EXTBlock layer out of its GDS, so scripts/gds_extblock.py adds it afterwards.
+
+Each stage is a row of npn13G2 (both diode loads at each end, the pair interdigitated ABBA about
+the row's centre and an end dummy at each end of the row), the two load sources above it and the
+tail with its cascode below. The three stages sit side by side, each with its two capacitors under
+it on straight 3 um leads. The ring nets run the whole core on metal3 tracks at 2 um pitch
+between vss shields, with neighbouring tracks 60 degrees apart in phase, and the hold switch and
+the kick sink with its five dummies take them from the channel under the stages.
+
+The supply is a star. Each stage has a metal5 plate over its tails and one over its sources,
+reached from every strap through via arrays, and the plates meet the vss and vdda ports in the
+middle of the core on TopMetal1 and TopMetal2 straps, stages a and c on their own halves and stage
+b only under the ports. bp_ref's devices sit on the plates of the devices they mirror: the tail
+reference and the cascode diode beside stage b's tails, the copy stack beside stage c's, the
+load-source reference beside stage b's sources and the kick bias beside stage a. The copy stack's
+current returns on a line of its own, so the pbias gate line carries none, and icas enters at the
+cascode diode. Every port is labelled on metal in the top cell.
+
+`make extracted` merges the fingers of Magic's extraction into multi-finger devices and turns
+npn13G2 self-heating off, as in the schematic, for the capacitance-only netlist that every ring
+bench simulates and for the netlist with wire resistance that the supply check simulates.
+scripts/merge_fingers.py requires the capacitance, the resistor count and the junction areas to
+come out as they went in.
+
+| Configuration | Checks | Row on the core alone |
+|---|---|---|
+| signoff/core.toml | DRC, LVS, capacitance-only extraction, planted layout fault | ring frequency at the bias of codes 0 and 255 (core_low, core_high) |
+| signoff/core_supply.toml | DRC, LVS, extraction with wire resistance | spread of the three stages' output common mode at code 255 (core_cm_spread), at most 0.35 mV |
+
+One percent of a load's current moves its output by about 0.26 mV, so the supply row fails a stage
+whose load current is 2% off (0.55 mV at tt and 0.71 mV at fast with 2% of stage b's load current
+drawn off, design runs of the supply deck with load_error = 0.02). The core bench feeds the core
+from copies of the DAC's and bias block's output devices and loads every ring net with a buffer
+follower (benches/core_feed.inc), because a configuration of kind analog judges its rows on drawn
+blocks only.
+
+| Corner | core_low, code 0 (at most 200 MHz) | core_high, code 255 (at least 320 MHz) | core_cm_spread (at most 0.35 mV) |
+|---|---|---|---|
+| tt | 115.46 MHz | 510.08 MHz | 0.043 mV |
+| slow | 133.37 MHz | 559.38 MHz | 0.039 mV |
+| fast | 98.01 MHz | 444.54 MHz | 0.047 mV |
+
+These come from the CI run of commit 384df65, on the extracted core alone. In a DC solve of the
+core extracted with wire resistance at code 255 and fast (commit fdadb2e), the tail straps sit 1.16
+to 1.25 mV above the vss port and the tail reference 0.94 mV, so about 0.94 mV is the drop inside
+each device's own straps, which every reference shares with its copies, and the branches to the
+stages differ by about 0.3 mV. The source straps sit 0.55 to 0.63 mV below the vdda port and their
+reference 0.60 mV. The extraction holds room-temperature resistance, so each drop is about 1.4
+times larger at 125 C. Wiring on the six ring nets lies between 172.9 fF (c_n) and 184.6 fF (b_n).
+
+`make core-rc` runs the core bench on the extraction with wire resistance. It oscillates at every
+corner at codes 0, 128 and 255 (doc/core_rc.txt, commit fdadb2e), but at code 255 it runs 15 to
+25% faster than the capacitance-only netlist (612.3 against 510.1 MHz at tt). Design runs that
+scaled the extracted resistances down put most of the difference on the few ohms left in the ring
+nets' leads, which cost swing. Every CI bench extracts capacitance only, which errs on the safe
+side for range_high. Code 0 runs about 4% faster with wire resistance.
+
+![Layout of bp_core](bp_core_layout.png)
+
+bp_core as drawn by layout/bp_core.tcl: the three stages with their references above, the ring
+channels, the hold switch and kick sink at the left, and each stage's two capacitors under it.
+Drawn by scripts/plot_layout.py with the kit's layer colours from build/layout/bp_core.gds at the
+commit that added the image.
+
+## Logic flow
+
+bp_cal is taken from rtl/bp_cal.sv to a routed layout by the stock OpenROAD flow for
+ihp-sg13g2. flow/config.mk and flow/bp_cal.sdc set it up, and flow/run_flow.py (the flow bench,
+or `make logic-flow`) runs it in build/flow on 2 cores and reads its reports. The flow repairs
+the kit's slow and fast Liberty corners (1.08 V and 125 C, 1.32 V and -40 C) in one session,
+with a 5% derate (0.95 early, 1.05 late). The script then times the final database and its
+extracted parasitics with one corner loaded at a time, and each row takes the worse of those
+figures and the flow's own finish figures. The die is 150 um square with a 110 um core.
+
+| Clock | Period | Defined on | Registers |
+|---|---|---|---|
+| ref_clk | 20 ns | port ref_clk | reset synchroniser, bias wait, search, start synchroniser, return of the window phase |
+| osc_clk | 1.333 ns (750 MHz) | port osc_clk | reset synchroniser, toggle (count LSB), window synchroniser, clear |
+| upper_clk | 2.667 ns, osc_clk divided by 2 | upper_clock_gate/Y, a kit NAND after the toggle | upper count |
+
+| Crossing | Scheme | Constraint |
+|---|---|---|
+| rst_n into each domain | two flops a domain, asserted at once, released on the domain's clock | port false path, recovery and removal timed from the synchronisers |
+| window phase, ref_clk to osc_clk | Gray code, two flops | one osc_clk period of data path, no hold check |
+| its return, osc_clk to ref_clk | Gray code, two flops | one osc_clk period of data path, no hold check |
+| count bus {upper, toggle} to ref_clk | held still by the handshake from CLOSED to READ | one ref_clk period of data path, no hold check |
+| clear_osc to the upper count | released only where upper_clk falls | recovery timed, removal dropped |
+| start | two flops | 4 ns input delay on ref_clk |
+
+The oscillator domain leaves reset on its second osc_clk edge, which comes only once en has
+started the ring. The violations figure adds up routing DRC, antenna violations, unrouted nets,
+slew, capacitance and fanout violations and unconstrained endpoints. The fanout count is the
+flow's own finish figure, because the fanout check crashes openroad in a session that reads one
+corner. The flow bench also estimates bp_cal's power at the calibrated rate from report_power on
+the routed layout, with the kit's typical library (1.2 V, 25 C), osc_clk at 250 MHz and the
+tool's default switching activities.
+
+The figures below come from the flow bench of the CI run of commit 384df65, on the flow's routed
+layout with OpenRCX parasitics.
+
+| Figure | slow | fast | Row |
+|---|---|---|---|
+| worst setup slack | 0.524 ns | 1.004 ns | flow_setup_slack, at least 0: 0.524 ns |
+| worst hold slack | 0.273 ns | 0.115 ns | flow_hold_slack, at least 0: 0.115 ns |
+| routing DRC, antenna, unrouted nets | 0, 0, 0 | | flow_violations, at most 0: 0 |
+| slew, capacitance and fanout violations, unconstrained endpoints | 0, 0, 0, 0 | | in flow_violations |
+| power at 250 MHz, typical library (estimate) | 0.377 mW | | none |
+
+The worst setup path is the toggle's own loop at slow, and the worst hold path is the return
+synchroniser at fast. The run took 3.7 CPU minutes on 2 cores.
+
+The logic bench (`make logic-bench`) runs the engine in Icarus against tabulated rings. It reads
+the model's frequency-against-code curves from tests/cases/model_curves.txt (tt, slow, fast and
+worst_step, one line `CURVE CODE FREQ_MHZ` per code), generated by `make model-sweeps`, and
+requires each search to end on a code that the counter can resolve on that curve, within 4% of
+250 MHz and without cal_error. A missing or unreadable file counts as a failure. Linear rings at
+the corners and crossings, rings 5% slow and 5% fast at every code (which must end in cal_error),
+window edges at every oscillator phase, a saturating count at 1.7 GHz, the earliest READ the
+handshake allows, start dropped, reset and a dead ring mid-search, and start held high from reset
+(en on the 14th reference edge) are its other cases. Two planted faults must make it fail:
+tests/faults/upper_count_wraps.patch (the upper count wraps) and
+tests/faults/bit_decision_inclusive.patch (a count equal to the target clears the bit, so every
+search ends one code low).
+
+## Model
+
+The model (model/ring_model.py) integrates the ring's own node equations with scipy. Its state is
+the six ring nets and the three tails, and each node obeys C(v) dv/dt = i(v). The currents are
+tables from DC sweeps of bp_stage fed by bp_ref and bp_bias at the bias current of each code: each
+pair device's collector and base current against its own base-emitter voltage and output, the
+loads against the output, and the cascoded tail against the tail voltage. The capacitances come
+from AC of the same stage, with every port held by a source, at six base-emitter offsets, and the
+entries that belong to one pair device follow that device's voltage. Every capacitor of the
+extracted core's wiring on the ring nets and tails is read from the netlist that signoff
+simulates. The DAC is its base and eight bit currents from operating points, fed from the
+whole-circuit benches' 20 uA reference.
+
+The specification's f0 = sqrt(3) I_L / (4 pi V_T C) assumes small-signal stages. The ring limits
+on its load diodes instead, with a swing set by the tail current's 11% surplus over three load
+sources, and the model finds the swing and the frequency together. It runs at 0.88 to 0.71 of f0
+with C the stage capacitor plus device capacitance and wiring, falling as I_L rises, because the
+swing grows with the current. The tail's capacitance trims the swing and lifts the ring to these
+ratios (design notes).
+
+The model bench (`model`, model/bench.py) runs its own decks at each corner: the DAC, the stage
+tables at codes 0, 64, 128, 192 and 255, the same tables at the calibrated code, and one noise
+deck. It then runs bp_top once, steps the code through the five codes and measures each code's
+frequency on oa after the ring has settled. That run is read only for the comparison, so nothing
+in the model is fitted to bp_top. Calibration errors are the worst over every outcome of the
+counter's quantization (each window counting either whole number of periods around its true
+count), with the model's frequency at every code.
+
+The tables below come from the model bench of the CI run of commit 384df65, model against the
+extracted core.
+
+| Corner | Code 0 | Code 64 | Code 128 | Code 192 | Code 255 | freq_error_pct |
+|---|---|---|---|---|---|---|
+| tt, model | 116.12 MHz | 222.59 MHz | 323.40 MHz | 418.96 MHz | 508.35 MHz | 0.96 |
+| tt, extracted | 115.41 MHz | 221.03 MHz | 321.47 MHz | 415.76 MHz | 503.50 MHz | |
+| slow, model | 134.07 MHz | 253.70 MHz | 363.34 MHz | 464.40 MHz | 556.61 MHz | 0.99 |
+| slow, extracted | 133.35 MHz | 251.97 MHz | 360.96 MHz | 459.83 MHz | 551.98 MHz | |
+| fast, model | 98.64 MHz | 189.82 MHz | 277.51 MHz | 362.32 MHz | 443.38 MHz | 0.73 |
+| fast, extracted | 97.93 MHz | 188.49 MHz | 275.55 MHz | 359.82 MHz | 441.15 MHz | |
+
+| Figure (same runs, from the model) | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| short_window_error_pct, 16 reference cycles | 1.24 | 0.76 | 0.72 | at most 4 (project row) |
+| long_window_error_pct, 256 reference cycles | 0.04 | 0.67 | 0.37 | at most 1.5 (stretch) |
+| phase_noise_dbc_hz at 1 MHz, estimate | -86.0 | -85.5 | -86.7 | at most -100 (stretch, not met) |
+| of which the bias chain and DAC | -89.7 | -89.7 | -90.1 | |
+| of which the pairs' collector noise | -91.2 | -90.2 | -92.2 | |
+| of which the loads and sources | -92.8 | -92.1 | -93.7 | |
+| of which the tail devices | -97.9 | -97.8 | -98.3 | |
+| calibrated code | 81 | 62 | 108 | |
+| phase spacing error from the wiring, degrees | 0.21 | 0.19 | 0.23 | |
+| ratio to f0, code 0 to code 255 | 0.89 to 0.78 | 0.87 to 0.73 | 0.91 to 0.82 | |
+
+ngspice has no periodic noise analysis, so the phase noise is an estimate. One noise deck holds
+the DAC at the calibrated code, bp_bias, bp_ref and three stages whose ports are held at the rest
+point, and ngspice's list of each device's share counts every source once where it acts: loads
+and sources at their outputs, each pair device's collector noise between its output and its tail,
+the tail devices at the tail, and the bias chain with the DAC as one coherent modulation of the
+ring. Each acts through the phase response of the model's limit cycle at the calibrated code,
+found as the periodic solution of the adjoint equation. The densities at 1 MHz hold flicker
+noise. The kit's rppd and rhigh make their thermal noise in .noise (design notes). The stretch row
+stays out of reach: at a fixed frequency the capacitance scales with I_L and the swing is pinned,
+so the noise falls only as 1/(I_L A^2), and the 14.5 dB missing at slow call for about 28 times
+the core current, far beyond the 20 mW row.
+
+Two planted faults are aimed at the model bench. tests/faults/dac_bits_swapped.patch swaps code5
+and code6 at the DAC inside bp_top, which the block decks cannot see, so only model_agreement can
+catch it. tests/faults/dac_bit_weights.patch exchanges the unit counts of bits 5 and 6 inside
+bp_dac, which the model's DAC deck reads, so the currents after bit 6 jump from 63 to 96 units and
+the model's 16-cycle calibrated error leaves the 4% of row short_window_error where 250 MHz falls
+in that gap.
+
+`make model-sweeps` (outside CI) sweeps all 256 codes at each corner and the DAC under 20 mismatch
+samples, and records the results in doc/model_sweeps.txt, with the curves for the logic bench in
+tests/cases/model_curves.txt. Those files were generated before the core was redrawn, with the
+first drawn core (design notes), and the logic bench still reads them. In that run the worst DAC
+step under mismatch was -0.94 LSB into code 128 (sample 6), and with each sample's DAC the
+calibrated error at tt stayed within 1.24% with the 16-cycle window and within 0.72% with the
+256-cycle window (model, first drawn core).
 
 ## Curves
 
-Each image is generated and committed with its script. `make plots` draws all four from the run
-folders of a whole `signoff run` (PLOT_RUN, by default build/signoff/braidphase/spec) and its GDS
-(PLOT_GDS). The images below were drawn with PLOT_RUN and PLOT_GDS set to the build folder of the
-CI run of commit 0c4ce56.
+Each image is generated and committed with its script. `make plots` draws the start-up, phase,
+spectrum and layout images from the run folders of a whole `signoff run` (PLOT_RUN, by default
+build/signoff/braidphase/spec) and its GDS (PLOT_GDS). The images below were drawn with PLOT_RUN
+and PLOT_GDS set to the build folder of the CI run of commit 384df65.
 
 ![Frequency against code](frequency.png)
 
 Ring frequency against code at tt, slow and fast: the model's curves (tests/cases/model_curves.txt,
-generated by `make model-sweeps`) and the whole circuit with the extracted core at codes 0, 64,
-128, 192 and 255, from the model bench of the CI run of commit 6c29b65. The largest model error is
-1.03% (tt and slow) and 0.75% (fast). Drawn by scripts/plot_frequency.py from those runs'
-command.log files, outside `make plots`.
+generated by `make model-sweeps`) and the whole circuit at codes 0, 64, 128, 192 and 255, from the
+model bench of the CI run of commit 6c29b65, with the first drawn core. Drawn by
+scripts/plot_frequency.py from those runs' command.log files, outside `make plots`. It has not
+been drawn again for the redrawn core, whose five-code figures are in the Model section.
 
 ![Start-up envelope at code 0](startup.png)
 
@@ -224,56 +457,65 @@ Start-up at code 0: the whole-period amplitude of a (half the peak-to-peak diffe
 at mismatch sample 1 of each corner, with a dot where the ring is settled (every whole period of
 every phase within 10% of its final amplitude and 2% of its final period). Drawn by
 scripts/plot_startup.py from startup.txt of the startup runs tt_sample_1, slow_sample_1 and
-fast_sample_1, extracted core. The bend near 40 ns is the end of the kick. The dashed line is the
-300 ns limit.
+fast_sample_1, extracted core, with en at 325 ns. The bend near 40 ns is the end of the kick. The
+dashed line is the 300 ns limit.
 
 ![Buffered phases after calibration](phases.png)
 
 The three buffered phases (differential) in the last 20 ns of the calibrate run at tt, after
-ready, with the code held at 83. Drawn by scripts/plot_phases.py from phases.txt of that run,
+ready, with the code held at 82. Drawn by scripts/plot_phases.py from phases.txt of that run,
 extracted core.
 
 ![Spectrum of oa - ob](spectrum.png)
 
-Spectrum of oa - ob over the last 20 whole periods of the hd3 run at tt (code 82, 250.5 MHz), Hann
-window, levels against the fundamental. The third harmonic, at -70.5 dBc, cancels in the
+Spectrum of oa - ob over the last 20 whole periods of the hd3 run at tt (code 82, 249.7 MHz), Hann
+window, levels against the fundamental. The third harmonic, at -64.9 dBc, cancels in the
 difference, and the fifth, at -45.0 dBc, is the largest. Drawn by scripts/plot_spectrum.py from
 hd3.txt of that run, extracted core, with the same transform that the hd3 row uses.
 
-![Layout of bp_core](bp_core_layout.png)
-
-bp_core as drawn by layout/bp_core.tcl: three stages side by side above the hold switch, the kick
-sink and the 2 x 3 array of stage capacitors. Drawn by scripts/plot_layout.py with the kit's layer
-colours from build/layout/bp_core.gds of the CI run, which gives the same image as the one
-committed with the layout.
-
 ## Not met, not built or estimated
 
-Every row of the specification is built. The CI run of commit 6c29b65 (README, Results and
-Model) holds the model, the logic flow and all four planted faults, and signoff/pending lists
-what is not met.
+Every row of the specification is built and met in the CI run of commit 384df65, and signoff/pending
+lists what is not met.
 
 | Row | Limit | Status |
 |---|---|---|
-| model agreement, model against transistors at five codes, every corner | at most 3% | met, 1.03% at worst (model against the extracted core) |
-| estimated phase noise at 1 MHz offset, from .noise of one stage (stretch) | at most -100 dBc/Hz | not met, -85.9 dBc/Hz at worst (slow), an estimate |
-| calibrated error with a long window, from the model (stretch) | at most 1.5% | met, 0.54% at worst (fast) |
-| logic flow, worst setup slack at slow and fast with a 5% derate | at least 0 ns | met, 0.529 ns (slow) |
-| logic flow, worst hold slack at slow and fast with a 5% derate | at least 0 ns | met, 0.112 ns (fast) |
-| logic flow, routing DRC, antenna and unrouted nets | 0 | met, 0 |
-| planted logic fault (upper count wraps) | caught | caught by logic_bench |
-| planted circuit fault that moves a model figure (code5 and code6 swapped at the DAC) | caught | caught by model_agreement |
+| model agreement, model against transistors at five codes, every corner | at most 3% | met, 0.99% at worst (slow, model against the extracted core) |
+| estimated phase noise at 1 MHz offset (stretch) | at most -100 dBc/Hz | not met, -85.5 dBc/Hz at worst (slow), an estimate |
+| calibrated error with a long window, from the model (stretch) | at most 1.5% | met, 0.67% at worst (slow) |
+| logic flow, worst setup and hold slack at slow and fast with a 5% derate | at least 0 ns | met, 0.524 ns (slow) and 0.115 ns (fast) |
+| logic flow, routing DRC, antenna, unrouted nets, slew, capacitance, fanout, unconstrained endpoints | 0 | met, 0 |
+| planted logic faults (the upper count wraps; a count equal to the target clears the bit) | caught | caught by logic_bench (12 and 16 failures) |
+| planted circuit fault that only bp_top sees (code5 and code6 swapped at the DAC) | caught | caught by model_agreement (30.8 to 32.1%) |
+| planted circuit fault that moves a model figure (bits 5 and 6 with each other's unit counts) | caught | caught by short_window_error (11.6% at tt) |
+| planted follower fault | caught | caught by buffer_vce (1.75 V at slow) |
+| planted layout fault (a cascode via left out) | caught | caught by LVS |
+| ring at code 255 at slow | oscillates | not met, no row yet (below) |
 
+- At slow the ring stops for good after a code step from 128 to 255 while it runs: the stress
+  bench reads 2.5e-5 V of swing at code 255 (extracted core), and a longer design run of the same
+  step read 1.2e-12 V after 1.7 us. With en and the kick at code 255 the ring does not start at
+  slow either, while a step from 128 to 192 and the range bench's step from 0 to 255 leave it
+  running (458.8 MHz at code 192 in a design run, 552.0 MHz at code 255 in the range bench). The rest point at code 255 at slow is therefore stable, and only the
+  large-signal limit cycle oscillates there. The same happens with the circuit before the core
+  was redrawn. The search never sets a code above 128 at slow or at the cold crossing, because
+  the ring at code 128 runs above 250 MHz there (first count 115 at slow), so calibration is not
+  affected. The cause is not found, and no row holds it yet (signoff/pending).
 - Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are silent
-  in transient, so the model takes each node's noise from .noise of one stage at its balance
-  point and applies it through the limit cycle's phase response. Flicker noise is left out.
-- The transistor figures in the tables above are from the CI run of commit 0c4ce56. The circuits
-  are unchanged since, and the later run repeats them (README, Results).
-- The tail reference's cascode in bp_bias runs in triode at fast, so every copy of I_L carries
-  slightly more than its ratio. The tails and load sources share the error, and calibration trims
-  the absolute current (design notes, the tail reference's cascode runs in triode).
+  in transient, so the model takes each device's noise from .noise at the rest point and applies
+  it through the limit cycle's phase response. The densities at 1 MHz hold flicker noise.
+- The core extracted with wire resistance runs 15 to 25% faster at code 255 than the
+  capacitance-only netlist that every CI bench simulates (Drawn core).
+- The bias voltages are within 1% when en rises at 325 ns, but the stage currents are still 2.5
+  to 3.4% high and settle to 1% about 50 ns later. Start-up and calibration meet their rows with it.
+- The model's curves for the logic bench (tests/cases/model_curves.txt) and doc/model_sweeps.txt
+  come from `make model-sweeps` with the first drawn core, and were not generated again for the
+  redrawn one.
+- The tail reference's cascode runs in triode at fast, so every copy of I_L carries slightly more
+  than its ratio. The tails and load sources share the error, and calibration trims the absolute
+  current (design notes, the tail reference's cascode runs in triode).
 - Only bp_core is drawn. bp_dac, bp_bias, bp_buffer and bp_clkgen are schematics with estimated
-  wire loads, and the core is extracted with capacitance only.
+  wire loads, and the ring benches extract the core with capacitance only.
 - Phase spacing is taken under mismatch at tt only. Start-up under mismatch at the crossings was
-  run only outside CI, on the schematic core before it was drawn
-  (signoff/outside_ci/crossings_long.toml).
+  run only outside CI, with the schematic core and en at 325 ns: 72.9 to 83.4 ns at cold and
+  101.7 to 115.8 ns at hot (`make crossings-long`, 5 samples each).

@@ -778,3 +778,21 @@ at 577.3 MHz. No row reads the stress bench's swing figures, so nothing caught i
 The stress bench's device list names the extracted core's flattened nets (xstage_a_tail), so with
 the schematic core it stops on the first missing vector. The runs above used a copy of the bench
 with the schematic's hierarchical names.
+
+With the redrawn core extracted the stress bench reads the same (2.5e-5 V of swing at code 255 at
+slow, CI run of 384df65). Three design runs of bp_top at slow with the extracted core (commit
+54fbdf1, en and kick at 325 ns, 2.5 us) narrowed it down:
+
+| Run | Swing of a, peak to peak |
+|---|---|
+| code 128, step to 255 at 800 ns | 160 mV before the step, 1.1 mV 50 to 150 ns after, 1.2e-12 V 1.6 us after |
+| code 128, step to 192 at 800 ns | 168 mV 1.6 us after, 458.8 MHz |
+| code 255 from en and the kick | 1.3e-11 V, never started |
+
+So at slow the rest point at code 255 is stable, and the ring oscillates there only on its
+large-signal limit cycle, reached from below when the code moves up while it runs (the range
+bench's step from 0 to 255 gives 552.0 MHz). The search never sets a code above 128 at slow or at
+the cold crossing, because the first count at code 128 is well above 80 there (115 at slow), so the
+calibration does not meet it. The cause, presumably phase shift at high current and low
+temperature that takes the small-signal loop gain below one, is not found yet, and the item stands
+in signoff/pending.
