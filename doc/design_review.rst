@@ -132,9 +132,10 @@ and their flow figures from one `signoff sim` run of the flow bench.
        Every transient deck at reltol 1e-3 with the KLU solver; the operating-point benches keep
        1e-4 with Sparse.
      - dac bench with 20 samples at tt against the old transient; buffer bench clean and with the
-       planted fault at slow. The CI run of commit 0c4ce56 took 89.6 CPU minutes in all (README,
-       CPU time), after every deck moved to reltol 1e-3 and the KLU solver; an earlier run at
-       reltol 1e-4 on a shared machine had taken 332.
+       planted fault at slow. The CI run of commit 0c4ce56 took 89.6 CPU minutes in all, after
+       every deck moved to reltol 1e-3 and the KLU solver; an earlier run at reltol 1e-4 on a
+       shared machine had taken 332. The CI run of commit 384df65, with the later additions, took
+       145.8 (README, CPU time).
    * - R13
      - After a code step the ring's period starts up to 36% off and comes within 0.3% of final
        42 to 70 ns after the step (settle bench at tt, slow and fast, schematic), while the search

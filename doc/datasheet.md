@@ -90,9 +90,9 @@ specification's, and the crossings are where the ring runs fastest (cold) and sl
 
 | Name | MOS process | vdda | Temperature | Resistors, capacitors, HBT | vddd | Configuration |
 |---|---|---|---|---|---|---|
-| tt | tt | 3.3 V | 27 C | typical | 1.2 V | braidphase, core |
-| slow | ss | 3.0 V | -40 C | wcs | 1.08 V | braidphase, core |
-| fast | ff | 3.6 V | 125 C | bcs | 1.32 V | braidphase, core |
+| tt | tt | 3.3 V | 27 C | typical | 1.2 V | braidphase, core, core_supply |
+| slow | ss | 3.0 V | -40 C | wcs | 1.08 V | braidphase, core, core_supply |
+| fast | ff | 3.6 V | 125 C | bcs | 1.32 V | braidphase, core, core_supply |
 | cold | ss | 3.6 V | -40 C | bcs | 1.08 V | crossings |
 | hot | ff | 3.0 V | 125 C | wcs | 1.32 V | crossings |
 
