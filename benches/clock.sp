@@ -36,8 +36,8 @@ rc0 code0_src code0 500
 
 * ENABLE AND KICK
 * As the calibration logic drives them with start high from reset: reset is released at 50 ns,
-* and en rises on the reference edge at 325 ns, once the bias has settled. The kick is held for
-* the two 20 ns reference cycles after it.
+* and en rises on the reference edge at 325 ns, once the bias voltages have settled. The kick
+* is held for the two 20 ns reference cycles after it.
 ven en_src 0 pwl(0 0 325n 0 325.05n {vddd})
 vkick kick_src 0 pwl(0 0 325n 0 325.05n {vddd} 365n {vddd} 365.05n 0)
 ren en_src en 500
