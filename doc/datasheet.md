@@ -274,7 +274,10 @@ blocks only.
 | slow | 133.37 MHz | 559.38 MHz | 0.039 mV |
 | fast | 98.01 MHz | 444.54 MHz | 0.047 mV |
 
-These come from the CI run of commit 384df65, on the extracted core alone. In a DC solve of the
+These come from the CI run of commit 384df65, on the extracted core alone. Run once outside CI at
+the crossings (commit 384df65, single `signoff sim` runs of both configurations with the cold and
+hot corners added), the core ran at 162.2 MHz at code 0 and 726.7 MHz at code 255 at cold and
+84.7 and 360.6 MHz at hot, and the common-mode spread was 0.037 mV at cold and 0.048 mV at hot. In a DC solve of the
 core extracted with wire resistance at code 255 and fast (commit fdadb2e), the tail straps sit 1.16
 to 1.25 mV above the vss port and the tail reference 0.94 mV, so about 0.94 mV is the drop inside
 each device's own straps, which every reference shares with its copies, and the branches to the

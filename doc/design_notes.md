@@ -793,6 +793,7 @@ So at slow the rest point at code 255 is stable, and the ring oscillates there o
 large-signal limit cycle, reached from below when the code moves up while it runs (the range
 bench's step from 0 to 255 gives 552.0 MHz). The search never sets a code above 128 at slow or at
 the cold crossing, because the first count at code 128 is well above 80 there (115 at slow), so the
-calibration does not meet it. The cause, presumably phase shift at high current and low
-temperature that takes the small-signal loop gain below one, is not found yet, and the item stands
-in signoff/pending.
+calibration does not meet it. The core alone, fed and loaded by the copies in the core bench,
+starts from en and the kick at the code-255 bias and runs at 559.4 MHz at slow (core_high, CI run of
+384df65), so the difference lies in what bp_top adds around the core, not in the drawn core
+itself. The cause is not found yet, and the item stands in signoff/pending.
