@@ -796,4 +796,7 @@ the cold crossing, because the first count at code 128 is well above 80 there (1
 calibration does not meet it. The core alone, fed and loaded by the copies in the core bench,
 starts from en and the kick at the code-255 bias and runs at 559.4 MHz at slow (core_high, CI run of
 384df65), so the difference lies in what bp_top adds around the core, not in the drawn core
-itself. The cause is not found yet, and the item stands in signoff/pending.
+itself. It is not a starved bias: with bp_top at code 255 and the ring at rest, stage a's load
+carries 195.8 uA and each pair device 487 uA at slow, against 196.9 and 490 uA at tt (design run at
+commit 54fbdf1, extracted core). The cause is not found yet, and the item stands in
+signoff/pending.
