@@ -27,11 +27,12 @@ xc_b_n b_n vdda cap_cmim w=39.9u l=39.9u
 xc_c_p c_p vdda cap_cmim w=39.9u l=39.9u
 xc_c_n c_n vdda cap_cmim w=39.9u l=39.9u
 
-* HOLD SWITCH
-* On while en_hv is low, so stage A's output is zero and the biased ring rests at its symmetric point.
-xm_hold a_p en_hv a_n vdda sg13_hv_pmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=26.8u pd=26.8u    ; about 150 ohm, well below a load's 1/gm
-xm_hold_b b_p vdda b_n vdda sg13_hv_pmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=26.8u pd=26.8u    ; off dummy
-xm_hold_c c_p vdda c_n vdda sg13_hv_pmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=26.8u pd=26.8u    ; off dummy
+* HOLD SWITCHES
+* One across each stage's outputs, on while en_hv is low, so every stage's gain falls below 2 and
+* the biased ring rests at its symmetric point at any code.
+xm_hold_a a_p en_hv a_n vdda sg13_hv_pmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=26.8u pd=26.8u    ; 505 ohm at slow, 391 ohm at tt
+xm_hold_b b_p en_hv b_n vdda sg13_hv_pmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=26.8u pd=26.8u
+xm_hold_c c_p en_hv c_n vdda sg13_hv_pmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=26.8u pd=26.8u
 
 * KICK SINK
 xm_kick_switch a_p kick_hv kick_a_p vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u    ; small drain load on a_p

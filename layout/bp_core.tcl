@@ -1,4 +1,4 @@
-# bp_core: three ring stages with their references, six stage capacitors, hold switch and kick sink
+# bp_core: three ring stages with their references, six stage capacitors, hold switches and kick sink
 # Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/bp_core.tcl
 
 gds readonly true
@@ -441,7 +441,7 @@ foreach index {0 1 2} { lappend fingers [expr {$index * $stage_width + $finger}]
 star $vss_plate $vss_band $fingers
 star $vdda_plate $vdda_band {}
 
-# HOLD SWITCH, KICK SINK AND DUMMIES
+# HOLD SWITCHES, KICK SINK AND DUMMIES
 hline metal3 $y_sw_vss 0 130
 hline metal3 $y_kbias 0 [expr {$x_kbias + 0.3}]
 foreach y [list $y_kick $y_en] { hline metal3 $y 0 95 }
@@ -455,14 +455,14 @@ vline metal4 27.0 $y_sw_vss $y_vss
 stack 27.0 $y_sw_vss 3 4
 stack 27.0 $y_vss 3 4
 
-# hold switch on stage A, drains on the _p side (even stripes)
+# hold switches, one a stage, drains on the _p side (even stripes)
 set y_hold [expr {$y_top - 2.9}]
 rect nwell 2.8 [expr {$y_hold - 3.4}] 25.0 [expr {$y_hold + 3.4}]
 rect hvntap 3.6 [expr {$y_hold - 2.0}] 4.8 [expr {$y_hold + 2.0}]
 rect hvntapc 3.9 [expr {$y_hold - 1.7}] 4.5 [expr {$y_hold + 1.7}]
 vline metal1 4.2 [expr {$y_hold - 1.7}] [expr {$y_sw_vdda - 0.2}] 0.6
 stack 4.2 $y_sw_vdda 1 3
-foreach name {a b c} x {9.0 15.5 22.0} gate [list $y_en $y_sw_vdda $y_sw_vdda] {
+foreach name {a b c} x {9.0 15.5 22.0} {
     lassign [mos m_hold_$name sg13_hv_pmos 5 0.45 4 $x $y_hold top] top bottom
     set tp [lsearch $ring ${name}_p]
     set tn [lsearch $ring ${name}_n]
@@ -472,8 +472,8 @@ foreach name {a b c} x {9.0 15.5 22.0} gate [list $y_en $y_sw_vdda $y_sw_vdda] {
     vline metal4 [expr {$x + 1.0}] $bottom $y_ring_top
     stack [expr {$x + 1.0}] $bottom 3 4
     tap ring $tn [expr {$x + 1.0}] 4
-    vline metal1 $x [gate_y 5 $y_hold bottom] [expr {$gate - 0.2}]
-    stack $x $gate 1 3
+    vline metal1 $x [gate_y 5 $y_hold bottom] [expr {$y_en - 0.2}]
+    stack $x $y_en 1 3
 }
 
 # kick sink on a_p and its five dummies: switch and mirror share the top strap
