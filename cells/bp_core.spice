@@ -28,11 +28,11 @@ xc_c_p c_p vdda cap_cmim w=39.9u l=39.9u
 xc_c_n c_n vdda cap_cmim w=39.9u l=39.9u
 
 * HOLD SWITCHES
-* One across each stage's outputs, on while en_hv is low, so every stage's gain falls below 2 and
-* the biased ring rests at its symmetric point at any code.
-xm_hold_a a_p en_hv a_n vdda sg13_hv_pmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=26.8u pd=26.8u    ; 505 ohm at slow, 391 ohm at tt
-xm_hold_b b_p en_hv b_n vdda sg13_hv_pmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=26.8u pd=26.8u
-xm_hold_c c_p en_hv c_n vdda sg13_hv_pmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=26.8u pd=26.8u
+* One across each stage's outputs, on while en_hv is low. Against the loads' 2/gm of 219 ohm at slow,
+* code 255, a held stage keeps a gain of 1.35 and the held loop 0.31, so the ring rests at any code.
+xm_hold_a a_p en_hv a_n vdda sg13_hv_pmos w=40u l=0.45u ng=4 as=6.8p ad=6.8p ps=46.8u pd=46.8u    ; 257 ohm at slow, 199 ohm at tt
+xm_hold_b b_p en_hv b_n vdda sg13_hv_pmos w=40u l=0.45u ng=4 as=6.8p ad=6.8p ps=46.8u pd=46.8u
+xm_hold_c c_p en_hv c_n vdda sg13_hv_pmos w=40u l=0.45u ng=4 as=6.8p ad=6.8p ps=46.8u pd=46.8u
 
 * KICK SINK
 xm_kick_switch a_p kick_hv kick_a_p vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u    ; small drain load on a_p

@@ -3,7 +3,7 @@
 * LEVEL SHIFTER
 * hi follows in at vdda levels and lo is its complement. The latch pulls down fast and pulls up slowly,
 * so hi is fast on its rising edge and lo on its rising edge, and the falling edges lag by the pull-up.
-.subckt bp_dac_shift vdda vddd vss in hi lo
+.subckt bp_dac_shift vdda vddd vss in hi lo drive=1
 xpi inb in vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ complement on vddd
 xni inb in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -12,8 +12,8 @@ xnb nb inb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 xpa na nb vdda vdda sg13_hv_pmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ weak enough for the NMOS to win at slow
 xpb nb na vdda vdda sg13_hv_pmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-xph hi na vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ 30 fF in under 1 ns
-xnh hi na vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xph hi na vdda vdda sg13_hv_pmos w={2u * drive} l=0.4u ng=1 as={0.68p * drive} ad={0.68p * drive} ps={0.68u + 4u * drive} pd={0.68u + 4u * drive}    $ 30 fF in under 1 ns at drive 1
+xnh hi na vss vss sg13_hv_nmos w={1u * drive} l=0.45u ng=1 as={0.34p * drive} ad={0.34p * drive} ps={0.68u + 2u * drive} pd={0.68u + 2u * drive}
 xpl lo nb vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnl lo nb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -77,7 +77,7 @@ x1 vdda vddd vss iref pcas code1 idac bp_dac_bit n=2
 x0 vdda vddd vss iref pcas code0 idac bp_dac_bit n=1
 
 * ENABLE AND KICK
-xlen vdda vddd vss en en_hv en_lo bp_dac_shift
+xlen vdda vddd vss en en_hv en_lo bp_dac_shift drive=2    $ three hold-switch gates; 0.9 and 0.7 ns edges at slow, 1.5 and 1.2 ns at drive 1
 xlkick vdda vddd vss kick kick_hv kick_lo bp_dac_shift
 
 * WIRE LOADS

@@ -455,15 +455,15 @@ vline metal4 27.0 $y_sw_vss $y_vss
 stack 27.0 $y_sw_vss 3 4
 stack 27.0 $y_vss 3 4
 
-# hold switches, one a stage, drains on the _p side (even stripes)
-set y_hold [expr {$y_top - 2.9}]
-rect nwell 2.8 [expr {$y_hold - 3.4}] 25.0 [expr {$y_hold + 3.4}]
+# hold switches, one a stage, four 10 um fingers, drains on the _p side (even stripes)
+set y_hold [expr {$y_top - 5.9}]
+rect nwell 2.8 [expr {$y_hold - 5.9}] 25.0 [expr {$y_hold + 5.9}]
 rect hvntap 3.6 [expr {$y_hold - 2.0}] 4.8 [expr {$y_hold + 2.0}]
 rect hvntapc 3.9 [expr {$y_hold - 1.7}] 4.5 [expr {$y_hold + 1.7}]
 vline metal1 4.2 [expr {$y_hold - 1.7}] [expr {$y_sw_vdda - 0.2}] 0.6
 stack 4.2 $y_sw_vdda 1 3
 foreach name {a b c} x {9.0 15.5 22.0} {
-    lassign [mos m_hold_$name sg13_hv_pmos 5 0.45 4 $x $y_hold top] top bottom
+    lassign [mos m_hold_$name sg13_hv_pmos 10 0.45 4 $x $y_hold top] top bottom
     set tp [lsearch $ring ${name}_p]
     set tn [lsearch $ring ${name}_n]
     vline metal4 [expr {$x - 1.0}] $top $y_ring_top
@@ -472,7 +472,7 @@ foreach name {a b c} x {9.0 15.5 22.0} {
     vline metal4 [expr {$x + 1.0}] $bottom $y_ring_top
     stack [expr {$x + 1.0}] $bottom 3 4
     tap ring $tn [expr {$x + 1.0}] 4
-    vline metal1 $x [gate_y 5 $y_hold bottom] [expr {$y_en - 0.2}]
+    vline metal1 $x [gate_y 10 $y_hold bottom] [expr {$y_en - 0.2}]
     stack $x $y_en 1 3
 }
 
