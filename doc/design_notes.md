@@ -800,3 +800,58 @@ itself. It is not a starved bias: with bp_top at code 255 and the ring at rest, 
 carries 195.8 uA and each pair device 487 uA at slow, against 196.9 and 490 uA at tt (design run at
 commit 54fbdf1, extracted core). The cause is not found yet, and the item stands in
 signoff/pending.
+
+## Every stage held, with switches of half the resistance
+
+With every stage's hold switch on en_hv (commit 3d688c3) each 20/0.45 um switch read 505 ohm at
+slow and 391 ohm at tt, against a load 2/gm of 219 ohm at slow, code 255. By the single-pole
+estimate a held stage keeps 2.5 R_sw / (R_sw + 2/gm), and the held loop that gain cubed over 8,
+which came to 0.66 at slow and 0.51 at the cold crossing, too close to 1 to count as held.
+
+The switches are now 40/0.45 um in four 10 um fingers (commit 26a7bc0). The figures below come
+from operating points of the held core at code 255 (schematic, en low, fed by benches/core_feed.inc).
+R_sw is 1/gds of the switch at zero drain-source voltage and 1/gm the intrinsic load diode's. The
+emitter resistance (about 14 ohm) is left out of the load, which makes the estimate pessimistic.
+
+| Corner | R_sw | load 1/gm | held stage gain | held loop gain |
+|---|---|---|---|---|
+| tt | 199 ohm | 142.6 ohm | 1.03 | 0.14 |
+| slow | 257 ohm | 109.7 ohm | 1.35 | 0.31 |
+| fast | 169 ohm | 191.5 ohm | 0.77 | 0.06 |
+| cold crossing | 197 ohm | 109.5 ohm | 1.18 | 0.21 |
+| hot crossing | 221 ohm | 191.6 ohm | 0.92 | 0.10 |
+
+A design copy of the core bench with en held low (code 255, capacitance extraction of 26a7bc0,
+600 ns at a 50 ps maximum step) shows the ring still from 200 ns on. The differential peak to
+peak of stages a, b and c from 200 to 600 ns was 0.18, 0.19 and 0.07 mV at slow and 0.16, 0.12
+and 0.04 mV at the cold crossing, what is left of the supply ramp, and stage a's fell to 7e-10 V
+and 5e-10 V over the last 100 ns.
+
+The switches alone must leave the running ring alone. The core bench on the capacitance
+extraction, with the core's supply current read through a sense source, before (3d688c3) and
+after (26a7bc0):
+
+| Corner, code | Frequency | Swing | Core power |
+|---|---|---|---|
+| tt, 0 | 115.46 to 114.82 MHz (-0.55%) | 183.24 to 183.34 mV | 2.232 to 2.232 mW |
+| tt, 255 | 510.20 to 507.38 MHz (-0.55%) | 215.13 to 215.26 mV | 11.082 to 11.082 mW |
+| slow, 0 | 133.37 to 132.70 MHz (-0.50%) | 145.52 to 145.59 mV | 2.012 to 2.012 mW |
+| slow, 255 | 559.51 to 556.68 MHz (-0.51%) | 183.52 to 183.84 mV | 10.034 to 10.034 mW |
+
+The frequency falls by the switches' added drain capacitance, about 12 fF on each ring net.
+
+en_hv now drives three gates of 40/0.45 um, about 0.25 pF. A design run of bp_dac (schematic, slow)
+with the gates on en_hv at the held common mode gave these edges, 10 to 90%, and delays from en:
+
+| Load on en_hv | Output devices | Rise | Fall | Delay, rise and fall |
+|---|---|---|---|---|
+| one 20 um gate (before 3d688c3) | 2u/1u | 0.61 ns | 0.45 ns | 1.68 and 2.02 ns |
+| three 20 um gates (3d688c3) | 2u/1u | 0.93 ns | 0.74 ns | 1.93 and 2.14 ns |
+| three 40 um gates | 2u/1u | 1.51 ns | 1.23 ns | 2.34 and 2.33 ns |
+| three 40 um gates | 4u/2u | 0.88 ns | 0.73 ns | 2.31 and 2.35 ns |
+| three 40 um gates | 6u/3u | 0.72 ns | 0.62 ns | 2.55 and 2.51 ns |
+
+The en shifter's output devices are now twice the others' (bp_dac_shift drive=2 on xlen), which
+brings the edges back to those of 3d688c3 at the same delay. Three times the size sharpens the
+edges a little more, but loads the latch and lengthens the delay. The bit shifters keep drive 1.
+The core bench's en driver in benches/core_feed.inc follows the shifter.
