@@ -125,8 +125,7 @@ proc track {channel index} {
 set y_ring_top -10.9
 set y_ring_bottom -22.9
 set y_top -25.9
-set cap_top [expr {$y_top - 20.5}]
-set y_cap_tab [expr {$cap_top + 1.6}]
+set cap_size 41.1    ;# cap_cmim of 39.9 um with its bottom plate
 
 # Each stage uses the same two tracks of its own channel above.
 proc above {side} {
@@ -165,9 +164,9 @@ hline metal3 $y_icas 0 $core_width
 # The star straps on TopMetal1 and TopMetal2 meet at the ports in the middle of the core: stages
 # a and c reach them on their own halves, and stage b's plate joins them only under the ports.
 set vss_plate {-7.0 5.6}
-set vdda_plate {35.0 53.0}
+set vdda_plate {23.0 81.0}    ;# over the bipolar row and the stage capacitors
 set vss_band {-7.0 23.0}
-set vdda_band {28.0 53.0}
+set vdda_band {28.0 81.0}
 set port_x1 [expr {$core_width / 2.0 - 10.0}]
 set port_x2 [expr {$core_width / 2.0 + 10.0}]
 
@@ -246,7 +245,10 @@ proc stage {index in_p in_n out_p out_n} {
         stack [expr {$x + 0.5}] $y_pbias 1 3
     }
     vias [expr {$x0 + 12.0}] [expr {$y_vdda_top - 0.3}] [expr {$x0 + 14.0}] [expr {$y_vdda_top + 0.3}] 3 5
-    rect metal5 [expr {$x0 + 2.0}] [lindex $vdda_plate 0] [expr {$x0 + 134.0}] [lindex $vdda_plate 1]
+    # a slot between the capacitors keeps the plate within the 30 um slit rule (Slt.c)
+    rect metal5 [expr {$x0 + 6.2}] [lindex $vdda_plate 0] [expr {$x0 + 133.8}] [lindex $vdda_plate 1]
+    box values [expr {$x0 + 6.2 + $::cap_size}]um 52.0um [expr {$x0 + 133.8 - $::cap_size}]um 53.0um
+    erase metal5
 
     # tail: cascode sources and tail drains share the top strap (foot)
     set xc [expr {$x0 + 20.0}]
@@ -270,19 +272,45 @@ proc stage {index in_p in_n out_p out_n} {
 
     hline metal3 $y_vss [expr {$x0 + 2.0}] [expr {$x0 + 134.0}]
 
-    # outputs straight down to their capacitors, _p at the stage's left edge and _n at its right
-    global taps y_cap_tab
-    foreach t [list $tout_p $tout_n] side {p n} x [list [expr {$x0 + 3.0}] [expr {$x0 + 137.5}]] \
-            net [list $out_p $out_n] {
+    # OUTPUTS AND STAGE CAPACITORS
+    # Each output leaves its track above at the stage's edge, _p at the left and _n at the right.
+    # A lead runs down across the channels below and ring, and a via stack of every level runs up
+    # beside the vdda plate to the capacitor's top plate. The capacitors sit on the vdda plate, which
+    # is their bottom plate, so their return path is the plate itself. Everything is drawn relative
+    # to the output's track, so the six nets carry the same wiring.
+    global taps y_ring_bottom cap_size
+    foreach t [list $tout_p $tout_n] side {p n} x [list [expr {$x0 + 3.1}] [expr {$x0 + 136.9}]] \
+            cx [list [expr {$x0 + 6.2}] [expr {$x0 + 133.8 - $cap_size}]] net [list $out_p $out_n] {
         set ya [track above [above $side]]
-        vline metal4 $x $ya $y_cap_tab 3.0
-        vias [expr {$x - 1.3}] [expr {$ya - 0.8}] [expr {$x + 1.3}] [expr {$ya + 0.8}] 3 4
+        vline metal4 $x $ya [expr {$y_ring_bottom - 0.5}] 3.0
         dict lappend taps above,[above $side],$s $x
         foreach channel {below ring} {
             set y [track $channel $t]
             vias [expr {$x - 1.3}] [expr {$y - 0.2}] [expr {$x + 1.3}] [expr {$y + 0.2}] 3 4
         }
+
+        # via stack up to TopMetal1
+        set x1 [expr {$x - 2.1}]
+        set x2 [expr {$x + 2.1}]
+        set top [expr {$ya + 20.0}]
+        rect metal3 $x1 [expr {$ya - 1.0}] $x2 [expr {$ya + 5.3}]
+        vias [expr {$x1 + 0.3}] [expr {$ya - 0.7}] [expr {$x2 - 0.3}] [expr {$ya + 5.0}] 3 4
+        rect metal4 $x1 [expr {$ya - 1.0}] $x2 $top
+        rect metal5 $x1 [expr {$ya - 1.0}] $x2 $top
+        vias [expr {$x1 + 0.3}] [expr {$ya - 0.7}] [expr {$x2 - 0.3}] [expr {$top - 0.3}] 4 5
+        rect metal6 $x1 [expr {$ya - 1.0}] $x2 $top
+        vias [expr {$x1 + 0.5}] [expr {$ya - 0.5}] [expr {$x2 - 0.5}] [expr {$top - 0.5}] 5 6
         pin $net metal3 [expr {$x - 0.5}] [expr {$ya - 0.3}] [expr {$x + 0.5}] [expr {$ya + 0.3}]
+
+        # capacitor on the vdda plate, its top plate joined by a TopMetal1 tab
+        set cy [expr {$ya + 5.4}]
+        box values ${cx}um ${cy}um ${cx}um ${cy}um
+        magic::gencell sg13g2::cap_cmim c_${s}_$side w 39.9 l 39.9 wmax 40 lmax 40
+        if {$side eq "p"} {
+            rect metal6 $x1 [expr {$cy + 1.0}] [expr {$cx + 6.0}] $top
+        } else {
+            rect metal6 [expr {$cx + $cap_size - 6.0}] [expr {$cy + 1.0}] $x2 $top
+        }
     }
 }
 
@@ -354,7 +382,7 @@ pin idac metal3 [expr {$x0 + 123.3}] [expr {$y_idac - 0.3}] [expr {$x0 + 124.3}]
 # copy stack on pbias
 # Its current returns on a metal5 line of its own to the source reference's drain, so the pbias
 # bus carries no current and every source gate sees the diode's own voltage.
-set y_return 24.0
+set y_return 21.4    ;# clear of the vdda plate over the bipolar rows
 set x0 [expr {2 * $stage_width}]
 set y_copy [reference $x0 xm_copy xm_copy_cascode pbias]
 vline metal4 [expr {$x0 + 124.0}] $y_copy $y_return
@@ -414,9 +442,8 @@ ties 0 [list 20.0 60.0]
 
 # SUPPLY STARS
 # Each stage's metal5 plates reach the straps through via5 arrays, stages a and c over their own
-# width and stage b only under the ports. vdda's TopMetal2 drops to each capacitor column through
-# gaps in vss's TopMetal2.
-set finger 70.0
+# width and stage b only under the ports. vdda's TopMetal1 is cut into one piece a stage between
+# the capacitors' top plates, and its TopMetal2 joins the pieces.
 proc star {plate band gaps} {
     global stage_width core_width port_x1 port_x2
     lassign $plate p1 p2
@@ -436,10 +463,27 @@ proc star {plate band gaps} {
         }
     }
 }
-set fingers {}
-foreach index {0 1 2} { lappend fingers [expr {$index * $stage_width + $finger}] }
-star $vss_plate $vss_band $fingers
-star $vdda_plate $vdda_band {}
+star $vss_plate $vss_band {}
+
+# vdda's top metals in two bands, each under the 30 um slit rule, split where the plate is slotted
+lassign $vdda_band b1 b2
+foreach {y1 y2} [list $b1 51.5 53.5 $b2] {
+    rect metal7 2.0 $y1 [expr {$core_width - 6.0}] $y2
+    foreach index {0 1 2} {
+        set x1 [expr {$index * $stage_width + 48.4}]
+        set x2 [expr {$index * $stage_width + 91.6}]
+        rect metal6 $x1 $y1 $x2 $y2
+        set v1 [expr {max($y1, [lindex $vdda_plate 0]) + 1.0}]
+        if {$index == 1} {
+            vias $port_x1 $v1 $port_x2 [expr {$y2 - 1.0}] 5 6
+        } else {
+            vias [expr {$x1 + 1.0}] $v1 [expr {$x2 - 1.0}] [expr {$y2 - 1.0}] 5 6
+        }
+        for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 6.0} {set x [expr {$x + 16.0}]} {
+            vias $x [expr {$y1 + 1.0}] [expr {min($x + 12.0, $x2 - 1.0)}] [expr {$y2 - 1.0}] 6 7
+        }
+    }
+}
 
 # HOLD SWITCHES, KICK SINK AND DUMMIES
 hline metal3 $y_sw_vss 0 130
@@ -503,35 +547,9 @@ rect ptapc 92.3 [expr {$y_sw_vss - 0.3}] 93.7 [expr {$y_sw_vss + 0.3}]
 rect metal1 90.8 [expr {$y_sw_vss - 0.3}] 93.7 [expr {$y_sw_vss + 0.3}]
 stack 91.0 $y_sw_vss 1 3
 
-# STAGE CAPACITORS
-# Under each stage, _p at its left edge and _n at its right, each top plate led out north on a
-# tab under its output lead. The bottom plates join between them and reach vdda's TopMetal2.
-set cap_size 41.1
-set cy [expr {$cap_top - $cap_size}]
-foreach column {a b c} ci {0 1 2} {
-    set x0 [expr {$ci * $stage_width}]
-    foreach row {p n} cx [list [expr {$x0 + 1.0}] [expr {$x0 + 139.0 - $cap_size}]] \
-            tx [list [expr {$x0 + 3.0}] [expr {$x0 + 137.5}]] \
-            strap [list [expr {$x0 + 1.0 + $cap_size - 6.0}] [expr {$x0 + 139.0 - $cap_size + 3.0}]] {
-        box values ${cx}um ${cy}um ${cx}um ${cy}um
-        magic::gencell sg13g2::cap_cmim c_${column}_$row w 39.9 l 39.9 wmax 40 lmax 40
-        rect metal6 [expr {$tx - 1.7}] [expr {$cap_top - 4.0}] [expr {$tx + 1.7}] [expr {$y_cap_tab + 1.2}]
-        vias [expr {$tx - 1.2}] [expr {$y_cap_tab - 0.7}] [expr {$tx + 1.2}] [expr {$y_cap_tab + 0.7}] 4 6
-        rect metal5 $strap $cy [expr {$strap + 3.0}] [expr {$cap_top + 6.5}]
-    }
-
-    # bottom plates up to vdda's TopMetal2
-    set xf [expr {$x0 + $finger}]
-    rect metal5 [expr {$x0 + 36.1}] [expr {$cap_top + 4.5}] [expr {$x0 + 103.9}] [expr {$cap_top + 6.5}]
-    rect metal5 [expr {$xf - 3.0}] [expr {$cap_top + 2.5}] [expr {$xf + 3.0}] [expr {$cap_top + 6.5}]
-    rect metal6 [expr {$xf - 3.0}] [expr {$cap_top + 2.5}] [expr {$xf + 3.0}] [expr {$cap_top + 6.5}]
-    vias [expr {$xf - 2.5}] [expr {$cap_top + 3.0}] [expr {$xf + 2.5}] [expr {$cap_top + 6.0}] 5 7
-    rect metal7 [expr {$xf - 3.0}] [expr {$cap_top + 2.5}] [expr {$xf + 3.0}] [expr {[lindex $vdda_band 0] + 1.0}]
-}
-
 # RING TRACKS
 # Every track of the channels below and ring spans the whole core. Each stage's own two tracks
-# above its bipolar row are 2 um wide, because they carry its capacitor current.
+# above its bipolar row are 2 um wide, because they carry its capacitor current to the edge.
 foreach key [dict keys $taps] {
     lassign [split $key ,] channel index stage
     set xs [lsort -real [dict get $taps $key]]
@@ -561,7 +579,7 @@ stack 230.0 $y_vss 3 4
 
 # PORTS
 # The ring nets are labelled where their stage's lead leaves the channel above (see the stage).
-pin vdda metal6 $port_x1 [lindex $vdda_band 0] $port_x2 [lindex $vdda_band 1]
+pin vdda metal6 $port_x1 [lindex $vdda_band 0] $port_x2 51.5
 pin vss metal6 $port_x1 [lindex $vss_band 0] $port_x2 [lindex $vss_band 1]
 # icas enters at its diode, so the cascode gate line carries no current
 pin icas metal3 [expr {$stage_width + 125.0}] [expr {$y_icas - 0.3}] [expr {$stage_width + 126.0}] [expr {$y_icas + 0.3}]
