@@ -193,30 +193,56 @@ proc stage {index in_p in_n out_p out_n} {
         npn q_${s}_$i $x $y_npn
         set side [string index $role end]
         set t_in [expr {$role eq "p" ? $tin_p : $tin_n}]
+        set ya [track above [above $side]]
         if {$role eq "d"} {
-            # dummy: collector, base and emitter on vdda
+            # dummy: collector, base and emitter on vdda, each on a 2 by 2 array at the bus
             rect metal1 [expr {$x - 0.975}] [expr {$y_npn - 1.26}] [expr {$x - 0.725}] [expr {$y_npn + 1.25}]
             vline metal1 [expr {$x - 0.725}] [expr {$y_npn + 1.1}] [expr {$y_vdda_npn + 0.2}]
-            stack [expr {$x - 0.725}] $y_vdda_npn 1 3
             vline metal2 $x [expr {$y_npn + 0.5}] [expr {$y_vdda_npn + 0.2}]
-            stack $x $y_vdda_npn 2 3
+            set y1 [expr {$y_vdda_npn - 0.65}]
+            set y2 [expr {$y_vdda_npn + 0.65}]
+            rect metal1 [expr {$x - 1.65}] $y1 [expr {$x - 0.5}] $y2
+            rect metal2 [expr {$x - 1.65}] $y1 [expr {$x - 0.5}] $y2
+            rect metal2 [expr {$x - 0.2}] $y1 [expr {$x + 1.0}] $y2
+            rect metal3 [expr {$x - 1.65}] $y1 [expr {$x + 1.0}] $y2
+            vias [expr {$x - 1.6}] [expr {$y1 + 0.05}] [expr {$x - 0.55}] [expr {$y2 - 0.05}] 1 3
+            vias [expr {$x - 0.15}] [expr {$y1 + 0.05}] [expr {$x + 0.95}] [expr {$y2 - 0.05}] 2 3
         } elseif {[string index $role 0] eq "l"} {
-            # diode load: base strapped to collector, emitter to the output
-            rect metal1 [expr {$x - 0.975}] [expr {$y_npn - 1.26}] [expr {$x - 0.725}] [expr {$y_npn + 1.25}]
+            # diode load: collector and base on a pad left of the device with arrays of every level up
+            # to the vdda plate, emitter on a lead as wide as its pad with an array onto the output track
+            set y1 [expr {$y_npn - 2.4}]
+            set y2 [expr {$y_npn + 2.8}]
+            rect metal1 [expr {$x - 4.2}] $y1 [expr {$x - 0.725}] $y2
+            foreach layer {metal2 metal3 metal4} {
+                rect $layer [expr {$x - 4.2}] $y1 [expr {$x - 1.2}] $y2
+            }
+            vias [expr {$x - 4.1}] [expr {$y1 + 0.1}] [expr {$x - 1.3}] [expr {$y2 - 0.1}] 1 5
             vline metal1 [expr {$x - 0.725}] [expr {$y_npn + 1.1}] [expr {$y_vdda_npn + 0.2}]
             stack [expr {$x - 0.725}] $y_vdda_npn 1 3
-            vline metal2 $x [expr {$y_npn + 0.5}] [expr {[track above [above $side]] + 0.2}]
-            tap above [above $side] $x 2
-            stack [expr {$x - 0.725}] $y_vdda_shield 1 3
+            rect metal2 [expr {$x - 0.925}] [expr {$y_npn + 0.5}] [expr {$x + 0.925}] [expr {$ya + 1.0}]
+            vias [expr {$x - 0.825}] [expr {$ya - 0.9}] [expr {$x + 0.825}] [expr {$ya + 0.9}] 2 3
+            dict lappend ::taps above,[above $side],$s $x
+
             # supply vias beside each load
             vias [expr {$x + 1.0}] [expr {$y_vdda_npn - 0.3}] [expr {$x + 3.0}] [expr {$y_vdda_npn + 0.3}] 3 5
         } else {
-            vline metal1 [expr {$x - 0.725}] [expr {$y_npn + 1.1}] [expr {[track above [above $side]] + 0.2}]
-            tap above [above $side] [expr {$x - 0.725}] 1
-            vline metal1 [expr {$x + 0.725}] [expr {$y_npn - 1.1}] [expr {[track below $t_in] - 0.2}]
-            tap below $t_in [expr {$x + 0.725}] 1
-            vline metal2 $x [expr {$y_npn - 0.5}] [expr {$y_tail_bus - 0.2}]
-            stack $x $y_tail_bus 2 3
+            # pair: collector up to the output track, base down to the input track, emitter down to the
+            # tail bus, each on 2 by 2 arrays
+            vline metal1 [expr {$x - 0.725}] [expr {$y_npn + 1.1}] [expr {$ya + 0.6}] 1.2
+            rect metal2 [expr {$x - 1.325}] [expr {$ya - 0.6}] [expr {$x - 0.125}] [expr {$ya + 0.6}]
+            vias [expr {$x - 1.275}] [expr {$ya - 0.55}] [expr {$x - 0.175}] [expr {$ya + 0.55}] 1 3
+            dict lappend ::taps above,[above $side],$s [expr {$x - 0.725}]
+
+            set yb [track below $t_in]
+            vline metal1 [expr {$x + 1.125}] [expr {$y_npn - 1.1}] [expr {$yb - 0.6}] 1.2
+            rect metal2 [expr {$x + 0.525}] [expr {$yb - 0.6}] [expr {$x + 1.725}] [expr {$yb + 0.6}]
+            rect metal3 [expr {$x + 0.525}] [expr {$yb - 0.6}] [expr {$x + 1.725}] [expr {$yb + 0.6}]
+            vias [expr {$x + 0.575}] [expr {$yb - 0.55}] [expr {$x + 1.675}] [expr {$yb + 0.55}] 1 3
+
+            vline metal2 $x [expr {$y_npn - 0.5}] $y_tail_bus 0.6
+            rect metal2 [expr {$x - 0.6}] [expr {$y_tail_bus - 0.6}] [expr {$x + 0.6}] [expr {$y_tail_bus + 0.6}]
+            rect metal3 [expr {$x - 0.6}] [expr {$y_tail_bus - 0.6}] [expr {$x + 0.6}] [expr {$y_tail_bus + 0.6}]
+            vias [expr {$x - 0.55}] [expr {$y_tail_bus - 0.55}] [expr {$x + 0.55}] [expr {$y_tail_bus + 0.55}] 2 3
         }
     }
     hline metal3 $y_tail_bus [expr {$x0 + 20.0}] [expr {$x0 + 100.0}]
