@@ -160,7 +160,8 @@ hline metal3 $y_nbias 0 $core_width
 hline metal3 $y_icas 0 $core_width
 
 # SUPPLY PLATES
-# Each stage has one metal5 plate for vss over its tail row and one for vdda over its source row.
+# Each stage has one metal5 plate for vss over its tail row and one for vdda over its bipolar and
+# source rows, which is also its capacitors' bottom plate.
 # The star straps on TopMetal1 and TopMetal2 meet at the ports in the middle of the core: stages
 # a and c reach them on their own halves, and stage b's plate joins them only under the ports.
 set vss_plate {-7.0 5.6}

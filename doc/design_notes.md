@@ -838,7 +838,7 @@ after (26a7bc0):
 | slow, 0 | 133.37 to 132.70 MHz (-0.50%) | 145.52 to 145.59 mV | 2.012 to 2.012 mW |
 | slow, 255 | 559.51 to 556.68 MHz (-0.51%) | 183.52 to 183.84 mV | 10.034 to 10.034 mW |
 
-The frequency falls by the switches' added drain capacitance, about 12 fF on each ring net.
+The frequency falls by the switches' added drain and overlap capacitance, about 16 fF on each ring net (cdd of a 20 um switch in the operating point above).
 
 en_hv now drives three gates of 40/0.45 um, about 0.25 pF. A design run of bp_dac (schematic, slow)
 with the gates on en_hv at the held common mode gave these edges, 10 to 90%, and delays from en:
