@@ -20,7 +20,7 @@ CELL_MODELS := $(BUILD)/logic/kit_cells.v
 # ring is made by `make build/logic/linear_curves.txt`.
 LOGIC_CURVES ?= tests/cases/model_curves.txt
 
-.PHONY: all rtl layout extracted core-rc logic-bench unit test signoff demo plots forced-ratio logic-flow crossings-long model-sweeps clean
+.PHONY: all rtl layout extracted core-rc straps logic-bench unit test signoff demo plots forced-ratio logic-flow crossings-long model-sweeps clean
 
 DEMO_RUN := $(BUILD)/signoff/braidphase.sim.calibrate/spec/calibrate/tt
 
@@ -114,6 +114,10 @@ core-rc: extracted
 	rm -rf $(CORE_RC)
 	signoff sim signoff/outside_ci/core_rc.toml core --corner tt,slow,fast --at code_high=128,255 \
 	    -j $(CORE_RC_JOBS) --out $(CORE_RC) > $(CORE_RC).log 2>&1; status=$$?; cat $(CORE_RC).log; exit $$status
+
+# Each stage capacitor's straps on the rc extraction, top and bottom together, at most 0.5 ohm
+straps: extracted $(VENV)/ready
+	$(PYTHON) scripts/strap_resistance.py $(BUILD)/layout/bp_core.rc.merged.spice --max 0.5
 
 # MODEL SWEEPS
 # Run outside CI. Every code at the three corners and the DAC under 20 mismatch samples,

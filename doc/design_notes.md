@@ -821,11 +821,16 @@ emitter resistance (about 14 ohm) is left out of the load, which makes the estim
 | cold crossing | 197 ohm | 109.5 ohm | 1.18 | 0.21 |
 | hot crossing | 221 ohm | 191.6 ohm | 0.92 | 0.10 |
 
-A design copy of the core bench with en held low (code 255, capacitance extraction of 26a7bc0,
-600 ns at a 50 ps maximum step) shows the ring still from 200 ns on. The differential peak to
-peak of stages a, b and c from 200 to 600 ns was 0.18, 0.19 and 0.07 mV at slow and 0.16, 0.12
-and 0.04 mV at the cold crossing, what is left of the supply ramp, and stage a's fell to 7e-10 V
-and 5e-10 V over the last 100 ns.
+A design copy of the core bench with en held low (code 255, 600 ns at a 50 ps maximum step)
+shows the ring still from 200 ns on. The differential peak to peak from 200 to 600 ns is what is
+left of the supply ramp:
+
+| Capacitance extraction | Corner | Stage a | Stage b | Stage c | Stage a, 500 to 600 ns |
+|---|---|---|---|---|---|
+| 26a7bc0 | slow | 0.18 mV | 0.19 mV | 0.07 mV | 7e-7 mV |
+| 26a7bc0 | cold crossing | 0.16 mV | 0.12 mV | 0.04 mV | 5e-7 mV |
+| a1ae45e (redrawn straps and taps) | slow | 0.18 mV | 0.17 mV | 0.07 mV | 7e-7 mV |
+| a1ae45e (redrawn straps and taps) | cold crossing | 0.17 mV | 0.11 mV | 0.03 mV | 4e-7 mV |
 
 The switches alone must leave the running ring alone. The core bench on the capacitance
 extraction, with the core's supply current read through a sense source, before (3d688c3) and
@@ -838,7 +843,8 @@ after (26a7bc0):
 | slow, 0 | 133.37 to 132.70 MHz (-0.50%) | 145.52 to 145.59 mV | 2.012 to 2.012 mW |
 | slow, 255 | 559.51 to 556.68 MHz (-0.51%) | 183.52 to 183.84 mV | 10.034 to 10.034 mW |
 
-The frequency falls by the switches' added drain and overlap capacitance, about 16 fF on each ring net (cdd of a 20 um switch in the operating point above).
+The frequency falls by the switches' added drain and overlap capacitance, about 16 fF on each
+ring net (cdd of a 20 um switch in the operating point above).
 
 en_hv now drives three gates of 40/0.45 um, about 0.25 pF. A design run of bp_dac (schematic, slow)
 with the gates on en_hv at the held common mode gave these edges, 10 to 90%, and delays from en:
@@ -855,3 +861,105 @@ The en shifter's output devices are now twice the others' (bp_dac_shift drive=2 
 brings the edges back to those of 3d688c3 at the same delay. Three times the size sharpens the
 edges a little more, but loads the latch and lengthens the delay. The bit shifters keep drive 1.
 The core bench's en driver in benches/core_feed.inc follows the shifter.
+
+## The stage capacitors moved onto the vdda plate
+
+Each stage capacitor hung 75 um below its stage on a 3 um metal4 lead, and its bottom plate
+returned to vdda through metal5 joins and a TopMetal2 finger. scripts/strap_resistance.py, which
+reads the rc netlist and solves the resistor network from each capacitor terminal to its labelled
+net and from the bottom plate to the vdda port, gave 3.44 to 3.55 ohm on top and 2.31 to 2.36 ohm
+below, 5.76 to 5.91 ohm per capacitor (rc extraction of 26a7bc0, whose capacitors are those of
+3d688c3). That is what ran the rc view 15 to 25% fast at code 255.
+
+The capacitors now sit on each stage's vdda metal5 plate above the source row, _p at the stage's
+left edge and _n at its right, so the plate is their bottom plate and the return path is the plate
+itself. Each output leaves its 2 um track at the stage's edge, where the net is labelled, through a
+metal3 pad and a via stack of every level (96 via3, 344 via4 and 96 TopVia1 cuts) beside the plate,
+and a TopMetal1 tab joins the stack to the top plate. Every piece is drawn relative to the
+output's track, so the six nets carry the same wiring. The lead down across the channels below and
+ring stays, but carries no capacitor current. vdda's TopMetal1 is cut into one piece per stage
+between the capacitors' top plates, and TopMetal2 joins the pieces to the port as before.
+
+| Ring net | Top plate to net | Bottom plate to vdda | Together |
+|---|---|---|---|
+| a_p | 0.204 ohm | 0.128 ohm | 0.333 ohm |
+| a_n | 0.204 ohm | 0.125 ohm | 0.329 ohm |
+| b_p | 0.204 ohm | 0.093 ohm | 0.297 ohm |
+| b_n | 0.204 ohm | 0.090 ohm | 0.294 ohm |
+| c_p | 0.204 ohm | 0.159 ohm | 0.363 ohm |
+| c_n | 0.204 ohm | 0.151 ohm | 0.355 ohm |
+
+Run: `make straps` (scripts/strap_resistance.py with a 0.5 ohm limit) on the rc
+extraction of a1ae45e (typical resistances of Magic's extraction). Stage b's bottom plate sits
+under the port, so it has the shortest return. The ring nets carry more wiring than before, because
+of the via stacks beside the plate and the wider emitter leads:
+
+| Ring net | a_p | a_n | b_p | b_n | c_p | c_n |
+|---|---|---|---|---|---|---|
+| wiring (fF, capacitance extraction, commit a1ae45e) | 236.4 | 230.1 | 228.4 | 236.5 | 232.6 | 222.0 |
+
+The spread is 14.5 fF (about 6%) against 11.7 fF before, at about 52 fF more on each net, so the
+capacitance view runs about 1.7% slower at code 255 (498.70 against 507.38 MHz at tt). The core
+covers 51,618 um2 against 59,010 um2, because the capacitor row under the hold switches is gone.
+With wire resistance the core bench now runs within 0.71% of capacitance only at codes 0, 128 and
+255 at tt, slow and fast (doc/core_rc.txt), against 15 to 25% before.
+
+## Every npn13G2 terminal on a via array
+
+Every npn13G2 terminal reached its net through single cuts, 9 ohm each at every level, about 10 to
+22 ohm per drawn device. Each terminal now has an array:
+
+- Load collector and base: a pad left of the device from metal1 to metal4 with 66 cuts of via1,
+  via2, via3 and via4 each, straight up into the vdda plate, which now runs over the bipolar row.
+- Load emitter: a metal2 lead as wide as the emitter's pad (1.85 um) and 16 via2 cuts onto the
+  output track.
+- Pair collector: a 1.2 um metal1 lead and 3 by 3 arrays of via1 and via2 onto the output track.
+- Pair base: a 1.2 um metal1 lead and 3 by 3 arrays onto a pad on the input track.
+- Pair emitter: a 0.6 um metal2 lead and a 3 by 3 via2 array onto a pad on the tail bus.
+- Dummies: 3 by 3 arrays of via1 and via2 at the vdda bus.
+
+The cut counts were read from the GDS of a1ae45e and are the same in all three stages. The via
+values are the kit's Magic extraction rules (ihp-sg13g2-extract.tech, typical: 9 ohm per via1 to
+via4 cut, 2.2 ohm per TopVia1 cut, metal1 0.110 and metal2 to metal5 0.088 ohm per square), the
+same via values as the kit's ITF (sg13g2_typ.itf). Leads run from the kit cell's strap or pad to
+the array. A schematic load (Nx=2) is two drawn devices and a pair device (Nx=6) six, in parallel.
+
+| Terminal | Cuts | Cuts | Lead | Per drawn device | Per schematic device |
+|---|---|---|---|---|---|
+| load collector and base | 4 levels of 66 | 0.545 ohm | none | 0.55 ohm | 0.27 ohm |
+| load emitter, _p | 16 via2 | 0.563 ohm | 3.3 um of 1.85 um metal2, 0.16 ohm | 0.72 ohm | 0.36 ohm |
+| load emitter, _n | 16 via2 | 0.563 ohm | 7.1 um of 1.85 um metal2, 0.34 ohm | 0.90 ohm | 0.45 ohm |
+| pair collector, _p | 9 via1, 9 via2 | 2.0 ohm | 3.0 um of 1.2 um metal1, 0.27 ohm | 2.27 ohm | 0.38 ohm |
+| pair collector, _n | 9 via1, 9 via2 | 2.0 ohm | 6.8 um of 1.2 um metal1, 0.62 ohm | 2.62 ohm | 0.44 ohm |
+| pair base | 9 via1, 9 via2 | 2.0 ohm | 4.5 to 14.5 um of 1.2 um metal1, 0.41 to 1.33 ohm | 2.41 to 3.33 ohm | 0.40 to 0.55 ohm |
+| pair emitter | 9 via2 | 1.0 ohm | 18.1 um of 0.6 um metal2, 2.65 ohm | 3.65 ohm | 0.61 ohm |
+| dummy, every terminal | 9 via1 and 9 via2, or 9 via2 | 1.0 to 2.0 ohm | | | no current |
+
+The base lead's length depends on which input track the stage takes (13.9 and 19.9 um in stage a,
+9.9 and 15.9 in b, 17.9 and 11.9 in c). The kit's extraction rules give 20 ohm per via1 to via4
+cut at their high-end corner, which would raise each cut figure 2.2 times. The kit cell's own
+eight via1 cuts under the emitter (about 1.1 ohm per drawn device) are part of the device and not
+counted.
+
+signoff's rc netlist connects each schematic npn13G2 to the root node of every net it touches (the
+labelled ring nets, vdda, the tail nets and vss). It therefore leaves out, for every npn13G2:
+
+- the cuts and leads in the table above;
+- the 2 um output track from each collector and load-emitter tap to the label at the stage's edge,
+  from about 7.5 um (0.3 ohm) for the nearest load to 120 um (5.3 ohm) for the farthest;
+- the input track from each base tap to its ring net's root, and the tail bus from each emitter
+  tap to the tail net's root;
+- the vdda plate and star from each load's collector pad to the vdda port.
+
+The table stands in as the check for the first item. The tracks were laid out the same way before
+the redraw, so the rc record does not see them either way.
+
+## The vdda plate over the capacitors broke the slit rule
+
+The first DRC of the redrawn core failed Slt.c.M5 and Slt.c.TM1 in the middle of every stage's
+vdda plate and Slt.c.TM2 once (signoff run signoff/core.toml --only drc,lvs on the working tree
+after 26a7bc0). The rule asks for slits in metal wider than 30 um both ways, and the plate had
+grown from 18 to 58 um tall. A 1 um slot now cuts the metal5 plate between the two capacitors,
+whose own bottom plates keep the two halves joined at either side, and vdda's TopMetal1 pieces and
+TopMetal2 band are split in two bands with their own vias. The first split left 1.7 um between the
+TopMetal2 bands and failed TM2.b (2.0 um), so the gap is now 2 um.
