@@ -1,7 +1,7 @@
 * What bp_dac, bp_bias and bp_buffer present to the core, from the same kit devices and sizes:
 * idac from cascoded 1u/2u PMOS units as in the DAC, icas through the bias block's fixed-current
-* mirrors, en_hv and kick_hv from hv inverters sized as the DAC's level-shifter outputs, and the
-* buffer's followers with their sinks and shared collector diode on the ring nets.
+* mirrors, en_hv and kick_hv from hv inverters sized as the DAC's level-shifter outputs (en's at
+* drive 2), and the buffer's followers with their sinks and shared collector diode on the ring nets.
 .subckt core_feed vdda vss iref en kick idac icas en_hv kick_hv a_p a_n b_p b_n c_p c_n params: units=64
 
 * REFERENCE AND CASCODE BIAS
