@@ -847,7 +847,8 @@ The frequency falls by the switches' added drain and overlap capacitance, about 
 ring net (cdd of a 20 um switch in the operating point above).
 
 en_hv now drives three gates of 40/0.45 um, about 0.25 pF. A design run of bp_dac (schematic, slow)
-with the gates on en_hv at the held common mode gave these edges, 10 to 90%, and delays from en:
+with the gates on en_hv, their drains and sources at the held common mode, gave these edges, 10 to
+90%, and delays from en. The first row keeps two 1.4 um gates in place of the other two switches.
 
 | Load on en_hv | Output devices | Rise | Fall | Delay, rise and fall |
 |---|---|---|---|---|
