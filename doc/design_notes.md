@@ -955,6 +955,22 @@ labelled ring nets, vdda, the tail nets and vss). It therefore leaves out, for e
 The table stands in as the check for the first item. The tracks were laid out the same way before
 the redraw, so the rc record does not see them either way.
 
+Two design runs of the core bench put these resistances back into the rc netlist of a1ae45e as
+series resistors at each npn13G2 terminal. The first adds the table's figures as one lump per
+schematic device. The second splits every load and pair device into its drawn devices, each with
+its own tap and its own length of output track to the label. Input tracks and the tail bus stay
+out of both. Frequencies in MHz, code 0 from the low slice:
+
+| Corner, code | C only | RC | RC with taps | RC with taps and output tracks |
+|---|---|---|---|---|
+| tt, 0 | 112.86 | 113.58 | 113.44 | 113.09 |
+| tt, 255 | 498.70 | 501.57 | 498.95 | 493.91 |
+| slow, 0 | 130.62 | 131.40 | 131.21 | 130.72 |
+| slow, 255 | 548.07 | 551.27 | 547.48 | 541.60 |
+
+The taps move the ring by at most 0.7% and the output tracks by at most another 1.1%, so with
+both the ring stays within 1.2% of capacitance only.
+
 ## The vdda plate over the capacitors broke the slit rule
 
 The first DRC of the redrawn core failed Slt.c.M5 and Slt.c.TM1 in the middle of every stage's
