@@ -843,8 +843,7 @@ after (26a7bc0):
 | slow, 0 | 133.37 to 132.70 MHz (-0.50%) | 145.52 to 145.59 mV | 2.012 to 2.012 mW |
 | slow, 255 | 559.51 to 556.68 MHz (-0.51%) | 183.52 to 183.84 mV | 10.034 to 10.034 mW |
 
-The frequency falls by the switches' added drain and overlap capacitance, about 16 fF on each
-ring net (cdd of a 20 um switch in the operating point above).
+The frequency falls by the larger switches' drain and overlap capacitance on each ring net.
 
 en_hv now drives three gates of 40/0.45 um, about 0.25 pF. A design run of bp_dac (schematic, slow)
 with the gates on en_hv, their drains and sources at the held common mode, gave these edges, 10 to
@@ -872,7 +871,7 @@ net and from the bottom plate to the vdda port, gave 3.44 to 3.55 ohm on top and
 below, 5.76 to 5.91 ohm per capacitor (rc extraction of 26a7bc0, whose capacitors are those of
 3d688c3). That is what ran the rc view 15 to 25% fast at code 255.
 
-The capacitors now sit on each stage's vdda metal5 plate above the source row, _p at the stage's
+The capacitors now sit on each stage's vdda metal5 plate over the source row, _p at the stage's
 left edge and _n at its right, so the plate is their bottom plate and the return path is the plate
 itself. Each output leaves its 2 um track at the stage's edge, where the net is labelled, through a
 metal3 pad and a via stack of every level (96 via3, 344 via4 and 96 TopVia1 cuts) beside the plate,
@@ -899,7 +898,7 @@ of the via stacks beside the plate and the wider emitter leads:
 |---|---|---|---|---|---|---|
 | wiring (fF, capacitance extraction, commit a1ae45e) | 236.4 | 230.1 | 228.4 | 236.5 | 232.6 | 222.0 |
 
-The spread is 14.5 fF (about 6%) against 11.7 fF before, at about 52 fF more on each net, so the
+The spread is 14.5 fF (about 6%) against 11.7 fF before, at 49 to 55 fF more on each net, so the
 capacitance view runs about 1.7% slower at code 255 (498.70 against 507.38 MHz at tt). The core
 covers 51,618 um2 against 59,010 um2, because the capacitor row under the hold switches is gone.
 With wire resistance the core bench now runs within 0.71% of capacitance only at codes 0, 128 and
@@ -925,7 +924,7 @@ via4 cut, 2.2 ohm per TopVia1 cut, metal1 0.110 and metal2 to metal5 0.088 ohm p
 same via values as the kit's ITF (sg13g2_typ.itf). Leads run from the kit cell's strap or pad to
 the array. A schematic load (Nx=2) is two drawn devices and a pair device (Nx=6) six, in parallel.
 
-| Terminal | Cuts | Cuts | Lead | Per drawn device | Per schematic device |
+| Terminal | Cuts | Cut resistance | Lead | Per drawn device | Per schematic device |
 |---|---|---|---|---|---|
 | load collector and base | 4 levels of 66 | 0.545 ohm | none | 0.55 ohm | 0.27 ohm |
 | load emitter, _p | 16 via2 | 0.563 ohm | 3.3 um of 1.85 um metal2, 0.16 ohm | 0.72 ohm | 0.36 ohm |
@@ -936,8 +935,8 @@ the array. A schematic load (Nx=2) is two drawn devices and a pair device (Nx=6)
 | pair emitter | 9 via2 | 1.0 ohm | 18.1 um of 0.6 um metal2, 2.65 ohm | 3.65 ohm | 0.61 ohm |
 | dummy, every terminal | 9 via1 and 9 via2, or 9 via2 | 1.0 to 2.0 ohm | | | no current |
 
-The base lead's length depends on which input track the stage takes (13.9 and 19.9 um in stage a,
-9.9 and 15.9 in b, 17.9 and 11.9 in c). The kit's extraction rules give 20 ohm per via1 to via4
+The base lead's length depends on which of the tracks below the row, 2 um apart, carries the
+stage's input. The kit's extraction rules give 20 ohm per via1 to via4
 cut at their high-end corner, which would raise each cut figure 2.2 times. The kit cell's own
 eight via1 cuts under the emitter (about 1.1 ohm per drawn device) are part of the device and not
 counted.
