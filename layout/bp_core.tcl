@@ -299,12 +299,10 @@ proc stage {index in_p in_n out_p out_n} {
 
     hline metal3 $y_vss [expr {$x0 + 2.0}] [expr {$x0 + 134.0}]
 
-    # OUTPUTS AND STAGE CAPACITORS
-    # Each output leaves its track above at the stage's edge, _p at the left and _n at the right.
-    # A lead runs down across the channels below and ring, and a via stack of every level runs up
-    # beside the vdda plate to the capacitor's top plate. The capacitors sit on the vdda plate, which
-    # is their bottom plate, so their return path is the plate itself. Everything is drawn relative
-    # to the output's track, so the six nets carry the same wiring.
+    # outputs and stage capacitors, _p at the stage's left edge and _n at its right
+    # A lead runs down across the channels below and ring, and a via stack beside the vdda plate
+    # runs up to the capacitor, whose bottom plate is the vdda plate itself. Everything is drawn
+    # relative to the output's track, so the six nets carry the same wiring.
     global taps y_ring_bottom cap_size
     foreach t [list $tout_p $tout_n] side {p n} x [list [expr {$x0 + 3.1}] [expr {$x0 + 136.9}]] \
             cx [list [expr {$x0 + 6.2}] [expr {$x0 + 133.8 - $cap_size}]] net [list $out_p $out_n] {
