@@ -20,7 +20,7 @@ CELL_MODELS := $(BUILD)/logic/kit_cells.v
 # ring is made by `make build/logic/linear_curves.txt`.
 LOGIC_CURVES ?= tests/cases/model_curves.txt
 
-.PHONY: all rtl layout extracted core-rc logic-bench unit test signoff demo plots forced-ratio logic-flow crossings-long model-sweeps clean
+.PHONY: all rtl layout extracted core-rc logic-bench unit test signoff demo plots forced-ratio logic-flow crossings-long model-sweeps drift clean
 
 DEMO_RUN := $(BUILD)/signoff/braidphase.sim.calibrate/spec/calibrate/tt
 
@@ -131,6 +131,25 @@ model-sweeps: rtl extracted $(VENV)/ready
 	    -j $(SWEEP_JOBS) --out $(SWEEPS)/dac
 	$(PYTHON) model/sweeps.py collect $(SWEEPS)/corners $(SWEEPS)/dac \
 	    --curves tests/cases/model_curves.txt --record doc/model_sweeps.txt
+
+# HELD-CODE DRIFT
+# Run outside CI. bp_top and the model at tt's calibrated code, held from power-up, at four
+# temperatures at 3.3 V and at 3.0 and 3.6 V at 27 C; the record is doc/drift.txt. The commit
+# is taken before the runs, so a change committed meanwhile is not credited to them.
+DRIFT := $(BUILD)/drift
+DRIFT_CODE ?= 82
+DRIFT_JOBS ?= 2
+
+drift: extracted $(VENV)/ready
+	rm -rf $(DRIFT)
+	mkdir -p $(DRIFT)
+	git describe --always --dirty --abbrev=7 > $(DRIFT)/commit.txt
+	signoff sim signoff/outside_ci/drift.toml drift drift_model --corner tt --at code=$(DRIFT_CODE) \
+	    --at temp=-40,27,85,125 -j $(DRIFT_JOBS) --out $(DRIFT)/temp
+	signoff sim signoff/outside_ci/drift.toml drift drift_model --corner tt --at code=$(DRIFT_CODE) \
+	    --at vdd=3.0,3.6 -j $(DRIFT_JOBS) --out $(DRIFT)/supply
+	$(PYTHON) model/drift.py $(DRIFT)/temp $(DRIFT)/supply --code $(DRIFT_CODE) \
+	    --commit "$$(cat $(DRIFT)/commit.txt)" --record doc/drift.txt
 
 # DEMONSTRATION
 demo: rtl extracted $(VENV)/ready

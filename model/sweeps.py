@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Full code sweeps and long-window calibration of the model, run by make model-sweeps."""
+"""Full code sweeps, long-window calibration and held-code drift of the model."""
 
 import argparse
 import glob
+import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -55,6 +57,29 @@ def corner():
     figure("long_window_error_pct", long)
     note(f"short window settles at codes {', '.join(map(str, short_codes))}, long window at "
          f"{', '.join(map(str, long_codes))}")
+    return 0
+
+
+def held(default_code):
+    """Frequency at one code held fixed, at the corner's process and the run's temperature and
+    supply. The code is the run's parameter code where one is set (--at code=N)."""
+    directory, header, netlist, temp = environment()
+    code = int(float(os.environ.get("SIGNOFF_CODE", default_code)))
+    if not 0 <= code <= 255:
+        raise BenchError(f"code {code} is outside 0 to 255")
+    with open(netlist) as handle:
+        wiring = model.core_wiring(handle.read())
+    with open(os.path.join(bench.ROOT, "cells", "bp_core.spice")) as handle:
+        core_schematic = handle.read()
+    dac, fixed = bench.parse_dac(bench.run_ngspice(directory, "dac",
+                                                   decks.dac_deck(header, netlist), "SPARSE"))
+    current = float(dac.current(code))
+    stages, _ = bench.stage_tables(directory, header, netlist, core_schematic, [current], fixed,
+                                   "held")
+    _, cycle = bench.ring_cycles(stages, wiring, temp)[0]
+    figure("code", code)
+    figure("current_ua", current * 1e6)
+    figure("mhz", cycle.frequency / 1e6)
     return 0
 
 
@@ -151,6 +176,9 @@ def main():
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("corner", help="sweep every code at one corner, as a signoff command")
     commands.add_parser("dac", help="DAC bits of one mismatch sample, as a signoff command")
+    holding = commands.add_parser("held", help="frequency at a held code, as a signoff command")
+    holding.add_argument("--code", type=int, required=True,
+                         help="the code, unless the run sets the parameter code")
     collecting = commands.add_parser("collect", help="write the curves and the record")
     collecting.add_argument("corners", help="output folder of the corner sweeps")
     collecting.add_argument("dac", help="output folder of the DAC mismatch samples")
@@ -163,6 +191,8 @@ def main():
                 return corner()
             if arguments.command == "dac":
                 return dac_sample()
+            if arguments.command == "held":
+                return held(arguments.code)
             return collect(arguments)
     except (BenchError, ModelError, FloatingPointError, OSError, ValueError, KeyError) as error:
         print(f"model sweep failed: {error}", file=sys.stderr)
