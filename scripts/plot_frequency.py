@@ -75,6 +75,8 @@ def main():
     parser.add_argument("runs", nargs="+", type=labelled_path, metavar="CORNER=PATH",
                         help="log of a model run at that corner")
     parser.add_argument("--title", default="Frequency against code")
+    parser.add_argument("--source", help="the run that made the curves and points, printed "
+                        "under the plot and kept in the PNG")
     arguments = parser.parse_args()
 
     try:
@@ -97,7 +99,7 @@ def main():
     axes.axhline(250, color="0.4", linestyle="--", linewidth=1)
     axes.set_xlim(0, CODES - 1)
     save(figure, axes, arguments.output, "code", "ring frequency (MHz)", arguments.title,
-         legend="upper left", columns=2)
+         legend="upper left", columns=2, source=arguments.source)
     return 0
 
 

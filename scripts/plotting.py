@@ -24,12 +24,16 @@ def new_axes(height=3.0):
     return plt.subplots(figsize=(6, height), dpi=100)
 
 
-def save(figure, axes, path, xlabel, ylabel, title, legend=None, columns=1):
+def save(figure, axes, path, xlabel, ylabel, title, legend=None, columns=1, source=None):
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
     axes.set_title(title, fontsize="medium")
     if legend:
         axes.legend(loc=legend, fontsize="small", ncol=columns)
     axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
+    if source:
+        figure.text(0.01, 0.01, source, fontsize="x-small", color="0.4")
+        figure.tight_layout(rect=(0, 0.04, 1, 1))
+    else:
+        figure.tight_layout()
+    figure.savefig(path, metadata={"Source": source} if source else None)

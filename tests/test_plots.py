@@ -230,6 +230,17 @@ def test_frequency_known_error(tmp_path):
     assert numbers(r"fast: 2 transistor points, largest model error ([\d.]+)%", result.stdout) == [0.0]
 
 
+def test_frequency_keeps_its_source(tmp_path):
+    curves = tmp_path / "curves.txt"
+    write_curves(curves, {"tt": 1.0})
+    log = tmp_path / "tt.log"
+    log.write_text("top_0_mhz = 100\n")
+    output = tmp_path / "frequency.png"
+    source = "make model-sweeps at commit abc1234"
+    assert_drawn(run("plot_frequency.py", output, curves, f"tt={log}", "--source", source), output)
+    assert b"Source\x00" + source.encode() in output.read_bytes()
+
+
 def test_frequency_refuses_bad_input(tmp_path):
     curves = tmp_path / "curves.txt"
     write_curves(curves, {"tt": 1.0})
