@@ -163,7 +163,8 @@ frequency-plot: extracted $(VENV)/ready
 # HELD-CODE DRIFT
 # Run outside CI. bp_top and the model at tt's calibrated code, held from power-up, at four
 # temperatures at 3.3 V and at 3.0 and 3.6 V at 27 C; the record is doc/drift.txt. The commit
-# is taken before the runs, so a change committed meanwhile is not credited to them.
+# is taken before the runs, so a change committed meanwhile is not credited to them. Two --at
+# options give every combination of their values, so the supply sweep is a run of its own.
 DRIFT := $(BUILD)/drift
 DRIFT_CODE ?= 82
 DRIFT_JOBS ?= 2
