@@ -147,9 +147,9 @@ model-sweeps: rtl extracted $(VENV)/ready
 # The curves of tests/cases/model_curves.txt with the model bench's five codes of bp_top at
 # each corner, run here again.
 FREQUENCY := $(BUILD)/frequency
-FREQUENCY_SOURCE = scripts/plot_frequency.py by make frequency-plot at commit \
-    $$(cat $(FREQUENCY)/commit.txt), curves of make model-sweeps at commit \
-    $$(cat $(FREQUENCY)/curves_commit.txt)
+FREQUENCY_SOURCE = Drawn by scripts/plot_frequency.py, make frequency-plot at commit \
+    $$(cat $(FREQUENCY)/commit.txt). Curves of make model-sweeps at commit \
+    $$(cat $(FREQUENCY)/curves_commit.txt), transistor points of the model bench.
 
 frequency-plot: extracted $(VENV)/ready
 	rm -rf $(FREQUENCY)

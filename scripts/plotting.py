@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import textwrap
 
 
 def refuse(script, message):
@@ -32,8 +33,9 @@ def save(figure, axes, path, xlabel, ylabel, title, legend=None, columns=1, sour
         axes.legend(loc=legend, fontsize="small", ncol=columns)
     axes.grid(True, alpha=0.3)
     if source:
-        figure.text(0.01, 0.01, source, fontsize="x-small", color="0.4")
-        figure.tight_layout(rect=(0, 0.04, 1, 1))
+        lines = textwrap.wrap(source, 100)
+        figure.text(0.01, 0.01, "\n".join(lines), fontsize="x-small", color="0.4")
+        figure.tight_layout(rect=(0, 0.035 * len(lines) + 0.01, 1, 1))
     else:
         figure.tight_layout()
     figure.savefig(path, metadata={"Source": source} if source else None)
