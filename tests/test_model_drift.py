@@ -145,3 +145,28 @@ def test_conditions_need_temp_and_supply(tmp_path):
         drift.conditions(str(path))
     path.write_text(".temp 85.0\n.param vdd=3.6\n")
     assert drift.conditions(str(path)) == (85.0, 3.6)
+
+
+# HELD-CODE COMMAND
+
+@pytest.mark.parametrize("code, message", [("256", "outside 0 to 255"), ("-1", "outside 0 to 255"),
+                                           ("eighty", "eighty")])
+def test_held_code_outside_the_dac_or_garbled_fails(tmp_path, code, message):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27",
+                       SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_CODE=code)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "sweeps.py"), "held",
+                             "--code", "82"], capture_output=True, text=True, env=environment)
+    assert result.returncode == 1
+    assert message in result.stderr
+
+
+def test_held_without_a_netlist_fails(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27",
+                       SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+    environment.pop("SIGNOFF_CODE", None)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "sweeps.py"), "held",
+                             "--code", "82"], capture_output=True, text=True, env=environment)
+    assert result.returncode == 1
+    assert "cells.spice" in result.stderr
