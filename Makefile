@@ -119,8 +119,9 @@ core-rc: extracted
 # A generated record names the commit that its runs were made from, marked dirty where the tree
 # differs from it in anything but the generated records themselves, which a run rewrites.
 GENERATED := tests/cases/model_curves.txt doc/model_sweeps.txt doc/frequency.png doc/drift.txt
-COMMIT = { git rev-parse --short=7 HEAD | tr -d '\n'; \
-    git diff --quiet HEAD -- . $(foreach path,$(GENERATED),':!$(path)') || printf -- -dirty; echo; }
+COMMIT = commit=$$(git rev-parse --short=7 HEAD) && \
+    { git diff --quiet HEAD -- . $(foreach path,$(GENERATED),':!$(path)') || commit=$$commit-dirty; } && \
+    echo $$commit
 
 # MODEL SWEEPS
 # Run outside CI. Every code at the three corners and the DAC under 20 mismatch samples,
