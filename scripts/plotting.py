@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import textwrap
 
 
 def refuse(script, message):
@@ -24,12 +25,17 @@ def new_axes(height=3.0):
     return plt.subplots(figsize=(6, height), dpi=100)
 
 
-def save(figure, axes, path, xlabel, ylabel, title, legend=None, columns=1):
+def save(figure, axes, path, xlabel, ylabel, title, legend=None, columns=1, source=None):
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
     axes.set_title(title, fontsize="medium")
     if legend:
         axes.legend(loc=legend, fontsize="small", ncol=columns)
     axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
+    if source:
+        lines = textwrap.wrap(source, 100)
+        figure.text(0.01, 0.01, "\n".join(lines), fontsize="x-small", color="0.4")
+        figure.tight_layout(rect=(0, 0.035 * len(lines) + 0.01, 1, 1))
+    else:
+        figure.tight_layout()
+    figure.savefig(path, metadata={"Source": source} if source else None)
