@@ -1,6 +1,10 @@
 braidphase calibration with the logic in d_cosim
 .include $ROOT/cells/bp_top.spice
 
+* The first trial runs the ring at code 128, up to about 414 MHz.
+.param max_step=50p
+.csparam max_step={max_step}
+
 * SUPPLIES
 * Every run starts from zero with the supplies ramping, because the ring's operating point
 * does not converge at the fast corner.
@@ -62,7 +66,8 @@ set num_threads=1
 * The bridges and the engine are digital, so the analog truncation tolerance is kept for them.
 set xtrtol=7
 save v(vddd) v(oa_p) v(oa_n) v(ob_p) v(ob_n) v(oc_p) v(oc_n) v(ready) v(err) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(n8) v(n7) v(n6) v(n5) v(n4) v(n3) v(n2) v(n1) v(n0)
-tran 0.1n 6u uic
+echo "maximum step $&max_step s"
+tran 0.1n 6u 0 $&max_step uic
 let phase_a = v(oa_p) - v(oa_n)
 
 * READY AND FREQUENCY

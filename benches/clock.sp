@@ -1,6 +1,9 @@
 braidphase clock start-up from enable
 .include $ROOT/cells/bp_top.spice
 
+.param max_step=50p
+.csparam max_step={max_step}
+
 * SUPPLIES
 * The run starts from zero with both supplies ramping and the reference after them, because the
 * ring's operating point is not found reliably at the fast corner.
@@ -54,7 +57,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(osc_clk) v(oa_p) v(oa_n)
-tran 50p 725n uic
+echo "maximum step $&max_step s"
+tran 50p 725n 0 $&max_step uic
 
 * CLOCK AND THE PHASE THAT FEEDS IT
 let clk = v(osc_clk)

@@ -27,7 +27,7 @@ xhigh vdda vss high_p high_n core_slice code={code_high}
 .control
 set num_threads=1
 save v(low_p) v(low_n) v(high_p) v(high_n)
-tran 50p 500n uic
+tran 50p 500n 0 50p uic
 let low_diff = v(low_p) - v(low_n)
 let high_diff = v(high_p) - v(high_n)
 

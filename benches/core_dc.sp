@@ -12,7 +12,7 @@ rsink iref 0 5meg
 
 * CODE 255, RING HELD
 * The feed copies what the DAC, the bias block and the buffer present to the core. With en low the
-* hold switch shorts stage a's outputs, so every stage rests at its balance point.
+* hold switches short every stage's outputs, so every stage rests at its balance point.
 .include $ROOT/benches/core_feed.inc
 ven en 0 0
 vkick kick 0 0
@@ -29,7 +29,8 @@ ierr_n vdda b_n {load_error * 0.6 * 319u}
 .control
 set num_threads=1
 save v(vdda) v(a_p) v(a_n) v(b_p) v(b_n) v(c_p) v(c_n) i(vidac)
-tran 10n 1.5u uic
+* The ring is held, so the step follows only the bias. The stress bench checks the held ring at 50 ps.
+tran 10n 1.5u 0 10n uic
 meas tran il find i(vidac) at=1.5u
 let il_ua = il * 1e6
 echo "il_ua = $&il_ua"

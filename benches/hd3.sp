@@ -66,11 +66,11 @@ set requested = -1
 set trim_ok = 1
 repeat 3
   if $run lt 3
-    tran 50p 170n
+    tran 50p 170n 0 50p
     set from = 110n
     set edges = 9
   else
-    tran 50p 230n 120n
+    tran 50p 230n 120n 50p
     set from = 125n
     set edges = 21
   end

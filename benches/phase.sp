@@ -49,7 +49,7 @@ save v(oa_p) v(oa_n) v(ob_p) v(ob_n) v(oc_p) v(oc_n)
 
 * At code 105 the period settles to 0.1% within 100 ns of en at every corner. The record starts
 * there to keep the run short, and holds 110 ns, 22 to 29 periods.
-tran 50p 230n 120n
+tran 50p 230n 120n 50p
 rusage time
 
 let oa = v(oa_p) - v(oa_n)

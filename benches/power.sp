@@ -54,7 +54,7 @@ xw_osc_buf osc_buf vss cparasitic c=5f
 .control
 set num_threads=1
 save v(vdda) v(vddd) v(oa_p) v(oa_n) i(vvdda) i(vvddd)
-tran 50p 340n
+tran 50p 340n 0 50p
 rusage time
 
 * FREQUENCY

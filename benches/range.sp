@@ -1,6 +1,9 @@
 braidphase tuning range at codes 0 and 255
 .include $ROOT/cells/bp_top.spice
 
+.param max_step=50p
+.csparam max_step={max_step}
+
 * SUPPLIES
 * Every run starts from zero with the supplies ramping, because the ring's operating point
 * does not converge at the fast corner.
@@ -36,7 +39,8 @@ xw_osc osc_clk vss cparasitic c=20f
 .control
 set num_threads=1
 save v(oa_p) v(oa_n)
-tran 50p 1000n uic
+echo "maximum step $&max_step s"
+tran 50p 1000n 0 $&max_step uic
 let phase_a = v(oa_p) - v(oa_n)
 
 * CODE 0

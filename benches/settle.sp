@@ -49,7 +49,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(oa_p) v(oa_n)
-tran 50p 890n uic
+tran 50p 890n 0 50p uic
 let oa = v(oa_p) - v(oa_n)
 wrdata settle.txt oa
 rusage

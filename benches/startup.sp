@@ -1,6 +1,10 @@
 braidphase start-up from enable at the lowest code
 .include $ROOT/cells/bp_top.spice
 
+* The ring runs at most 200 MHz at code 0 (range_low), so a 100 ps step gives at least 50 a period.
+.param max_step=100p
+.csparam max_step={max_step}
+
 * SUPPLIES
 * The run starts from zero with both supplies ramping and the reference after them, because the
 * ring's operating point is not found reliably at the fast corner.
@@ -50,7 +54,8 @@ setplot const
 unlet c
 
 save v(xtop.a_p) v(xtop.a_n) v(xtop.b_p) v(xtop.b_n) v(xtop.c_p) v(xtop.c_n)
-tran 100p 1.075u uic
+echo "maximum step $&max_step s"
+tran 100p 1.075u 0 $&max_step uic
 
 * CORE PHASES
 let a = v(xtop.a_p) - v(xtop.a_n)

@@ -2,8 +2,14 @@ braidphase npn13G2 collector-emitter stress over power-up, enable, kick, code st
 .include $ROOT/cells/bp_top.spice
 
 * SEQUENCE
-* The first run brings vdda up ahead of vddd and steps the code 0, 128, 255 with the ring running.
-* The second brings vddd up first and enables at code 128. Events set past the end of a run never occur.
+* The first run brings vdda up ahead of vddd, steps the code 0, 128, 255 with the ring running and
+* lowers en. The second brings vddd up first and enables at code 128. The third ramps both supplies
+* together with the code already at powerup_code (0 or 255) and raises en at 325 ns, as the
+* calibration logic does after reset. Events set past the end of a run never occur.
+.param max_step=50p
+.csparam max_step={max_step}
+.param powerup_code=255
+.csparam powerup_code={powerup_code}
 .param ramp=200n
 .param t_vdda=0
 .param t_vddd=200n
@@ -86,17 +92,25 @@ save vdda oa_p oa_n ob_p ob_n oc_p oc_n xtop.a_p xtop.a_n xtop.b_p xtop.b_n xtop
 save xtop.xcore.xstage_a_tail xtop.xcore.xstage_b_tail xtop.xcore.xstage_c_tail
 save xtop.xbuffer.fcol xtop.xbuffer.ta xtop.xbuffer.tb xtop.xbuffer.tc
 save xtop.xbuffer.mca_p xtop.xbuffer.mca_n xtop.xbuffer.mcb_p xtop.xbuffer.mcb_n xtop.xbuffer.mcc_p xtop.xbuffer.mcc_n
+save xtop.idac xtop.icas xtop.xcore.nbias
 save xtop.xbuffer.mda_p xtop.xbuffer.mda_n xtop.xbuffer.mdb_p xtop.xbuffer.mdb_n xtop.xbuffer.mdc_p xtop.xbuffer.mdc_n
 
 let vce_max = 0
 let worst_time = 0
 set worst_device = none
 set worst_run = none
+let held_after_disable = 1
+let held_at_powerup = 1
+let running_after_step = 0
+let running_from_en = 0
 
-set runs = ( vdda_first vddd_first )
+set runs = ( vdda_first vddd_first powerup )
 let pass = 1
-dowhile pass <= 2
+dowhile pass <= 3
   set run = $runs[$&pass]
+  if pass = 1
+    let t_stop = 1100n
+  end
   if pass = 2
     alterparam t_vdda = 200n
     alterparam t_vddd = 0
@@ -105,10 +119,24 @@ dowhile pass <= 2
     alterparam t_off = 1
     reset
     let t_stop = 650n
-  else
-    let t_stop = 1050n
   end
-  tran 50p $&t_stop 0 200p
+  if pass = 3
+    alterparam ramp = 20n
+    alterparam t_vdda = 0
+    alterparam t_vddd = 0
+    alterparam t_en = 325n
+    alterparam t_code128 = 1
+    alterparam t_code255 = 1
+    let t_stop = 540n
+    if powerup_code > 0
+      alterparam t_code128 = 0.5n
+      alterparam t_code255 = 0.5n
+      let t_stop = 500n
+    end
+    reset
+  end
+  echo "maximum step $&max_step s"
+  tran 50p $&t_stop 0 $&max_step
   rusage time
   let oa = v(oa_p) - v(oa_n)
 
@@ -117,9 +145,17 @@ dowhile pass <= 2
   if pass = 1
     set windows = ( code0 code128 code255 )
     set starts = ( 570n 740n 890n )
-  else
+  end
+  if pass = 2
     set windows = ( code128 )
     set starts = ( 590n )
+  end
+  if pass = 3
+    set windows = ( code0 )
+    if powerup_code > 0
+      set windows = ( code255 )
+    end
+    set starts = ( 470n )
   end
   let w = 1
   foreach window $windows
@@ -130,14 +166,41 @@ dowhile pass <= 2
     let freq = 5/(t_sixth - t_first)/1e6
     echo "freq_{$run}_{$window}_mhz = $&freq"
     echo "swing_{$run}_{$window}_v = $&swing"
+    if pass = 1
+      if w = 3
+        let running_after_step = swing
+      end
+    end
+    if pass = 3
+      let running_from_en = swing
+    end
     let w = w + 1
   end
 
-  * RING AFTER DISABLE
+  * HELD RING
+  * From 100 ns after en falls, and over the last 45 ns before en at power-up.
   if pass = 1
     unlet swing
-    meas tran swing pp oa from=1000n to=1050n
-    echo "swing_{$run}_disabled_v = $&swing"
+    meas tran swing pp oa from=1050n to=1100n
+    let held_after_disable = swing
+    echo "held_swing_disabled_v = $&swing"
+  end
+  if pass = 3
+    unlet swing
+    meas tran swing pp oa from=280n to=325n
+    let held_at_powerup = swing
+    echo "held_swing_powerup_v = $&swing"
+
+    * BIAS AT EN
+    * Each net's last departure of more than 1% from its value as en rises.
+    foreach net xtop.idac xtop.icas xtop.xcore.nbias
+      unlet level moved
+      meas tran level find v($net) at=325n
+      let moved = (abs(v($net) - level) gt 0.01*abs(level)) * (time lt 325e-9) * time
+      let settle_ns = vecmax(moved)*1e9
+      let peak = vecmax(v($net))
+      echo "$net: $&level V at en, last 1% departure at $&settle_ns ns, peak $&peak V"
+    end
   end
 
   * WORST DEVICE
@@ -167,6 +230,20 @@ end
 
 let worst_ns = worst_time*1e9
 echo "vce_max_v = $&vce_max"
+let held_swing = held_after_disable
+if held_at_powerup > held_swing
+  let held_swing = held_at_powerup
+end
+let running_swing = running_after_step
+if powerup_code > 0
+  if running_from_en < running_swing
+    let running_swing = running_from_en
+  end
+end
+let held_swing_mv = held_swing*1e3
+let running_swing_mv = running_swing*1e3
+echo "held_swing_mv = $&held_swing_mv"
+echo "running_swing_code255_mv = $&running_swing_mv"
 echo "worst npn13G2: $worst_device in the $worst_run run at $&worst_ns ns"
 .endc
 .end

@@ -389,7 +389,7 @@ def top_deck(header, netlist, top_schematic):
         "xw_osc osc_clk vss cparasitic c=20f",
     ])
     control = f"""save v(oa_p) v(oa_n)
-tran 50p {stop:.6g} uic
+tran 50p {stop:.6g} 0 50p uic
 let oa = v(oa_p) - v(oa_n)
 wrdata top.txt oa
 rusage"""
