@@ -800,3 +800,127 @@ itself. It is not a starved bias: with bp_top at code 255 and the ring at rest, 
 carries 195.8 uA and each pair device 487 uA at slow, against 196.9 and 490 uA at tt (design run at
 commit 54fbdf1, extracted core). The cause is not found yet, and the item stands in
 signoff/pending.
+
+The cause was the stress bench's 200 ps step (below, the stress bench's step stopped the ring at
+slow).
+
+## The stress bench's step stopped the ring at slow
+
+The stress bench ran its transients with a 200 ps maximum step (`tran 50p ... 0 200p`), four times
+that of the other whole-circuit benches. gear at that step damps the ring's rest mode at slow,
+code 255, which grows at 50 ps, so a running ring decayed after the step from code 128 to 255 and
+a held one never started from en (braidphase design review, R40). The range and core benches ran
+at 50 ps, which is why they saw the ring run.
+
+Fix: the stress bench takes 50 ps. Its maximum step is the deck parameter max_step, handed to the
+control block through .csparam, and the range, startup, clock and calibrate benches do the same, so
+`signoff sim CONFIG BENCH --at max_step=25p` halves it. signoff places an --at value after the
+deck's own .param, which wins, and each run's log prints the step that tran was given. With the
+stress bench at commit f09bf40 (extracted core of commit 3d688c3) the ring at slow runs on after
+the 128 to 255 step (552.07 MHz, 181.1 mV) and starts from en at code 255 after power-up (552.23
+MHz, 181.4 mV).
+
+Every transient of the ring now gives its maximum step as the fourth field of tran. ngspice takes
+tstep when the field is missing, so the benches that left it out ran at the step they now state.
+
+| Bench | Maximum step | Fastest ring in the run |
+|---|---|---|
+| stress, range, clock | 50 ps (max_step) | code 255, 716 MHz at the cold crossing |
+| calibrate | 50 ps (max_step), 100 ps before | code 128 in the first trial, 456 MHz at the cold crossing |
+| startup | 100 ps (max_step) | code 0, at most 200 MHz (range_low) |
+| settle, phase, hd3, power, core, the model's five codes on bp_top | 50 ps | code 255 in core and the model, 250 MHz or less in the rest |
+| core_dc | 10 ns | ring held by en low, bias settling only |
+
+core_dc keeps 10 ns because its ring is held and the run only waits for the bias. The stress
+bench checks the held ring at 50 ps.
+
+## Held and running swing in the stress bench
+
+The stress bench now measures the ring in three runs. The first steps the code 0, 128, 255 with
+the ring running and lowers en at 950 ns. The second brings vddd up first and enables at code 128.
+The third ramps both supplies over 20 ns with code 255 already applied and raises en at 325 ns.
+held_swing is the larger peak-to-peak swing of oa from 100 to 150 ns after en falls and over the
+45 ns before en in the third run. running_swing_code255 is the smaller swing at code 255, after
+the step and from en. The stress bench also joins signoff/crossings.toml, with a vce row there.
+
+| stress, commit f09bf40, extracted core of 3d688c3 | tt | slow | fast | cold | hot |
+|---|---|---|---|---|---|
+| held, 100 to 150 ns after en falls | 1.5e-11 V | 2.2e-9 V | 1.9e-11 V | 1.5e-11 V | 1.9e-10 V |
+| held, 280 to 325 ns at power-up, code 255 | 0.55 uV | 130 uV | 0.03 uV | 1.75 uV | 0.85 uV |
+| running after the 128 to 255 step | 212.6 mV, 504.37 MHz | 181.1 mV, 552.07 MHz | 263.9 mV, 441.18 MHz | 164.1 mV, 716.26 MHz | 269.6 mV, 357.16 MHz |
+| running from en at code 255 | 212.6 mV, 504.62 MHz | 181.4 mV, 552.23 MHz | 264.0 mV, 441.45 MHz | 164.4 mV, 716.54 MHz | 269.9 mV, 357.42 MHz |
+| largest npn13G2 Vce | 1.223 V | 1.213 V | 1.226 V | 1.201 V | 1.241 V |
+| CPU time of the run | 3.5 min | 3.3 min | 3.2 min | 3.1 min | 3.3 min |
+
+The 130 uV at slow is the tail of the bias start-up in the third run (below), one slow excursion
+with no oscillation. Every largest Vce is on a mixer-input copy (xqma or xqmb) in the third run,
+6 to 88 ns before en while the bias lines charge, except at slow (21 ns after en).
+
+## Step-halving record at the cold crossing
+
+Each whole-circuit bench with its step as a parameter was run at the cold crossing, where the
+ring runs fastest, at its own step and at half of it, at commit f09bf40 (extracted core of
+3d688c3). startup ran once without mismatch, through a configuration that includes
+signoff/outside_ci/crossings_long.toml and adds a startup row with no samples at cold
+(STARTUP_NOMINAL below). The commands were
+
+    signoff sim signoff/crossings.toml range --corner cold [--at max_step=25p]
+    signoff sim signoff/crossings.toml stress --corner cold [--at max_step=25p]
+    signoff sim signoff/crossings.toml clock --corner cold [--at max_step=25p]
+    signoff sim STARTUP_NOMINAL.toml startup --corner cold --samples 0 [--at max_step=50p]
+
+A figure fails the test when it moves by more than a tenth of its margin to its limit, or a
+frequency by more than 0.75%. A held ring is judged as a state.
+
+| Bench, figure | Own step | Half step | Change | Tenth of margin |
+|---|---|---|---|---|
+| range, low_mhz (50 ps) | 162.163 MHz | 162.287 MHz | +0.08% | 3.8 MHz |
+| range, high_mhz | 716.267 MHz | 720.300 MHz | +0.56% | 39.6 MHz |
+| stress, code 0 (50 ps) | 162.069 MHz | 162.189 MHz | +0.07% | |
+| stress, code 128 | 456.134 MHz | 457.867 MHz | +0.38% | |
+| stress, code 255 after the step | 716.261 MHz | 720.316 MHz | +0.57% | |
+| stress, code 255 from en | 716.538 MHz | 720.586 MHz | +0.56% | |
+| stress, running_swing_code255 | 164.14 mV | 165.88 mV | +1.74 mV | 6.4 mV |
+| stress, held_swing | 1.75 uV | 1.76 uV | held in both | |
+| stress, vce_max_v | 1.2011 V | 1.2012 V | +0.06 mV | 30 mV |
+| startup, t90_ns (100 ps) | 76.53 ns | 76.45 ns | -0.08 ns | 22.3 ns |
+| startup, frequency at code 0 | 161.60 MHz | 162.04 MHz | +0.27% | |
+| startup, amplitude_mv | 72.36 mV | 72.38 mV | +0.02 mV | |
+| clock, start_ns at code 128 (50 ps) | 54.52 ns | 54.37 ns | -0.15 ns | 24.5 ns |
+
+Every figure passes, so no bench takes a finer step. The largest frequency change is 0.57% at 716
+MHz. gear's error goes as the step squared, so the 50 ps figure sits about 0.75% below the
+converged one there, and less at the calibration's codes. CPU time at own and half step: range 1.6
+and 2.8 minutes, stress 3.1 and 5.7, startup 1.0 and 1.6, clock 1.4 and 2.0.
+
+## Bias start-up at codes 0 and 255
+
+From power-up with code 255 applied at slow, idac sits near 0.24 V until about 150 ns, then rises
+to 2.82 V at 240 ns and falls back to its final 0.95 V by 280 ns. The DAC's current arrives while
+icas is still near 0.6 V, so the reference's cascode cannot sink it until icas has charged the
+cascode gates from its 20 uA. nbias follows idac through its rppd. At code 0 the same overshoot
+reaches only 1.01 V. We ran the stress bench's third run (supplies over 20 ns, code applied from
+power-up, en at 325 ns) at commit f09bf40: code 255 in the stress bench itself, code 0 with
+`--at powerup_code=0` on a copy of the bench that runs only its third run and writes the bias
+lines.
+
+| Corner, code | idac at en | idac peak | last 1% departure: idac, nbias, icas | held oa, 280 to 325 ns | largest Vce |
+|---|---|---|---|---|---|
+| tt, 0 | 0.711 V | 0.822 V | 253, 261, 297 ns | 0.23 uV | 1.175 V |
+| tt, 255 | 0.875 V | 2.441 V | 256, 268, 303 ns | 0.55 uV | 1.223 V |
+| slow, 0 | 0.800 V | 1.006 V | 265, 274, 310 ns | 12.5 uV | 1.184 V |
+| slow, 255 | 0.950 V | 2.818 V | 283, 287, 315 ns | 130 uV | 1.213 V |
+| fast, 0 | 0.588 V | 0.598 V | 257, 262, 293 ns | 0.05 uV | 1.151 V |
+| fast, 255 | 0.780 V | 1.595 V | 253, 260, 293 ns | 0.03 uV | 1.226 V |
+| cold, 255 | 0.950 V | 2.668 V | 259, 264, 299 ns | 1.75 uV | 1.201 V |
+| hot, 255 | 0.780 V | 1.984 V | 267, 274, 309 ns | 0.85 uV | 1.241 V |
+
+"Last 1% departure" is the last time before en that the net lay more than 1% from its value at
+en. idac is settled at least 42 ns before en and icas at least 10 ns before it at every corner
+and both codes, and no npn13G2 exceeds 1.241 V. The overshoot is harmless: en is low, so
+every stage is held (at slow, code 255, en_hv follows the ramping vdda to 1.36 V at 13 ns and is
+low from 20 ns), and the tails' cascodes share icas, which is still below 0.8 V while idac
+overshoots. The held ring shows one slow excursion of oa of about 50 mV
+at 230 to 250 ns at slow, code 255, with no oscillation, and then settles. bp_cal resets the code
+to 0, so code 255 from power-up is not the product's sequence, but the stress bench now runs it
+at every corner and both crossings and its Vce counts in the locked vce row.
