@@ -99,6 +99,7 @@ let vce_max = 0
 let worst_time = 0
 set worst_device = none
 set worst_run = none
+* A held swing starts at 1 V and a running one at 0, so that a window that is never measured fails its row.
 let held_after_disable = 1
 let held_at_powerup = 1
 let running_after_step = 0

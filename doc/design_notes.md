@@ -869,6 +869,9 @@ signoff/outside_ci/crossings_long.toml and adds a startup row with no samples at
     signoff sim signoff/crossings.toml clock --corner cold [--at max_step=25p]
     signoff sim STARTUP_NOMINAL.toml startup --corner cold --samples 0 [--at max_step=50p]
 
+with STARTUP_NOMINAL holding `include = "signoff/outside_ci/crossings_long.toml"` and one row,
+startup_nominal, on startup.t90_ns at most 300 ns with corners = ["cold"].
+
 A figure fails the test when it moves by more than a tenth of its margin to its limit, or a
 frequency by more than 0.75%. A held ring is judged as a state.
 
@@ -912,7 +915,9 @@ lines.
 | slow, 255 | 0.950 V | 2.818 V | 283, 287, 315 ns | 130 uV | 1.213 V |
 | fast, 0 | 0.588 V | 0.598 V | 257, 262, 293 ns | 0.05 uV | 1.151 V |
 | fast, 255 | 0.780 V | 1.595 V | 253, 260, 293 ns | 0.03 uV | 1.226 V |
+| cold, 0 | 0.800 V | 0.929 V | 250, 257, 292 ns | 0.21 uV | 1.165 V |
 | cold, 255 | 0.950 V | 2.668 V | 259, 264, 299 ns | 1.75 uV | 1.201 V |
+| hot, 0 | 0.588 V | 0.628 V | 266, 273, 306 ns | 0.50 uV | 1.172 V |
 | hot, 255 | 0.780 V | 1.984 V | 267, 274, 309 ns | 0.85 uV | 1.241 V |
 
 "Last 1% departure" is the last time before en that the net lay more than 1% from its value at
