@@ -1,7 +1,7 @@
 braidphase calibration with the logic in d_cosim
 .include $ROOT/cells/bp_top.spice
 
-* The first trial runs the ring at code 128, up to about 414 MHz.
+* The first trial runs the ring at code 128: 322 MHz at tt and 361 MHz at slow.
 .param max_step=50p
 .csparam max_step={max_step}
 
