@@ -929,3 +929,23 @@ overshoots. The held ring shows one slow excursion of oa of about 50 mV
 at 230 to 250 ns at slow, code 255, with no oscillation, and then settles. bp_cal resets the code
 to 0, so code 255 from power-up is not the product's sequence, but the stress bench now runs it
 at every corner and both crossings and its Vce counts in the locked vce row.
+
+## The calibrate bench ran at a 100 ps step
+
+calibrate.sp gave tran no maximum step (`tran 0.1n 6u uic`), so ngspice took tstep, 100 ps, while
+the first trial runs the ring at code 128 (322 MHz at tt, 361 MHz at slow). The bench now takes
+max_step, 50 ps. One run per corner at each step, at commit f09bf40 (extracted core of 3d688c3),
+with `--at max_step=100p` for the old step:
+
+| calibrate | tt, 100 ps | tt, 50 ps | slow, 100 ps | slow, 50 ps | fast, 100 ps | fast, 50 ps |
+|---|---|---|---|---|---|---|
+| first-trial count (code 128) | 103 | 103 | 115 | 116 | 88 | 88 |
+| final code | 83 | 82 | 64 | 63 | 109 | 109 |
+| final count, cal_error | 80, 0 | 80, 0 | 80, 0 | 80, 0 | 80, 0 | 80, 0 |
+| frequency after ready | 250.08 MHz | 249.78 MHz | 250.79 MHz | 250.23 MHz | 249.72 MHz | 250.16 MHz |
+| CPU time | 10.1 min | 12.2 min | 8.0 min | 10.3 min | 10.2 min | 12.2 min |
+
+At 100 ps the ring reads slow, so at tt and slow the search ends one code higher. ready came at
+5506 ns in every run. The three runs take 34.7 CPU minutes at 50 ps against 28.3 at 100 ps. The
+CI run of commit 384df65 (100 ps, with the hold switch on stage a alone) ended at codes 82, 63
+and 109 and took 33.7 minutes for the three.
