@@ -947,5 +947,5 @@ with `--at max_step=100p` for the old step:
 
 At 100 ps the ring reads slow, so at tt and slow the search ends one code higher. ready came at
 5506 ns in every run. The three runs take 34.7 CPU minutes at 50 ps against 28.3 at 100 ps. The
-CI run of commit 384df65 (100 ps, with the hold switch on stage a alone) ended at codes 82, 63
+CI run of commit 384df65 (100 ps, before every hold switch took en_hv) ended at codes 82, 63
 and 109 and took 33.7 minutes for the three.
