@@ -26,16 +26,22 @@ def environment():
             os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]))
 
 
-# ONE CORNER
-
-def corner():
-    directory, header, netlist, temp = environment()
+def core_inputs(directory, header, netlist):
+    """The extracted core's wiring, the core schematic and the DAC's currents at this corner."""
     with open(netlist) as handle:
         wiring = model.core_wiring(handle.read())
     with open(os.path.join(bench.ROOT, "cells", "bp_core.spice")) as handle:
         core_schematic = handle.read()
     dac, fixed = bench.parse_dac(bench.run_ngspice(directory, "dac",
                                                    decks.dac_deck(header, netlist), "SPARSE"))
+    return wiring, core_schematic, dac, fixed
+
+
+# ONE CORNER
+
+def corner():
+    directory, header, netlist, temp = environment()
+    wiring, core_schematic, dac, fixed = core_inputs(directory, header, netlist)
     low, high = float(dac.current(0)), float(dac.current(255))
     # 3% beyond the end codes, so that a DAC under mismatch stays inside the curve
     currents = list(np.geomspace(0.97 * low, 1.03 * high, CURRENTS))
@@ -67,12 +73,7 @@ def held(default_code):
     code = int(float(os.environ.get("SIGNOFF_CODE", default_code)))
     if not 0 <= code <= 255:
         raise BenchError(f"code {code} is outside 0 to 255")
-    with open(netlist) as handle:
-        wiring = model.core_wiring(handle.read())
-    with open(os.path.join(bench.ROOT, "cells", "bp_core.spice")) as handle:
-        core_schematic = handle.read()
-    dac, fixed = bench.parse_dac(bench.run_ngspice(directory, "dac",
-                                                   decks.dac_deck(header, netlist), "SPARSE"))
+    wiring, core_schematic, dac, fixed = core_inputs(directory, header, netlist)
     current = float(dac.current(code))
     stages, _ = bench.stage_tables(directory, header, netlist, core_schematic, [current], fixed,
                                    "held")
