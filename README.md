@@ -35,7 +35,7 @@ copies' ground and supply.
 |---|---|---|
 | bp_stage | cells/bp_stage.spice | inverting npn13G2 pair (Nx 6), two diode loads (Nx 2), PMOS load sources, cascoded hv NMOS tail |
 | bp_ref | cells/bp_ref.spice | tail reference, load-source reference, cascode diode and kick bias, placed inside the core |
-| bp_core | cells/bp_core.spice, layout/bp_core.tcl | bp_ref, three stages closed straight, 2.4 pF cap_cmim per side, hold switch on stage A, kick sink on a_p, off dummies |
+| bp_core | cells/bp_core.spice, layout/bp_core.tcl | bp_ref, three stages closed straight, 2.4 pF cap_cmim per side on the stage's vdda plate, a hold switch across every stage, kick sink on a_p |
 | bp_dac | cells/bp_dac.spice | 20 uA reference mirror, base of 64 units, steered binary bits, level shifters for code, en and kick |
 | bp_bias | cells/bp_bias.spice | fixed currents for the core's cascode diode, the buffer's followers and its copy tails |
 | bp_buffer | cells/bp_buffer.spice | six followers on one shared collector diode, three mixer-input copies on their own tail line, clock-tap dummies |
@@ -158,8 +158,15 @@ inside the drawn core (build/forced_ratio/results.txt).
 `make logic-flow` runs the stock OpenROAD flow on bp_cal and prints its figures (about 4 CPU
 minutes on 2 cores).
 
+`make straps` reads each stage capacitor's strap resistance from the core extracted with wire
+resistance and fails above 0.5 ohm.
+
 `make model-sweeps` runs the model at every code and corner and the DAC under mismatch, outside CI
-(doc/model_sweeps.txt, tests/cases/model_curves.txt).
+(doc/model_sweeps.txt, tests/cases/model_curves.txt), and ends with `make frequency-plot`, which
+redraws doc/frequency.png from those curves and a model bench run at three corners.
+
+`make drift` runs bp_top and the model at a held code over temperature and supply, outside CI
+(doc/drift.txt, about 10 CPU minutes on 2 cores).
 
 `signoff sim signoff/braidphase.toml BENCH --corner tt` runs one bench at one corner while
 designing.

@@ -32,8 +32,8 @@ its text names another run. Model figures are marked as such.
 Each stage is an inverting npn13G2 pair with a cascoded tail of 3 I_L, two diode-connected loads
 and a 2.4 pF cap_cmim on each side, and a PMOS source of 0.9 I_L on each output. The tail is 11%
 over three sources, which bounds the swing and sets the stage gain near 2.5. The ring is closed
-straight, so it cannot latch. While en is low the ring stays biased and a switch shorts a_p to
-a_n. When en rises, kick draws 0.225 I_L from a_p for two reference cycles to start it.
+straight, so it cannot latch. While en is low the ring stays biased and a switch across each
+stage's outputs holds every stage, so the ring rests at any code. When en rises, kick draws 0.225 I_L from a_p for two reference cycles to start it.
 
 Currents pass between the blocks, not gate voltages. idac goes straight to the tail reference
 inside the core, which also holds the load-source reference, the cascode diode fed by icas and the
@@ -141,6 +141,32 @@ taken.
 | ready | 5506 ns | 5506 ns | 5506 ns |
 | frequency after ready (40 periods of oa) | 248.59 MHz | 249.13 MHz | 249.76 MHz |
 
+## Calibration drift
+
+A calibration holds a code, not a frequency. I_L comes from the fixed bench reference, so at a
+held code the ring follows 1/V_T and slows as the die warms. The table gives bp_top with the
+extracted core and the model at code 82 held from power-up at tt (`make drift` at commit b79d8c5,
+doc/drift.txt). Drift is against the same source at 27 C and 3.3 V.
+
+| Temperature | vdda | bp_top, extracted core | Drift | Model | Drift, model |
+|---|---|---|---|---|---|
+| -40 C | 3.3 V | 307.81 MHz | +26.09% | 309.81 MHz | +25.98% |
+| 27 C | 3.3 V | 244.12 MHz | | 245.92 MHz | |
+| 85 C | 3.3 V | 207.62 MHz | -14.95% | 209.07 MHz | -14.98% |
+| 125 C | 3.3 V | 188.74 MHz | -22.69% | 189.99 MHz | -22.74% |
+| 27 C | 3.0 V | 243.40 MHz | -0.30% | 245.19 MHz | -0.30% |
+| 27 C | 3.6 V | 244.76 MHz | +0.26% | 246.57 MHz | +0.26% |
+
+The frequency goes as T^-0.91 in absolute temperature, -0.31% per kelvin at 27 C and steeper
+when cold, and the model shows the same drift within 0.12% at every point. The analog supply
+moves it by 0.56% over its whole range.
+
+A calibration must be repeated once the die temperature has moved by more than 5 K since it was
+made. The calibration's own error takes up to 1.24% of the 4% window (16-cycle window, model with
+the DAC under mismatch, doc/model_sweeps.txt) and the whole supply range 0.56%, which leaves about
+2.2%, and a 2% window holds for 5.2 K at worst (warming from -40 C). A change of the analog supply
+alone never calls for a new calibration.
+
 ## Electrical characteristics
 
 All figures are from the CI run of commit 384df65. Typ is the tt figure. Min and max are taken
@@ -236,13 +262,18 @@ leaves the rppd's EXTBlock layer out of its GDS, so scripts/gds_extblock.py adds
 
 Each stage is a row of npn13G2 (both diode loads at each end, the pair interdigitated ABBA about
 the row's centre and an end dummy at each end of the row), the two load sources above it and the
-tail with its cascode below. The three stages sit side by side, each with its two capacitors under
-it on straight 3 um leads. The ring nets run the whole core on metal3 tracks at 2 um pitch
-between vss shields, with neighbouring tracks 60 degrees apart in phase, and the hold switch and
-the kick sink with its five dummies take them from the channel under the stages.
+tail with its cascode below. The three stages sit side by side, each with its two capacitors on
+its own vdda plate above the source row, _p at its left edge and _n at its right. The vdda plate is
+the capacitors' bottom plate, and each output reaches its top plate from the labelled track at the
+stage's edge through a via stack of every level, so each strap is 0.29 to 0.36 ohm, top and bottom
+together (`make straps`, rc extraction of commit a1ae45e). Every npn13G2 terminal sits on a via
+array, 0.27 to 0.45 ohm per load terminal (design notes, tap table). The ring nets run the whole
+core on metal3 tracks at 2 um pitch between vss shields, with neighbouring tracks 60 degrees apart
+in phase, and the three hold switches and the kick sink with its five dummies take them from the
+channel under the stages.
 
-The supply is a star. Each stage has a metal5 plate over its tails and one over its sources,
-reached from every strap through via arrays, and the plates meet the vss and vdda ports in the
+The supply is a star. Each stage has a metal5 plate over its tails and one over its bipolar row,
+sources and capacitors, reached from every strap through via arrays, and the plates meet the vss and vdda ports in the
 middle of the core on TopMetal1 and TopMetal2 straps, stages a and c on their own halves and stage
 b only under the ports. bp_ref's devices sit on the plates of the devices they mirror: the tail
 reference and the cascode diode beside stage b's tails, the copy stack beside stage c's, the
@@ -294,8 +325,9 @@ side for range_high. Code 0 runs about 4% faster with wire resistance.
 
 ![Layout of bp_core](bp_core_layout.png)
 
-bp_core as drawn by layout/bp_core.tcl: the three stages with their references above, the ring
-channels, the hold switch and kick sink at the left, and each stage's two capacitors under it.
+bp_core as drawn by layout/bp_core.tcl: the three stages with their references, each stage's two
+capacitors on its vdda plate at the top, the ring channels below the stages, and the hold switches
+and kick sink at the bottom left.
 Drawn by scripts/plot_layout.py with the kit's layer colours from build/layout/bp_core.gds at the
 commit that added the image.
 
@@ -433,11 +465,12 @@ in that gap.
 
 `make model-sweeps` (outside CI) sweeps all 256 codes at each corner and the DAC under 20 mismatch
 samples, and records the results in doc/model_sweeps.txt, with the curves for the logic bench in
-tests/cases/model_curves.txt. Those files were generated before the core was redrawn, with the
-first drawn core (design notes), and the logic bench still reads them. In that run the worst DAC
-step under mismatch was -0.94 LSB into code 128 (sample 6), and with each sample's DAC the
-calibrated error at tt stayed within 1.24% with the 16-cycle window and within 0.72% with the
-256-cycle window (model, first drawn core).
+tests/cases/model_curves.txt, and then draws doc/frequency.png (`make frequency-plot`). Each file
+names the commit that its runs were made from. In the run of commit b79d8c5 (model, extracted
+core with the capacitors on the vdda plates) the worst DAC step under mismatch was -0.94 LSB into
+code 128 (sample 6), and with each sample's DAC the calibrated error at tt stayed within 1.24%
+with the 16-cycle window and within 0.54% with the 256-cycle window. `make drift` runs the model
+and bp_top at a held code over temperature and supply (Calibration drift).
 
 ## Curves
 
@@ -449,10 +482,9 @@ and PLOT_GDS set to the build folder of the CI run of commit 384df65.
 ![Frequency against code](frequency.png)
 
 Ring frequency against code at tt, slow and fast: the model's curves (tests/cases/model_curves.txt,
-generated by `make model-sweeps`) and the whole circuit at codes 0, 64, 128, 192 and 255, from the
-model bench of the CI run of commit 6c29b65, with the first drawn core. Drawn by
-scripts/plot_frequency.py from those runs' command.log files, outside `make plots`. It has not
-been drawn again for the redrawn core, whose five-code figures are in the Model section.
+`make model-sweeps` at commit b79d8c5) and bp_top with the extracted core at codes 0, 64, 128, 192
+and 255, from a model bench run of the same commit (`make frequency-plot`, which `make
+model-sweeps` ends with). Drawn by scripts/plot_frequency.py, which prints the run under the plot.
 
 ![Start-up envelope at code 0](startup.png)
 
@@ -493,32 +525,28 @@ lists what is not met.
 | planted circuit fault that moves a model figure (bits 5 and 6 with each other's unit counts) | caught | caught by short_window_error (11.6% at tt) |
 | planted follower fault | caught | caught by buffer_vce (1.75 V at slow) |
 | planted layout fault (a cascode via left out) | caught | caught by LVS |
-| ring at code 255 at slow | oscillates | not met, no row yet (below) |
 
-- At slow the ring stops for good after a code step from 128 to 255 while it runs: the stress
-  bench reads 2.5e-5 V of swing at code 255 (extracted core), and a longer design run of the same
-  step read 1.2e-12 V after 1.7 us. With en and the kick at code 255 the ring does not start at
-  slow either, while a step from 128 to 192 and the range bench's step from 0 to 255 leave it
-  running (458.8 MHz at code 192 in a design run, 552.0 MHz at code 255 in the range bench). The rest point at code 255 at slow is therefore stable, and only the
-  large-signal limit cycle oscillates there. The same happens with the circuit before the core
-  was redrawn. The search never sets a code above 128 at slow or at the cold crossing, because
-  the ring at code 128 runs above 250 MHz there (first count 115 at slow), so calibration is not
-  affected. The cause is not found, and no row holds it yet (signoff/pending).
 - Phase noise is an estimate. ngspice has no periodic noise analysis and its devices are silent
   in transient, so the model takes each device's noise from .noise at the rest point and applies
   it through the limit cycle's phase response. The densities at 1 MHz hold flicker noise.
-- The core extracted with wire resistance runs 15 to 25% faster at code 255 than the
-  capacitance-only netlist that every CI bench simulates (Drawn core).
+- signoff's rc netlist places every npn13G2 terminal on its net's root node, so the taps' cuts
+  and the tracks from each tap to its net's label carry no resistance there. The tap resistances
+  are computed from the drawn cuts instead (design notes), and a design run with the taps and
+  output tracks put back stays within 1.2% of capacitance only. The item stands in
+  signoff/pending with a 'tool:' reason.
+- From power-up with code 255 applied, idac overshoots to 2.82 V at slow while icas charges, with
+  en low and every stage held, and is within 1% of its final value at least 42 ns before en. bp_cal
+  resets the code to 0, so this is not the product's sequence, and the stress bench's power-up pass
+  holds the Vce row over it at every corner and crossing.
 - The bias voltages are within 1% when en rises at 325 ns, but the stage currents are still 2.5
   to 3.4% high and settle to 1% about 50 ns later. Start-up and calibration meet their rows with it.
-- The model's curves for the logic bench (tests/cases/model_curves.txt) and doc/model_sweeps.txt
-  come from `make model-sweeps` with the first drawn core, and were not generated again for the
-  redrawn one.
 - The tail reference's cascode runs in triode at fast, so every copy of I_L carries slightly more
   than its ratio. The tails and load sources share the error, and calibration trims the absolute
   current (design notes, the tail reference's cascode runs in triode).
 - Only bp_core is drawn. bp_dac, bp_bias, bp_buffer and bp_clkgen are schematics with estimated
   wire loads, and the ring benches extract the core with capacitance only.
+- The calibration holds a code, so the frequency drifts -0.31% per kelvin near 27 C, and a new
+  calibration is needed after 5 K (Calibration drift).
 - Phase spacing is taken under mismatch at tt only. Start-up under mismatch at the crossings was
   run only outside CI, with the schematic core and en at 325 ns: 72.9 to 83.4 ns at cold and
   101.7 to 115.8 ns at hot (`make crossings-long`, 5 samples each).
