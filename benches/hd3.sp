@@ -3,6 +3,10 @@ braidphase third harmonic of oa - ob, trimmed to 250 MHz
 
 .param code = 82    ; first trial, near 250 MHz at tt
 
+* The operating point of bp_top at fast converges only with gmin raised to 1e-10 S, which adds
+* 0.1 nA across each junction at 1 V beside bias currents of a microampere and more.
+.options gmin=1e-10
+
 * SUPPLIES
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}

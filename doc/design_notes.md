@@ -1126,3 +1126,17 @@ At 100 ps the ring reads slow, so at tt and slow the search ends one code higher
 5506 ns in every run. The three runs take 34.7 CPU minutes at 50 ps against 28.3 at 100 ps. The
 CI run of commit 384df65 (100 ps, before every hold switch took en_hv) ended at codes 82, 63
 and 109 and took 33.7 minutes for the three.
+
+## The hd3 bench lost its operating point at fast
+
+With the capacitors on the vdda plates and the larger hold switches, the hd3 bench's first
+operating point at fast failed (CI run of commit 9225f9c: gmin and source stepping failed,
+"Transient op failed, timestep too small"), so the hd3 row had no value at fast. It is the only
+whole-circuit bench at more than one corner that starts from an operating point rather than from
+ramped supplies. Design runs of that deck converged with gmin at 1e-10 S and failed with 1e-11 S,
+with rshunt, more iterations, more gmin or source steps and the SPARSE solver.
+
+Fix: the deck sets gmin to 1e-10 S, which adds 0.1 nA per junction at 1 V beside bias currents of a
+microampere and more. At tt the row moved from -64.906 to -64.919 dBc and the trimmed frequency
+from 250.304 to 250.31 MHz (signoff sim of the hd3 bench at commit 7ad3761 with the change), and at
+fast it reads -65.52 dBc at code 113.
