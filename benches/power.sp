@@ -4,7 +4,7 @@ braidphase supply power at 250 MHz
 * The calibration logic is simulated in d_cosim by the calibrate bench and has no transistors in
 * this deck, so its supply current is not part of these figures.
 
-.param code=82    ; about 250 MHz at tt with the extracted core
+.param code=86    ; about 250 MHz at tt with the extracted core
 
 * SUPPLIES
 vvdda vdda 0 {vdd}
