@@ -11,11 +11,12 @@ input pair, and one phase is squared up on the logic supply as the counter's clo
 - 250 MHz within 4% after calibration, from -40 to 125 C, 3.0 to 3.6 V and 1.08 to 1.32 V
 - three differential phases 120 degrees apart (b leads a, c leads b)
 - third harmonic of oa - ob at or below -64 dBc at 250 MHz, because the thirds of the phases cancel
-- start-up within 104 ns of en at code 0, calibration done 5.51 us after rst_n is released
+- start-up within 95 ns of en at code 0, calibration done 5.51 us after rst_n is released
 - 15.7 mW at tt, 3.3 V and 250 MHz, and about 0.38 mW more in bp_cal
-- drawn core of 59,010 um2 with a star-fed supply and the references of its own mirrors
+- drawn core of 51,618 um2 with a star-fed supply, the references of its own mirrors and its
+  capacitors on the vdda plates
 
-Every transistor, model and flow figure in this datasheet comes from the CI run of commit 384df65
+Every transistor, model and flow figure in this datasheet comes from the CI run of commit da92be7
 on a clean clone (`.ci/run`, which runs `signoff run` on every configuration in signoff/), unless
 its text names another run. Model figures are marked as such.
 
@@ -134,12 +135,12 @@ taken.
 
 | Calibrate run (whole circuit, bp_cal in d_cosim) | tt | slow | fast |
 |---|---|---|---|
-| final code | 82 | 63 | 109 |
-| first-trial count (code 128) | 103 | 115 | 87 |
-| final count | 80 | 80 | 79 |
+| final code | 87 | 66 | 114 |
+| first-trial count (code 128) | 101 | 113 | 86 |
+| final count | 80 | 80 | 80 |
 | cal_error | 0 | 0 | 0 |
 | ready | 5506 ns | 5506 ns | 5506 ns |
-| frequency after ready (40 periods of oa) | 248.59 MHz | 249.13 MHz | 249.76 MHz |
+| frequency after ready (40 periods of oa) | 251.87 MHz | 250.31 MHz | 250.55 MHz |
 
 ## Calibration drift
 
@@ -169,7 +170,7 @@ alone never calls for a new calibration.
 
 ## Electrical characteristics
 
-All figures are from the CI run of commit 384df65. Typ is the tt figure. Min and max are taken
+All figures are from the CI run of commit da92be7. Typ is the tt figure. Min and max are taken
 over the corners and crossings listed in the last but one column. Where a row has mismatch samples,
 typ gives the range over the tt samples.
 
@@ -191,21 +192,21 @@ whose benches simulate the extracted core.
 
 | Parameter | Min | Typ | Max | Limit | Unit | Over | Netlist, bench |
 |---|---|---|---|---|---|---|---|
-| calibrated frequency | 248.59 (tt) | 248.59 | 249.76 (fast) | 240 to 260 | MHz | tt, slow, fast | extracted core, calibrate |
-| frequency at code 0 | 84.70 (hot) | 115.38 | 162.16 (cold) | at most 200 | MHz | all five | extracted core, range |
-| frequency at code 255 | 357.00 (hot) | 503.49 | 716.26 (cold) | at least 320 | MHz | all five | extracted core, range |
-| start-up at code 0, 5 samples a corner, en at 325 ns | 77.51 (slow) | 84.38 to 91.75 | 103.50 (fast) | at most 300 | ns | tt, slow, fast | extracted core, startup |
-| core amplitude at code 0, least of a, b and c | 73.3 (slow) | 92.4 to 100.2 | 131.5 (fast) | | mV | tt, slow, fast | extracted core, startup |
-| clock start at code 0 | 9.87 (tt) | 9.87 | 19.85 (slow) | at most 300 | ns | tt, slow, fast | extracted core, clock |
-| clock start at code 128 | 9.22 (fast) | 44.64 | 56.77 (slow) | at most 300 | ns | tt, slow, fast, cold | extracted core, clock |
-| phase spacing error, 20 samples, code 105 | 0.02 | 0.02 to 0.62 | 0.62 | at most 3 | deg | tt | extracted core, phase |
-| third harmonic of oa - ob at 250 MHz | -71.04 (slow) | -64.90 | -64.90 (tt) | at most -40 | dBc | tt, slow, fast | extracted core, hd3 |
-| fifth harmonic of oa - ob | -45.59 (fast) | -45.01 | -45.01 (tt) | | dBc | tt, slow, fast | extracted core, hd3 |
-| total distortion of oa - ob, orders 2 to 9 | -45.44 (fast) | -44.87 | -44.87 (tt) | | dBc | tt, slow, fast | extracted core, hd3 |
-| buffered amplitude after calibration (oa, differential) | 77.6 (slow) | 96.9 | 126.2 (fast) | | mV | tt, slow, fast | extracted core, calibrate |
-| largest npn13G2 Vce | 1.16 (fast) | 1.20 | 1.20 (tt) | at most 1.5 | V | tt, slow, fast | extracted core, stress |
-| power at 250 MHz, 3.3 V | | 15.72 | | at most 20 | mW | tt | extracted core, power |
-| ring settling after a code step | 56.1 (slow) | 63.8 | 74.7 (fast) | at most 140 | ns | tt, slow, fast | extracted core, settle |
+| calibrated frequency | 250.31 (slow) | 251.87 | 251.87 (tt) | 240 to 260 | MHz | tt, slow, fast | extracted core, calibrate |
+| frequency at code 0 | 82.94 (hot) | 112.78 | 158.12 (cold) | at most 200 | MHz | all five | extracted core, range |
+| frequency at code 255 | 349.68 (hot) | 492.25 | 698.47 (cold) | at least 320 | MHz | all five | extracted core, range |
+| start-up at code 0, 5 samples a corner, en at 325 ns | 77.15 (slow) | 81.33 to 85.71 | 94.66 (fast) | at most 300 | ns | tt, slow, fast | extracted core, startup |
+| core amplitude at code 0, least of a, b and c | 64.0 (slow) | 81.4 to 89.1 | 118.4 (fast) | | mV | tt, slow, fast | extracted core, startup |
+| clock start at code 0 | 10.27 (tt) | 10.27 | 45.63 (slow) | at most 300 | ns | tt, slow, fast | extracted core, clock |
+| clock start at code 128 | 9.85 (fast) | 43.45 | 55.87 (slow) | at most 300 | ns | tt, slow, fast, cold | extracted core, clock |
+| phase spacing error, 20 samples, code 105 | 0.07 | 0.07 to 0.73 | 0.73 | at most 3 | deg | tt | extracted core, phase |
+HD3ROWS
+| buffered amplitude after calibration (oa, differential) | AMPROW | | mV | tt, slow, fast | extracted core, calibrate |
+| largest npn13G2 Vce | 1.20 (cold) | 1.22 | 1.24 (hot) | at most 1.5 | V | all five | extracted core, stress |
+| swing of oa with en low, after running at code 255 and before en at power-up with code 255 | 0.00003 (fast) | 0.00053 | 0.130 (slow) | at most 1 | mV | all five | extracted core, stress |
+| swing of oa at code 255, after the step from 128 and from en | 164.4 (cold) | 212.6 | 269.6 (hot) | at least 100 | mV | all five | extracted core, stress |
+| power at 250 MHz, 3.3 V | | 15.71 | | at most 20 | mW | tt | extracted core, power |
+| ring settling after a code step | 56.2 (slow) | 64.3 | 75.4 (fast) | at most 140 | ns | tt, slow, fast | extracted core, settle |
 | bp_cal power at 250 MHz, typical library, estimate | | 0.377 | | | mW | typical library | routed layout, flow |
 
 The hd3 bench trims the code to 250 MHz in up to three runs: code 82 at 249.73 MHz (tt), 63 at
