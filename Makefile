@@ -205,7 +205,7 @@ PLOT_RUN := $(BUILD)/signoff/braidphase/spec
 PLOT_GDS := $(BUILD)/layout/bp_core.gds
 
 plots: $(VENV)/ready
-	$(PYTHON) scripts/plot_startup.py doc/startup.png \
+	$(PYTHON) scripts/plot_startup.py doc/startup.png --enable 325e-9 \
 	    tt=$(PLOT_RUN)/startup/tt_sample_1/startup.txt \
 	    slow=$(PLOT_RUN)/startup/slow_sample_1/startup.txt \
 	    fast=$(PLOT_RUN)/startup/fast_sample_1/startup.txt \

@@ -397,7 +397,7 @@ Review of the repaired design at the corners and crossings
 
 The repaired design was run whole, outside CI, at the corners and both crossings. The failing cases
 below are that review's. The figures in the fix column name their runs: design runs name their
-commit, and the rows named in the last column were met in the CI run of commit CI_COMMIT (README,
+commit, and the rows named in the last column were met in the CI run of commit 9d3c7cd (README,
 Results).
 
 .. list-table::

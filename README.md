@@ -64,7 +64,7 @@ fall lowers en, kick, ready and cal_error at any point and keeps the code.
 
 ## Results
 
-Every figure in this section comes from one CI run of commit 384df65 on a clean clone with an
+Every figure in this section comes from one CI run of commit 9d3c7cd on a clean clone with an
 empty HOME (`.ci/run`, which runs `signoff run` on every configuration in signoff/). The core is
 simulated as extracted, capacitance only, in every whole-circuit bench, and the other blocks as
 schematics with junction areas and estimated wire loads. The worst value over tt, slow and fast
@@ -73,26 +73,29 @@ corner and block, and the crossings.
 
 | Row | Limit | Worst | Where | Range over runs | Taken on |
 |---|---|---|---|---|---|
-| calibrated frequency (function_tt at tt, calibrated_frequency) | 240 to 260 MHz | 248.59 MHz | tt | 248.59 to 249.76 MHz | extracted core, logic in d_cosim |
-| lowest code (range_low) | at most 200 MHz | 133.3 MHz | slow | 97.9 to 133.3 MHz | extracted core |
-| highest code (range_high) | at least 320 MHz | 441.2 MHz | fast | 441.2 to 552.0 MHz | extracted core |
-| start-up at code 0, 5 samples a corner, en at 325 ns (startup) | at most 300 ns | 103.5 ns | fast, sample 2 | 77.5 to 103.5 ns | extracted core |
-| clock start at code 0 (clock_startup) | at most 300 ns | 19.9 ns | slow | 9.9 to 19.9 ns | extracted core |
-| phase spacing, 20 samples (phase_spacing) | at most 3 deg | 0.62 deg | tt, sample 2 | 0.02 to 0.62 deg | extracted core |
-| third harmonic of oa - ob at 250 MHz (hd3) | at most -40 dBc | -64.9 dBc | tt | -71.0 to -64.9 dBc | extracted core |
-| largest npn13G2 Vce (vce) | at most 1.5 V | 1.20 V | tt | 1.16 to 1.20 V | extracted core |
-| power at 250 MHz (power) | at most 20 mW | 15.7 mW | tt | | extracted core |
-| model against transistors at five codes (model_agreement) | at most 3% | 0.99% | slow | 0.73 to 0.99% | model against extracted core |
+| calibrated frequency (function_tt at tt, calibrated_frequency) | 240 to 260 MHz | 251.87 MHz | tt | 250.31 to 251.87 MHz | extracted core, logic in d_cosim |
+| lowest code (range_low) | at most 200 MHz | 130.6 MHz | slow | 95.5 to 130.6 MHz | extracted core |
+| highest code (range_high) | at least 320 MHz | 430.2 MHz | fast | 430.2 to 540.6 MHz | extracted core |
+| start-up at code 0, 5 samples a corner, en at 325 ns (startup) | at most 300 ns | 94.7 ns | fast, sample 2 | 77.2 to 94.7 ns | extracted core |
+| clock start at code 0 (clock_startup) | at most 300 ns | 45.6 ns | slow | 10.3 to 45.6 ns | extracted core |
+| phase spacing, 20 samples (phase_spacing) | at most 3 deg | 0.73 deg | tt, sample 19 | 0.07 to 0.73 deg | extracted core |
+| third harmonic of oa - ob at 250 MHz (hd3) | at most -40 dBc | -64.9 dBc | tt | -71.2 to -64.9 dBc | extracted core |
+| largest npn13G2 Vce (vce) | at most 1.5 V | 1.23 V | fast | 1.21 to 1.23 V | extracted core |
+| power at 250 MHz (power) | at most 20 mW | 15.85 mW | tt | | extracted core |
+| model against transistors at five codes (model_agreement) | at most 3% | 0.99% | tt | 0.76 to 0.99% | model against extracted core |
+| swing with en low after code 255 and at power-up (held_swing, project row) | at most 1 mV | 0.130 mV | slow | 0.00003 to 0.130 mV | extracted core |
+| swing at code 255 (running_swing_code255, project row) | at least 100 mV | 181.2 mV | slow | 181.2 to 263.8 mV | extracted core |
 | logic bench failures and unknown outputs after reset | 0 | 0 | Icarus | | |
 | flow setup and hold slack, 5% derate | at least 0 ns | 0.524 and 0.115 ns | slow, fast | | routed layout |
 
 All four configurations ended in SIGNOFF PASS: signoff/braidphase.toml (every locked and project
 row, and five planted faults, each caught by the row its entry names), signoff/core.toml (zero DRC
 errors, an LVS match, the core's rows and the planted layout fault), signoff/core_supply.toml (the
-supply row on the core extracted with wire resistance, 0.047 mV at worst against 0.35 mV) and
-signoff/crossings.toml (both crossings). signoff/pending lists what is not met: the phase-noise
-stretch row, which gates nothing, and the ring's stop at code 255 at slow, which no row holds yet
-(datasheet, Not met, not built or estimated).
+supply row on the core extracted with wire resistance, 0.041 mV at worst against 0.35 mV) and
+signoff/crossings.toml (both crossings, with the stress bench's held swing, running swing and Vce
+rows: 1.24 V at hot). signoff/pending lists what is not met: the phase-noise stretch row, which
+gates nothing, and the npn13G2 tap resistance that signoff's rc netlist leaves out, for which a
+table computed from the drawn cuts stands in (datasheet, Not met, not built or estimated).
 
 ### CPU time
 
@@ -103,32 +106,34 @@ first file to the last. The runs are single-threaded except the flow's, but they
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| calibrate (d_cosim) | 3 | 33.7 |
-| startup | 15 | 16.5 |
-| model | 3 | 12.4 |
-| phase | 20 | 9.6 |
-| clock (code 0 and code 128) | 6 | 8.3 |
-| range | 3 | 6.8 |
-| settle | 3 | 4.7 |
-| dac | 23 | 4.5 |
-| stress | 3 | 4.2 |
-| flow (2 cores, 2.7 minutes of wall time) | 1 | 3.7 |
-| hd3 | 3 | 3.5 |
-| stage | 23 | 1.6 |
+| calibrate (d_cosim, 50 ps maximum step) | 3 | 39.0 |
+| startup | 15 | 15.7 |
+| stress (three passes, 50 ps maximum step) | 3 | 10.8 |
+| model | 3 | 10.3 |
+| phase | 20 | 9.2 |
+| clock (code 0 and code 128) | 6 | 6.4 |
+| range | 3 | 6.1 |
+| settle | 3 | 3.7 |
+| hd3 | 3 | 3.4 |
+| dac | 23 | 3.2 |
+| flow (2 cores, 2.2 minutes of wall time) | 1 | 3.1 |
+| stage | 23 | 1.3 |
 | core (signoff/core.toml) | 3 | 1.2 |
-| dac_settle | 3 | 0.9 |
-| core_dc (signoff/core_supply.toml) | 3 | 0.8 |
 | power | 1 | 0.8 |
-| buffer, logic | 4 | 0.2 |
-| crossings: range, clock, stage, dac, buffer | 29 | 8.2 |
-| planted faults: the two model faults rerun the model bench at three corners each | 6 | 35.7 |
+| dac_settle | 3 | 0.6 |
+| core_dc (signoff/core_supply.toml) | 3 | 0.6 |
+| buffer, logic | 4 | 0.1 |
+| crossings: stress, range, stage, clock, dac, buffer | 31 | 16.3 |
+| planted faults: the two model faults rerun the model bench at every corner | 8 | 55.2 |
 | planted faults: follower, logic (two) and layout faults | | under 1 |
-| whole CI on 8 cores, with building, layout, extraction, DRC, LVS and script tests | | 145.8 CPU minutes, 31.4 minutes of wall time |
+| whole CI on 8 cores, with building, layout, extraction, DRC, LVS and script tests | | 156.8 CPU minutes, 32.3 minutes of wall time |
 
 The longest single run is calibrate at fast. The suite stays under the 180 CPU minutes that a
-2-core machine allows within CI's 120 minutes. The CI run of commit 6c29b65 took 122.7 CPU
-minutes, and the additions since are the second model fault, the core supply configuration and
-the benches that now load their blocks with the next stage.
+2-core machine allows within CI's 120 minutes. The CI run of commit 384df65 took 145.8 CPU
+minutes, and the additions since are the stress bench at a 50 ps step with a power-up pass at code
+255 and at both crossings, and the calibrate bench at a 50 ps step. The model faults' spans count
+the time their runs waited for a core, which is why they read more than the 35.7 minutes of the
+earlier run.
 
 ## Using it
 

@@ -16,7 +16,7 @@ input pair, and one phase is squared up on the logic supply as the counter's clo
 - drawn core of 51,618 um2 with a star-fed supply, the references of its own mirrors and its
   capacitors on the vdda plates
 
-Every transistor, model and flow figure in this datasheet comes from the CI run of commit da92be7
+Every transistor, model and flow figure in this datasheet comes from the CI run of commit 9d3c7cd
 on a clean clone (`.ci/run`, which runs `signoff run` on every configuration in signoff/), unless
 its text names another run. Model figures are marked as such.
 
@@ -170,7 +170,7 @@ alone never calls for a new calibration.
 
 ## Electrical characteristics
 
-All figures are from the CI run of commit da92be7. Typ is the tt figure. Min and max are taken
+All figures are from the CI run of commit 9d3c7cd. Typ is the tt figure. Min and max are taken
 over the corners and crossings listed in the last but one column. Where a row has mismatch samples,
 typ gives the range over the tt samples.
 
@@ -200,25 +200,32 @@ whose benches simulate the extracted core.
 | clock start at code 0 | 10.27 (tt) | 10.27 | 45.63 (slow) | at most 300 | ns | tt, slow, fast | extracted core, clock |
 | clock start at code 128 | 9.85 (fast) | 43.45 | 55.87 (slow) | at most 300 | ns | tt, slow, fast, cold | extracted core, clock |
 | phase spacing error, 20 samples, code 105 | 0.07 | 0.07 to 0.73 | 0.73 | at most 3 | deg | tt | extracted core, phase |
-HD3ROWS
-| buffered amplitude after calibration (oa, differential) | AMPROW | | mV | tt, slow, fast | extracted core, calibrate |
+| third harmonic of oa - ob at 250 MHz | -71.19 (slow) | -64.92 | -64.92 (tt) | at most -40 | dBc | tt, slow, fast | extracted core, hd3 |
+| fifth harmonic of oa - ob | -45.59 (fast) | -44.99 | -44.99 (tt) | | dBc | tt, slow, fast | extracted core, hd3 |
+| total distortion of oa - ob, orders 2 to 9 | -45.39 (fast) | -44.82 | -44.82 (tt) | | dBc | tt, slow, fast | extracted core, hd3 |
+| buffered amplitude after calibration (oa, differential) | 77.8 (slow) | 97.2 | 126.5 (fast) | | mV | tt, slow, fast | extracted core, calibrate |
 | largest npn13G2 Vce | 1.20 (cold) | 1.22 | 1.24 (hot) | at most 1.5 | V | all five | extracted core, stress |
 | swing of oa with en low, after running at code 255 and before en at power-up with code 255 | 0.00003 (fast) | 0.00053 | 0.130 (slow) | at most 1 | mV | all five | extracted core, stress |
 | swing of oa at code 255, after the step from 128 and from en | 164.4 (cold) | 212.6 | 269.6 (hot) | at least 100 | mV | all five | extracted core, stress |
-| power at 250 MHz, 3.3 V | | 15.71 | | at most 20 | mW | tt | extracted core, power |
+| power at 250 MHz, 3.3 V | | 15.85 | | at most 20 | mW | tt | extracted core, power |
 | ring settling after a code step | 56.2 (slow) | 64.3 | 75.4 (fast) | at most 140 | ns | tt, slow, fast | extracted core, settle |
 | bp_cal power at 250 MHz, typical library, estimate | | 0.377 | | | mW | typical library | routed layout, flow |
 
-The hd3 bench trims the code to 250 MHz in up to three runs: code 82 at 249.73 MHz (tt), 63 at
-250.18 MHz (slow) and 109 at 250.14 MHz (fast). Power at tt is 4.74 mA from vdda and 0.07 mA from
-vddd at 249.8 MHz. The power row covers bp_top. bp_cal adds about 0.38 mW at 250 MHz, estimated by
-report_power on the routed layout with the tool's default switching activities. The buffered
-amplitudes are those that scripts/plot_phases.py prints for the last 20 ns of each calibrate run
-(half the peak-to-peak value), and the three phases of a run lie within 0.4 mV of each other. The
-phase bench runs untrimmed at code 105 (268 to 303 MHz over the tt samples). The fifth harmonic,
+The hd3 bench trims the code to 250 MHz in up to three runs: code 86 at 250.31 MHz (tt), 66 at
+250.26 MHz (slow) and 113 at 249.22 MHz (fast). Power at tt is 4.78 mA from vdda and 0.07 mA from
+vddd at code 86 and 250.4 MHz. The power row covers bp_top. bp_cal adds about 0.38 mW at 250 MHz,
+estimated by report_power on the routed layout with the tool's default switching activities. The
+buffered amplitudes are those that scripts/plot_phases.py prints for the last 20 ns of each
+calibrate run (half the peak-to-peak value), and the three phases of a run lie within 0.2 mV of each other. The
+phase bench runs untrimmed at code 105 (265 to 291 MHz over the tt samples). The fifth harmonic,
 not the third, sets the distortion of oa - ob. The largest Vce is on a mixer-input copy in the
-stress run that brings vddd up first, about 50 to 150 ns after vdda has reached its value, while
-the copy-tail line is still charging.
+stress run that powers up with code 255 applied, while the bias lines charge before en. The held
+swing is the larger of two windows: 100 to 150 ns after en falls with the ring running at code
+255, and before en rises at power-up with code 255, where the 0.130 mV at slow is the bias's own
+settling and not an oscillation. The ring's stop at code 255 at slow that the previous revision
+listed as open was the stress bench's 200 ps maximum step, at which gear damps the ring's rest
+mode. At 50 ps the ring runs on after the step from 128 to 255 (540.5 MHz at slow) and starts
+from en at code 255 (540.8 MHz).
 
 ### Blocks
 
@@ -241,12 +248,13 @@ crossing the 20 tail surplus samples lie between 7.61% and 11.81%.
 
 | Parameter | Min | Typ | Max | Limit | Unit | Over | Netlist, bench |
 |---|---|---|---|---|---|---|---|
-| ring frequency at the code-0 bias | 98.01 (fast) | 115.46 | 133.37 (slow) | at most 200 | MHz | tt, slow, fast | extracted core alone, core |
-| ring frequency at the code-255 bias | 444.54 (fast) | 510.08 | 559.38 (slow) | at least 320 | MHz | tt, slow, fast | extracted core alone, core |
-| spread of the three stages' output common mode at code 255 | 0.039 (slow) | 0.043 | 0.047 (fast) | at most 0.35 | mV | tt, slow, fast | extracted core alone with wire resistance, core_dc |
-| wiring capacitance | | 2,636 | | | fF | | extraction |
-| wiring on a ring net | 172.9 (c_n) | | 184.6 (b_n) | | fF | | extraction (commit fdadb2e) |
-| area | | 59,010 | | | um2 | | layout |
+| ring frequency at the code-0 bias | 95.58 (fast) | 112.86 | 130.62 (slow) | at most 200 | MHz | tt, slow, fast | extracted core alone, core |
+| ring frequency at the code-255 bias | 433.52 (fast) | 498.70 | 548.07 (slow) | at least 320 | MHz | tt, slow, fast | extracted core alone, core |
+| spread of the three stages' output common mode at code 255 | 0.033 (slow) | 0.037 | 0.041 (fast) | at most 0.35 | mV | tt, slow, fast | extracted core alone with wire resistance, core_dc |
+| strap of a stage capacitor, top and bottom together | 0.294 (b_n) | | 0.363 (c_p) | | ohm | | extraction with wire resistance (make straps, commit a1ae45e) |
+| wiring capacitance | | 2,920 | | | fF | | extraction |
+| wiring on a ring net | 222.0 (c_n) | | 236.5 (b_n) | | fF | | extraction (commit a1ae45e) |
+| area | | 51,618 | | | um2 | | layout |
 
 In the same run signoff/core.toml and signoff/core_supply.toml found zero DRC errors in the kit's
 KLayout deck and a unique LVS match against cells/bp_core.spice, and ended in SIGNOFF PASS, with
@@ -302,27 +310,27 @@ blocks only.
 
 | Corner | core_low, code 0 (at most 200 MHz) | core_high, code 255 (at least 320 MHz) | core_cm_spread (at most 0.35 mV) |
 |---|---|---|---|
-| tt | 115.46 MHz | 510.08 MHz | 0.043 mV |
-| slow | 133.37 MHz | 559.38 MHz | 0.039 mV |
-| fast | 98.01 MHz | 444.54 MHz | 0.047 mV |
+| tt | 112.86 MHz | 498.70 MHz | 0.037 mV |
+| slow | 130.62 MHz | 548.07 MHz | 0.033 mV |
+| fast | 95.58 MHz | 433.52 MHz | 0.041 mV |
 
-These come from the CI run of commit 384df65, on the extracted core alone. Run once outside CI at
-the crossings (commit 384df65, single `signoff sim` runs of both configurations with the cold and
-hot corners added), the core ran at 162.2 MHz at code 0 and 726.7 MHz at code 255 at cold and
-84.7 and 360.6 MHz at hot, and the common-mode spread was 0.037 mV at cold and 0.048 mV at hot. In a DC solve of the
-core extracted with wire resistance at code 255 and fast (commit fdadb2e), the tail straps sit 1.16
+These come from the CI run of commit 9d3c7cd, on the extracted core alone. Run once outside CI at
+the crossings before the capacitors moved onto the vdda plates (commit 384df65, single `signoff
+sim` runs of both configurations with the cold and hot corners added), the core ran at 162.2 MHz
+at code 0 and 726.7 MHz at code 255 at cold and 84.7 and 360.6 MHz at hot, and the common-mode
+spread was 0.037 mV at cold and 0.048 mV at hot. In a DC solve of the core extracted with wire
+resistance at code 255 and fast, before the same redraw (commit fdadb2e), the tail straps sit 1.16
 to 1.25 mV above the vss port and the tail reference 0.94 mV, so about 0.94 mV is the drop inside
 each device's own straps, which every reference shares with its copies, and the branches to the
 stages differ by about 0.3 mV. The source straps sit 0.55 to 0.63 mV below the vdda port and their
 reference 0.60 mV. The extraction holds room-temperature resistance, so each drop is about 1.4
-times larger at 125 C. Wiring on the six ring nets lies between 172.9 fF (c_n) and 184.6 fF (b_n).
+times larger at 125 C. Wiring on the six ring nets lies between 222.0 fF (c_n) and 236.5 fF (b_n).
 
-`make core-rc` runs the core bench on the extraction with wire resistance. It oscillates at every
-corner at codes 0, 128 and 255 (doc/core_rc.txt, commit fdadb2e), but at code 255 it runs 15 to
-25% faster than the capacitance-only netlist (612.3 against 510.1 MHz at tt). Design runs that
-scaled the extracted resistances down put most of the difference on the few ohms left in the ring
-nets' leads, which cost swing. Every CI bench extracts capacitance only, which errs on the safe
-side for range_high. Code 0 runs about 4% faster with wire resistance.
+`make core-rc` runs the core bench on the extraction with wire resistance and on the
+capacitance-only one. At codes 0, 128 and 255 at tt, slow and fast the rc view runs 0.58 to 0.71%
+faster and its swing is 0.9 to 1.0% smaller (doc/core_rc.txt, layout of commit a1ae45e). The rc
+netlist carries no npn13G2 tap resistance. With the taps and output tracks put back in design
+runs the ring stays within 1.2% of capacitance only (design notes).
 
 ![Layout of bp_core](bp_core_layout.png)
 
@@ -365,7 +373,7 @@ corner. The flow bench also estimates bp_cal's power at the calibrated rate from
 the routed layout, with the kit's typical library (1.2 V, 25 C), osc_clk at 250 MHz and the
 tool's default switching activities.
 
-The figures below come from the flow bench of the CI run of commit 384df65, on the flow's routed
+The figures below come from the flow bench of the CI run of commit 9d3c7cd, on the flow's routed
 layout with OpenRCX parasitics.
 
 | Figure | slow | fast | Row |
@@ -420,29 +428,29 @@ in the model is fitted to bp_top. Calibration errors are the worst over every ou
 counter's quantization (each window counting either whole number of periods around its true
 count), with the model's frequency at every code.
 
-The tables below come from the model bench of the CI run of commit 384df65, model against the
+The tables below come from the model bench of the CI run of commit 9d3c7cd, model against the
 extracted core.
 
 | Corner | Code 0 | Code 64 | Code 128 | Code 192 | Code 255 | freq_error_pct |
 |---|---|---|---|---|---|---|
-| tt, model | 116.12 MHz | 222.59 MHz | 323.40 MHz | 418.96 MHz | 508.35 MHz | 0.96 |
-| tt, extracted | 115.41 MHz | 221.03 MHz | 321.47 MHz | 415.76 MHz | 503.50 MHz | |
-| slow, model | 134.07 MHz | 253.70 MHz | 363.34 MHz | 464.40 MHz | 556.61 MHz | 0.99 |
-| slow, extracted | 133.35 MHz | 251.97 MHz | 360.96 MHz | 459.83 MHz | 551.98 MHz | |
-| fast, model | 98.64 MHz | 189.82 MHz | 277.51 MHz | 362.32 MHz | 443.38 MHz | 0.73 |
-| fast, extracted | 97.93 MHz | 188.49 MHz | 275.55 MHz | 359.82 MHz | 441.15 MHz | |
+| tt, model | 113.53 MHz | 217.64 MHz | 316.23 MHz | 409.69 MHz | 497.13 MHz | 0.99 |
+| tt, extracted | 112.80 MHz | 216.07 MHz | 314.25 MHz | 406.63 MHz | 492.26 MHz | |
+| slow, model | 131.34 MHz | 248.55 MHz | 355.98 MHz | 455.02 MHz | 545.39 MHz | 0.98 |
+| slow, extracted | 130.62 MHz | 246.81 MHz | 353.53 MHz | 450.60 MHz | 540.65 MHz | |
+| fast, model | 96.22 MHz | 185.17 MHz | 270.72 MHz | 353.48 MHz | 432.57 MHz | 0.76 |
+| fast, extracted | 95.50 MHz | 183.82 MHz | 268.78 MHz | 350.83 MHz | 430.18 MHz | |
 
 | Figure (same runs, from the model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| short_window_error_pct, 16 reference cycles | 1.24 | 0.76 | 0.72 | at most 4 (project row) |
-| long_window_error_pct, 256 reference cycles | 0.04 | 0.67 | 0.37 | at most 1.5 (stretch) |
-| phase_noise_dbc_hz at 1 MHz, estimate | -86.0 | -85.5 | -86.7 | at most -100 (stretch, not met) |
-| of which the bias chain and DAC | -89.7 | -89.7 | -90.1 | |
-| of which the pairs' collector noise | -91.2 | -90.2 | -92.2 | |
-| of which the loads and sources | -92.8 | -92.1 | -93.7 | |
-| of which the tail devices | -97.9 | -97.8 | -98.3 | |
-| calibrated code | 81 | 62 | 108 | |
-| phase spacing error from the wiring, degrees | 0.21 | 0.19 | 0.23 | |
+| short_window_error_pct, 16 reference cycles | 0.86 | 0.82 | 0.90 | at most 4 (project row) |
+| long_window_error_pct, 256 reference cycles | 0.39 | 0.58 | 0.15 | at most 1.5 (stretch) |
+| phase_noise_dbc_hz at 1 MHz, estimate | -86.1 | -85.6 | -86.8 | at most -100 (stretch, not met) |
+| of which the bias chain and DAC | -89.9 | -89.8 | -90.3 | |
+| of which the pairs' collector noise | -91.3 | -90.3 | -92.4 | |
+| of which the loads and sources | -92.9 | -92.2 | -93.8 | |
+| of which the tail devices | -98.0 | -98.0 | -98.5 | |
+| calibrated code | 85 | 65 | 112 | |
+| phase spacing error from the wiring, degrees | 0.20 | 0.19 | 0.22 | |
 | ratio to f0, code 0 to code 255 | 0.89 to 0.78 | 0.87 to 0.73 | 0.91 to 0.82 | |
 
 ngspice has no periodic noise analysis, so the phase noise is an estimate. One noise deck holds
@@ -454,7 +462,7 @@ ring. Each acts through the phase response of the model's limit cycle at the cal
 found as the periodic solution of the adjoint equation. The densities at 1 MHz hold flicker
 noise. The kit's rppd and rhigh make their thermal noise in .noise (design notes). The stretch row
 stays out of reach: at a fixed frequency the capacitance scales with I_L and the swing is pinned,
-so the noise falls only as 1/(I_L A^2), and the 14.5 dB missing at slow call for about 28 times
+so the noise falls only as 1/(I_L A^2), and the 14.4 dB missing at slow call for about 28 times
 the core current, far beyond the 20 mW row.
 
 Two planted faults are aimed at the model bench. tests/faults/dac_bits_swapped.patch swaps code5
@@ -478,7 +486,7 @@ and bp_top at a held code over temperature and supply (Calibration drift).
 Each image is generated and committed with its script. `make plots` draws the start-up, phase,
 spectrum and layout images from the run folders of a whole `signoff run` (PLOT_RUN, by default
 build/signoff/braidphase/spec) and its GDS (PLOT_GDS). The images below were drawn with PLOT_RUN
-and PLOT_GDS set to the build folder of the CI run of commit 384df65.
+and PLOT_GDS set to the build folder of the CI run of commit 9d3c7cd.
 
 ![Frequency against code](frequency.png)
 
@@ -499,31 +507,31 @@ dashed line is the 300 ns limit.
 ![Buffered phases after calibration](phases.png)
 
 The three buffered phases (differential) in the last 20 ns of the calibrate run at tt, after
-ready, with the code held at 82. Drawn by scripts/plot_phases.py from phases.txt of that run,
+ready, with the code held at 87. Drawn by scripts/plot_phases.py from phases.txt of that run,
 extracted core.
 
 ![Spectrum of oa - ob](spectrum.png)
 
-Spectrum of oa - ob over the last 20 whole periods of the hd3 run at tt (code 82, 249.7 MHz), Hann
+Spectrum of oa - ob over the last 20 whole periods of the hd3 run at tt (code 86, 250.3 MHz), Hann
 window, levels against the fundamental. The third harmonic, at -64.9 dBc, cancels in the
 difference, and the fifth, at -45.0 dBc, is the largest. Drawn by scripts/plot_spectrum.py from
 hd3.txt of that run, extracted core, with the same transform that the hd3 row uses.
 
 ## Not met, not built or estimated
 
-Every row of the specification is built and met in the CI run of commit 384df65, and signoff/pending
+Every row of the specification is built and met in the CI run of commit 9d3c7cd, and signoff/pending
 lists what is not met.
 
 | Row | Limit | Status |
 |---|---|---|
-| model agreement, model against transistors at five codes, every corner | at most 3% | met, 0.99% at worst (slow, model against the extracted core) |
-| estimated phase noise at 1 MHz offset (stretch) | at most -100 dBc/Hz | not met, -85.5 dBc/Hz at worst (slow), an estimate |
-| calibrated error with a long window, from the model (stretch) | at most 1.5% | met, 0.67% at worst (slow) |
+| model agreement, model against transistors at five codes, every corner | at most 3% | met, 0.99% at worst (tt, model against the extracted core) |
+| estimated phase noise at 1 MHz offset (stretch) | at most -100 dBc/Hz | not met, -85.6 dBc/Hz at worst (slow), an estimate |
+| calibrated error with a long window, from the model (stretch) | at most 1.5% | met, 0.58% at worst (slow) |
 | logic flow, worst setup and hold slack at slow and fast with a 5% derate | at least 0 ns | met, 0.524 ns (slow) and 0.115 ns (fast) |
 | logic flow, routing DRC, antenna, unrouted nets, slew, capacitance, fanout, unconstrained endpoints | 0 | met, 0 |
-| planted logic faults (the upper count wraps; a count equal to the target clears the bit) | caught | caught by logic_bench (12 and 16 failures) |
+| planted logic faults (the upper count wraps; a count equal to the target clears the bit) | caught | caught by logic_bench (12 and 15 failures) |
 | planted circuit fault that only bp_top sees (code5 and code6 swapped at the DAC) | caught | caught by model_agreement (30.8 to 32.1%) |
-| planted circuit fault that moves a model figure (bits 5 and 6 with each other's unit counts) | caught | caught by short_window_error (11.6% at tt) |
+| planted circuit fault that moves a model figure (bits 5 and 6 with each other's unit counts) | caught | caught by short_window_error (13.6% at tt) |
 | planted follower fault | caught | caught by buffer_vce (1.75 V at slow) |
 | planted layout fault (a cascode via left out) | caught | caught by LVS |
 

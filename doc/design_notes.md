@@ -1140,3 +1140,11 @@ Fix: the deck sets gmin to 1e-10 S, which adds 0.1 nA per junction at 1 V beside
 microampere and more. At tt the row moved from -64.906 to -64.919 dBc and the trimmed frequency
 from 250.304 to 250.31 MHz (signoff sim of the hd3 bench at commit 7ad3761 with the change), and at
 fast it reads -65.52 dBc at code 113.
+
+## The start-up plot's time axis ran 25 ns late
+
+doc/startup.png put each corner's settled dot 25 ns after its start-up figure (110.7 against
+85.7 ns at tt, plot from the CI run of commit 9d3c7cd), because `make plots` left
+scripts/plot_startup.py at its default enable time of 300 ns while the benches raise en at 325 ns.
+Fix: the plots target passes `--enable 325e-9`, and the dots now fall at the startup figures
+(85.7, 81.2 and 92.6 ns at tt, slow and fast, sample 1).
