@@ -14,7 +14,7 @@ isink nsink vss 20u
 * NEXT STAGES
 * idac feeds the core's reference and ifix the bias block, as in bp_top, through zero-volt meters.
 * They have a supply of their own, so that vvdda carries the DAC's current alone. The core is held
-* at rest (hold switch on, no kick), so its bias nets carry their full load and the ring stays still.
+* at rest (hold switches on, no kick), so its bias nets carry their full load and the ring stays still.
 vvdda_load vdda_load vss {vdd}
 vidac idac idac_load 0
 vifix ifix ifix_load 0

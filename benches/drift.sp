@@ -2,7 +2,8 @@ braidphase ring frequency at a code held from power-up
 .include $ROOT/cells/bp_top.spice
 
 * HELD CODE
-* tt's calibrated code. The make target sets it again with --at code=N.
+* tt's calibrated code before the capacitors moved onto the vdda plates (87 since). The make target
+* sets it again with --at code=N.
 .param code = 82
 
 * SUPPLIES
