@@ -489,3 +489,8 @@ Results).
        taps and the output tracks put back into the rc netlist in a design run, the ring stays
        within 1.2% of capacitance only.
      - make straps (at most 0.5 ohm); tap table; make core-rc record
+   * - R51
+     - iref had no bounds, and 10% low takes code 255 at the hot crossing below 320 MHz.
+     - moderate
+     - iref is bounded to 19 to 21 uA.
+     - datasheet, Operating conditions; README, Ports of bp_top

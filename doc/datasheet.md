@@ -83,8 +83,14 @@ through sg13g2_buf_2.
 | analog supply vdda | 3.0 | 3.3 | 3.6 | V |
 | logic supply vddd | 1.08 | 1.2 | 1.32 | V |
 | temperature | -40 | 27 | 125 | C |
-| reference current iref | | 20 | | uA |
+| reference current iref | 19 | 20 | 21 | uA |
 | reference clock ref_clk | | 50 | | MHz |
+
+Every code's frequency scales with iref, because one DAC unit is iref/20, so the range rows hold
+only within these bounds: scaled from the range bench's extracted-core figures in the CI run of
+9d3c7cd, code 255 at the hot crossing would run at about 332 MHz with iref at 19 uA and code 0 at
+the cold crossing at about 166 MHz with iref at 21 uA, while with iref 10% low code 255 at the hot
+crossing falls to about 315 MHz, below its limit of at least 320 MHz.
 
 The figures are taken at three corners and at two crossings of these ranges. The corners are the
 specification's, and the crossings are where the ring runs fastest (cold) and slowest (hot).
