@@ -48,7 +48,7 @@ copies' ground and supply.
 | Port | Direction | Description |
 |---|---|---|
 | vdda, vddd, vss | supply | 3.0 to 3.6 V analog, 1.08 to 1.32 V logic, ground |
-| iref | input | 19 to 21 uA, 20 uA typical, sunk from a PMOS diode; every code's frequency scales with it, so the range rows hold only within these bounds |
+| iref | input | 19 to 21 uA, 20 uA typical, sunk from a PMOS diode (datasheet, Operating conditions) |
 | code7 to code0 | input | DAC code from bp_cal, I_L = (64 + code) uA |
 | en | input | high runs the ring; low holds it biased at its rest point |
 | kick | input | high for two reference cycles after en rises |
