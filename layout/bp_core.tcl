@@ -234,11 +234,13 @@ proc stage {index in_p in_n out_p out_n} {
             vias [expr {$x - 1.275}] [expr {$ya - 0.55}] [expr {$x - 0.175}] [expr {$ya + 0.55}] 1 3
             dict lappend ::taps above,[above $side],$s [expr {$x - 0.725}]
 
+            # the base pad stands 0.275 um clear of the 0.6 um emitter line, over the 0.24 um that
+            # metal2 asks beside a line wider than 0.39 um (M2.e)
             set yb [track below $t_in]
             vline metal1 [expr {$x + 1.125}] [expr {$y_npn - 1.1}] [expr {$yb - 0.6}] 1.2
-            rect metal2 [expr {$x + 0.525}] [expr {$yb - 0.6}] [expr {$x + 1.725}] [expr {$yb + 0.6}]
-            rect metal3 [expr {$x + 0.525}] [expr {$yb - 0.6}] [expr {$x + 1.725}] [expr {$yb + 0.6}]
-            vias [expr {$x + 0.575}] [expr {$yb - 0.55}] [expr {$x + 1.675}] [expr {$yb + 0.55}] 1 3
+            rect metal2 [expr {$x + 0.575}] [expr {$yb - 0.6}] [expr {$x + 1.725}] [expr {$yb + 0.6}]
+            rect metal3 [expr {$x + 0.575}] [expr {$yb - 0.6}] [expr {$x + 1.725}] [expr {$yb + 0.6}]
+            vias [expr {$x + 0.625}] [expr {$yb - 0.55}] [expr {$x + 1.675}] [expr {$yb + 0.55}] 1 3
 
             vline metal2 $x [expr {$y_npn - 0.5}] $y_tail_bus 0.6
             rect metal2 [expr {$x - 0.6}] [expr {$y_tail_bus - 0.6}] [expr {$x + 0.6}] [expr {$y_tail_bus + 0.6}]
@@ -490,9 +492,12 @@ proc star {plate band gaps} {
 }
 star $vss_plate $vss_band {}
 
-# vdda's top metals in two bands, each under the 30 um slit rule, split where the plate is slotted
+# vdda's top metals in two bands, each under the 30 um slit rule, split where the plate is slotted.
+# The bands are wider than 5 um and run the whole core, so they stand 5 um apart (TM2.bR).
 lassign $vdda_band b1 b2
-foreach {y1 y2} [list $b1 51.5 53.5 $b2] {
+set y_split1 50.0
+set y_split2 55.0
+foreach {y1 y2} [list $b1 $y_split1 $y_split2 $b2] {
     rect metal7 2.0 $y1 [expr {$core_width - 6.0}] $y2
     foreach index {0 1 2} {
         set x1 [expr {$index * $stage_width + 48.4}]
@@ -604,7 +609,7 @@ stack 230.0 $y_vss 3 4
 
 # PORTS
 # The ring nets are labelled where their stage's lead leaves the channel above (see the stage).
-pin vdda metal6 $port_x1 [lindex $vdda_band 0] $port_x2 51.5
+pin vdda metal6 $port_x1 [lindex $vdda_band 0] $port_x2 $y_split1
 pin vss metal6 $port_x1 [lindex $vss_band 0] $port_x2 [lindex $vss_band 1]
 # icas enters at its diode, so the cascode gate line carries no current
 pin icas metal3 [expr {$stage_width + 125.0}] [expr {$y_icas - 0.3}] [expr {$stage_width + 126.0}] [expr {$y_icas + 0.3}]

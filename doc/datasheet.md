@@ -264,7 +264,9 @@ crossing the 20 tail surplus samples lie between 7.61% and 11.81%.
 
 In the same run signoff/core.toml and signoff/core_supply.toml found zero DRC errors in the kit's
 KLayout deck and a unique LVS match against cells/bp_core.spice, and ended in SIGNOFF PASS, with
-the planted layout fault (tests/faults/cascode_via_missing.patch) caught by LVS.
+the planted layout fault (tests/faults/cascode_via_missing.patch) caught by LVS. That deck does
+not report the spaces beside wide lines (Mn.e, TM2.bR), which the layout holds by its own
+dimensions (design notes, the kit's deck does not report the spaces beside wide lines).
 signoff/crossings.toml and signoff/braidphase.toml ended in SIGNOFF PASS. The Icarus logic bench
 reported 0 failures and 0 unknown outputs after reset.
 

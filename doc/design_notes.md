@@ -979,7 +979,8 @@ after 26a7bc0). The rule asks for slits in metal wider than 30 um both ways, and
 grown from 18 to 58 um tall. A 1 um slot now cuts the metal5 plate between the two capacitors,
 whose own bottom plates keep the two halves joined at either side, and vdda's TopMetal1 pieces and
 TopMetal2 band are split in two bands with their own vias. The first split left 1.7 um between the
-TopMetal2 bands and failed TM2.b (2.0 um), so the gap is now 2 um.
+TopMetal2 bands and failed TM2.b (2.0 um). The bands now stand 5 um apart, which TM2.bR asks
+between TopMetal2 lines wider than 5 um that run side by side for more than 50 um, as these do.
 
 ## The stress bench's step stopped the ring at slow
 
@@ -1148,3 +1149,21 @@ doc/startup.png put each corner's settled dot 25 ns after its start-up figure (1
 scripts/plot_startup.py at its default enable time of 300 ns while the benches raise en at 325 ns.
 Fix: the plots target passes `--enable 325e-9`, and the dots now fall at the startup figures
 (85.7, 81.2 and 92.6 ns at tt, slow and fast, sample 1).
+
+## The kit's deck does not report the spaces beside wide lines
+
+Metal2 to metal5 lines need 0.24 um beside a line wider than 0.39 um over a run of more than 1 um
+(Mn.e), and TopMetal2 lines 5 um beside a line wider than 5 um over a run of more than 50 um
+(TM2.bR). The kit's KLayout deck, which signoff runs, checks these rules as a separation between
+a metal and its own wide part, and KLayout's default shielding lets the metal's own edge, lying on
+the wide part's edge, hide every pair. On the metal2 of the GDS of commit f2fb409 that separation
+finds 0 edge pairs with the default and 72 with shielding off, so a pass of the deck says nothing of
+these spaces.
+Fix: the layout script holds them by its own dimensions. Each pair transistor's base pad starts
+0.275 um from its 0.6 um emitter line on metal2, with two by two cuts, and vdda's two
+TopMetal2 bands, with the TopMetal1 pieces under them, stop at y = 50 um and start at y = 55 um.
+On the working tree after f2fb409, a KLayout script kept outside the project, which takes every
+space under Mn.e, M1.e, Mn.f and TM2.bR and keeps those with an edge on a wide part, found none;
+signoff's drc and lvs passed (signoff run signoff/core.toml --only drc,lvs); the capacitor
+straps read 0.295 to 0.363 ohm (make straps, extraction with wire resistance); and the core bench
+at tt read 112.90 and 498.87 MHz (signoff sim, extracted core).
