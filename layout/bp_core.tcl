@@ -168,6 +168,7 @@ set vss_plate {-7.0 5.6}
 set vdda_plate {23.0 81.0}    ;# over the bipolar row and the stage capacitors
 set vss_band {-7.0 23.0}
 set vdda_band {28.0 81.0}
+set y_slot 52.5    ;# centre of the 1 um slot in each vdda plate, where vdda's top metals split
 set port_x1 [expr {$core_width / 2.0 - 10.0}]
 set port_x2 [expr {$core_width / 2.0 + 10.0}]
 
@@ -276,7 +277,8 @@ proc stage {index in_p in_n out_p out_n} {
     vias [expr {$x0 + 12.0}] [expr {$y_vdda_top - 0.3}] [expr {$x0 + 14.0}] [expr {$y_vdda_top + 0.3}] 3 5
     # a slot between the capacitors keeps the plate within the 30 um slit rule (Slt.c)
     rect metal5 [expr {$x0 + 6.2}] [lindex $vdda_plate 0] [expr {$x0 + 133.8}] [lindex $vdda_plate 1]
-    box values [expr {$x0 + 6.2 + $::cap_size}]um 52.0um [expr {$x0 + 133.8 - $::cap_size}]um 53.0um
+    box values [expr {$x0 + 6.2 + $::cap_size}]um [expr {$::y_slot - 0.5}]um \
+        [expr {$x0 + 133.8 - $::cap_size}]um [expr {$::y_slot + 0.5}]um
     erase metal5
 
     # tail: cascode sources and tail drains share the top strap (foot)
@@ -495,8 +497,8 @@ star $vss_plate $vss_band {}
 # vdda's top metals in two bands, each under the 30 um slit rule, split where the plate is slotted.
 # The bands are wider than 5 um and run the whole core, so they stand 5 um apart (TM2.bR).
 lassign $vdda_band b1 b2
-set y_split1 50.0
-set y_split2 55.0
+set y_split1 [expr {$y_slot - 2.5}]
+set y_split2 [expr {$y_slot + 2.5}]
 foreach {y1 y2} [list $b1 $y_split1 $y_split2 $b2] {
     rect metal7 2.0 $y1 [expr {$core_width - 6.0}] $y2
     foreach index {0 1 2} {
